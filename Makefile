@@ -1,0 +1,26 @@
+# ============================================================================
+# Makefile  Build and run the godrate channel
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON  ?= python3
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem can exit without a netlist where HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+-include mk/*.mk
