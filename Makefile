@@ -11,8 +11,18 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists channel test signoff
+all: netlists cosim cases
+
+# Whole channel on transistors at the typical corner
+channel: netlists cosim cases
+	signoff sim signoff/godrate.toml channel --corner typical
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists cosim cases
+	signoff run signoff/godrate.toml
 
 netlists: $(NETLISTS)
 

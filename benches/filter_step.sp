@@ -1,0 +1,31 @@
+filter_step: rate filter step response, 8 mV into vpulse
+* ============================================================================
+* filter_step.sp  Rate filter time constant from an 8 mV step
+* ============================================================================
+
+* Supply and references
+vdd  vdd 0 {vdd}
+vt   vt0 0 {vtarget}
+rt   vt0 vtarget 1k
+ib   0 ibias {ibias}
+
+* Bias cell; the outputs that no block here uses sink into vdd
+xbias vdd 0 ibias vdd vdd vdd ib_ota vdd ib_rc bias
+
+* Step input through 360 kOhm, the pulse string's tap impedance
+vin  vs0 0 pwl(0 {vmid} 10m {vmid} 10.001m {vmid + 8m})
+rin  vs0 vpulse 360k
+
+* Filter under test, loaded by the rate comparator
+xfilt vdd 0 vpulse ib_ota vrate rate_filter
+xrc   vdd 0 vrate vtarget ib_rc rate_hi rate_comparator
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vrate)
+tran 50u 0.31 0 200u
+wrdata filter_step.txt v(vrate)
+.endc
+.end

@@ -1,0 +1,71 @@
+last_step: one refinement step on transistors from preset ${preset}
+* ============================================================================
+* last_step_deck.sp  One transistor search step, filled in by last_step.py
+* ============================================================================
+
+.include ${header}
+.include ${netlist}
+.include ${root}/spice/channel.spice
+.include logic_cosim.spice
+.include spikes.spice
+
+* Supply and references ramp up in 200 us; the slow nodes start near their
+* settled values, since the channel's operating point does not converge.
+vdd  vdd 0 pwl(0 0 200u {vdd})
+vm   vm0 0 pwl(0 0 200u {vmid})
+rm   vm0 vmid 1k
+vr   vr0 0 pwl(0 0 200u {vref})
+rr   vr0 vref 1k
+vt   vt0 0 pwl(0 0 200u {vtarget})
+rt   vt0 vtarget 1k
+ib   0 ibias pwl(0 0 200u {ibias})
+
+* Input: the template's spikes from ${spikes_on} s, quiet before
+xrec vs0 vm0 spikes
+rs   vs0 vin 20k
+
+* Clock edges at 5 ms + k x 10 ms. Reset is released at 1 ms, so the
+* lockout spans the edges to 635 ms, resume is taken at 645 ms and its step
+* samples rate_hi from 755 ms to 1385 ms, where it puts out the end code.
+vclk clk0 0 pulse(0 {vdd} 5m 1u 1u 5m 10m)
+rclk clk0 clk 1k
+vrst rstn 0 pwl(0 0 1m 0 1.001m {vdd})
+vres resume 0 pwl(0 0 640m 0 640.001m {vdd} 700m {vdd} 700.001m 0)
+
+* Preset ${preset}
+vp5 p5 0 pwl(0 0 200u {${p5} * vdd})
+vp4 p4 0 pwl(0 0 200u {${p4} * vdd})
+vp3 p3 0 pwl(0 0 200u {${p3} * vdd})
+vp2 p2 0 pwl(0 0 200u {${p2} * vdd})
+vp1 p1 0 pwl(0 0 200u {${p1} * vdd})
+vp0 p0 0 pwl(0 0 200u {${p0} * vdd})
+
+xlogic vdd 0 clk rstn 0 resume 0 p5 p4 p3 p2 p1 p0 rate_hi code5 code4 code3
++ code2 code1 code0 busy done logic_cosim
+
+xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
++ rate_hi det pulse vpulse vrate vth vtref channel
+
+.ic v(vrate)=0.505 v(vtref)=0.509 v(xch.xpf.ramp)=0
+
+* Code bits just before and just after the step decides
+.control
+set num_threads=1
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(done)
+tran 100u ${stop} 0 100u
+meas tran before5 find v(code5) at=${before}
+meas tran before4 find v(code4) at=${before}
+meas tran before3 find v(code3) at=${before}
+meas tran before2 find v(code2) at=${before}
+meas tran before1 find v(code1) at=${before}
+meas tran before0 find v(code0) at=${before}
+meas tran busy_before find v(busy) at=${before}
+meas tran after5 find v(code5) at=${after}
+meas tran after4 find v(code4) at=${after}
+meas tran after3 find v(code3) at=${after}
+meas tran after2 find v(code2) at=${after}
+meas tran after1 find v(code1) at=${after}
+meas tran after0 find v(code0) at=${after}
+meas tran done_after find v(done) at=${after}
+.endc
+.end

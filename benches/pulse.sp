@@ -1,0 +1,43 @@
+pulse: pulse former area from one detected spike
+* ============================================================================
+* pulse.sp  Pulse former area above mid-level for one spike
+* ============================================================================
+
+.include $ROOT/build/cases/periodic_100.spice
+
+* Supply and references ramp up in 200 us
+vdd  vdd 0 pwl(0 0 200u {vdd})
+vm   vm0 0 pwl(0 0 200u {vmid})
+rm   vm0 vmid 1k
+vr   vr0 0 pwl(0 0 200u {vref})
+rr   vr0 vref 1k
+ib   0 ibias pwl(0 0 200u {ibias})
+
+* Threshold at code 12 (vmid - 48 mV)
+vt   vt0 vm0 -48m
+rt   vt0 vth 1k
+
+* Input: first spike of the 100/s recording at 5 ms, the next at 15 ms
+xrec vs0 vm0 periodic_100
+rs   vs0 vin 20k
+
+* Bias; ib_otr and ib_rc end in the PMOS diodes of their user cells
+xbias vdd 0 ibias ib_det ib_pf ib_ramp ib_ota ib_otr ib_rc bias
+xotr ib_otr ib_otr vdd vdd sg13_lv_pmos w=10u l=20u ng=10 m=1
+xrc  ib_rc  ib_rc  vdd vdd sg13_lv_pmos w=2u  l=10u ng=1  m=1
+
+xdet vdd 0 vin vth ib_det det detect_comparator
+xpf  vdd 0 vmid vref det ib_pf ib_ramp vpulse pulse pulse_former
+xflt vdd 0 vpulse ib_ota vrate rate_filter
+
+.ic v(xpf.ramp)=0 v(vrate)=0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vpulse) v(vmid) v(pulse) v(vdd)
+tran 1u 8.5m
+wrdata pulse_wave.txt v(vpulse) v(vmid) v(pulse) v(vdd)
+.endc
+.end

@@ -1,0 +1,55 @@
+# ============================================================================
+# pulse_post.py  Pulse area above mid-level for one spike
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from godrate.measure import pulse_area
+from godrate.waveform import read_wrdata, require
+
+T_START = 4.5e-3
+T_STOP = 8.5e-3
+
+
+def pulse_edges(t, pulse, half):
+    """Rising and falling crossings of half supply, interpolated."""
+    over = pulse - half
+    rise = np.nonzero((over[:-1] < 0) & (over[1:] >= 0))[0]
+    fall = np.nonzero((over[:-1] >= 0) & (over[1:] < 0))[0]
+
+    def at(index):
+        fraction = over[index] / (over[index] - over[index + 1])
+        return t[index] + fraction * (t[index + 1] - t[index])
+
+    return at(rise), at(fall)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    t, vpulse, vmid, pulse, vdd = require(
+        read_wrdata(run / "pulse_wave.txt"),
+        "time", "v(vpulse)", "v(vmid)", "v(pulse)", "v(vdd)")
+
+    # One whole pulse inside the window
+    rise, fall = pulse_edges(t, pulse, 0.5 * vdd[-1])
+    rise = rise[(rise > T_START) & (rise < T_STOP)]
+    fall = fall[(fall > T_START) & (fall < T_STOP)]
+    if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
+        raise ValueError(f"window holds {len(rise)} rising and {len(fall)} "
+                         f"falling pulse edges, not one pulse")
+    if np.interp(T_START, t, pulse) > 0.5 * vdd[-1]:
+        raise ValueError("pulse is high at the start of the window")
+
+    area = pulse_area(t, vpulse - vmid, 0.0, T_START, T_STOP)
+    print(f"width_ms = {(fall[0] - rise[0]) * 1e3:.5f}")
+    print(f"area_uvs = {area * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

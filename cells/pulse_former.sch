@@ -1,0 +1,199 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -880 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -850 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -820 0 0 {name=p3 lab=vmid}
+C {ipin.sym} -400 -790 0 0 {name=p4 lab=vref}
+C {ipin.sym} -400 -760 0 0 {name=p5 lab=det}
+C {ipin.sym} -400 -730 0 0 {name=p6 lab=ib}
+C {ipin.sym} -400 -700 0 0 {name=p7 lab=ib_ramp}
+C {opin.sym} -400 -670 0 0 {name=p8 lab=vpulse}
+C {opin.sym} -400 -640 0 0 {name=p9 lab=pulse}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS0 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vref}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=t9}
+T {pulse string, vref to vmid: 10 x 400k, returns 100 nA into vmid} -60 -90 0 0 0.3 0.3 {layer=4}
+T {400k unit, same width as the dac units} 90 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RS1 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -30 0 1 {name=l3 lab=t9}
+C {lab_pin.sym} 520 30 0 1 {name=l4 lab=t8}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RS2 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -30 0 1 {name=l5 lab=t8}
+C {lab_pin.sym} 1040 30 0 1 {name=l6 lab=t7}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RS3 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 -30 0 1 {name=l7 lab=t7}
+C {lab_pin.sym} 1560 30 0 1 {name=l8 lab=t6}
+C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=RS4 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 -30 0 1 {name=l9 lab=t6}
+C {lab_pin.sym} 2080 30 0 1 {name=l10 lab=t5}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RS5 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 1 {name=l11 lab=t5}
+C {lab_pin.sym} 2600 30 0 1 {name=l12 lab=t4}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RS6 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 1 {name=l13 lab=t4}
+C {lab_pin.sym} 0 230 0 1 {name=l14 lab=t3}
+C {sg13g2_pr/rppd.sym} 520 200 0 0 {name=RS7 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 170 0 1 {name=l15 lab=t3}
+C {lab_pin.sym} 520 230 0 1 {name=l16 lab=t2}
+C {sg13g2_pr/rppd.sym} 1040 200 0 0 {name=RS8 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 170 0 1 {name=l17 lab=t2}
+C {lab_pin.sym} 1040 230 0 1 {name=l18 lab=vhi}
+C {sg13g2_pr/rppd.sym} 1560 200 0 0 {name=RS9 w=0.5u l=777u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 170 0 1 {name=l19 lab=vhi}
+C {lab_pin.sym} 1560 230 0 1 {name=l20 lab=vmid}
+T {vhi = vmid + 40 mV} 1650 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=RD0 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 170 0 1 {name=l21 lab=vref}
+C {lab_pin.sym} 2080 230 0 1 {name=l22 lab=r2}
+T {vref/3 divider, 3 x 3M} 2020 110 0 0 0.3 0.3 {layer=4}
+T {3M units, 100 nA from vref} 2170 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD1 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 170 0 1 {name=l23 lab=r2}
+C {lab_pin.sym} 2600 230 0 1 {name=l24 lab=vr3}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD2 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vr3}
+C {lab_pin.sym} 0 430 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MRD l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 430 0 1 {name=l27 lab=ib_ramp}
+C {lab_pin.sym} 500 400 0 0 {name=l28 lab=ib_ramp}
+C {lab_pin.sym} 540 370 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 540 400 0 1 {name=l30 lab=vdd}
+T {ramp} 460 310 0 0 0.3 0.3 {layer=4}
+T {2 nA diode, long for matching} 610 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MRO l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 430 0 1 {name=l31 lab=ramp}
+C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=ib_ramp}
+C {lab_pin.sym} 1060 370 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1060 400 0 1 {name=l34 lab=vdd}
+T {1:1 ramp source} 1130 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CR0 model=cap_cmim w=66.3u l=66.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 370 0 1 {name=l35 lab=ramp}
+C {lab_pin.sym} 1560 430 0 1 {name=l36 lab=vss}
+T {6.6 pF: 2 nA reaches 0.3 V in 0.99 ms} 1650 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MRS0 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 370 0 1 {name=l37 lab=ramp}
+C {lab_pin.sym} 2060 400 0 0 {name=l38 lab=pulse_b}
+C {lab_pin.sym} 2100 430 0 1 {name=l39 lab=rs}
+C {lab_pin.sym} 2100 400 0 1 {name=l40 lab=vss}
+T {stacked reset switch, low leakage} 2170 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MRS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 1 {name=l41 lab=rs}
+C {lab_pin.sym} 2580 400 0 0 {name=l42 lab=pulse_b}
+C {lab_pin.sym} 2620 430 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2620 400 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPB l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l45 lab=ib}
+C {lab_pin.sym} -20 600 0 0 {name=l46 lab=ib}
+C {lab_pin.sym} 20 570 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vdd}
+T {ramp comparator} -60 510 0 0 0.3 0.3 {layer=4}
+T {20 nA diode} 90 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 630 0 1 {name=l49 lab=cs}
+C {lab_pin.sym} 500 600 0 0 {name=l50 lab=ib}
+C {lab_pin.sym} 540 570 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 540 600 0 1 {name=l52 lab=vdd}
+T {tail 20 nA} 610 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 1 {name=l53 lab=o2}
+C {lab_pin.sym} 1020 600 0 0 {name=l54 lab=ib}
+C {lab_pin.sym} 1060 570 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1060 600 0 1 {name=l56 lab=vdd}
+T {second stage 20 nA} 1130 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 1 {name=l57 lab=o1}
+C {lab_pin.sym} 1540 600 0 0 {name=l58 lab=vr3}
+C {lab_pin.sym} 1580 570 0 1 {name=l59 lab=cs}
+C {lab_pin.sym} 1580 600 0 1 {name=l60 lab=cs}
+T {small pair, 10 mV offset is 3 % of the ramp} 1650 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 630 0 1 {name=l61 lab=dn}
+C {lab_pin.sym} 2060 600 0 0 {name=l62 lab=ramp}
+C {lab_pin.sym} 2100 570 0 1 {name=l63 lab=cs}
+C {lab_pin.sym} 2100 600 0 1 {name=l64 lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MND l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=l65 lab=dn}
+C {lab_pin.sym} 2580 600 0 0 {name=l66 lab=dn}
+C {lab_pin.sym} 2620 630 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 2620 600 0 1 {name=l68 lab=vss}
+T {W/L 0.1 at 10 nA} 2690 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNO l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l69 lab=o1}
+C {lab_pin.sym} -20 800 0 0 {name=l70 lab=dn}
+C {lab_pin.sym} 20 830 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 1 {name=l73 lab=o2}
+C {lab_pin.sym} 500 800 0 0 {name=l74 lab=o1}
+C {lab_pin.sym} 540 830 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 540 800 0 1 {name=l76 lab=vss}
+T {twice the mirror at 20 nA} 610 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MI1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 830 0 1 {name=l77 lab=o3}
+C {lab_pin.sym} 1020 800 0 0 {name=l78 lab=o2}
+C {lab_pin.sym} 1060 770 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 1060 800 0 1 {name=l80 lab=vdd}
+T {weak inverter on the slow node} 1130 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MI1N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l81 lab=o3}
+C {lab_pin.sym} 1540 800 0 0 {name=l82 lab=o2}
+C {lab_pin.sym} 1580 830 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1580 800 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 830 0 1 {name=l85 lab=clr}
+C {lab_pin.sym} 2060 800 0 0 {name=l86 lab=o3}
+C {lab_pin.sym} 2100 770 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 2100 800 0 1 {name=l88 lab=vdd}
+T {clr low once the ramp passes vref/3} 2170 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l89 lab=clr}
+C {lab_pin.sym} 2580 800 0 0 {name=l90 lab=o3}
+C {lab_pin.sym} 2620 830 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2620 800 0 1 {name=l92 lab=vss}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1000 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 90 980 0 1 {name=l93 lab=pulse}
+C {lab_pin.sym} 90 1000 0 1 {name=l94 lab=pulse_b}
+C {lab_pin.sym} -90 980 0 0 {name=l95 lab=det}
+C {lab_pin.sym} -90 1000 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} -90 1020 0 0 {name=l97 lab=clr}
+T {kit flip-flop: d tied high, clocked by det, cleared by clr} -60 910 0 0 0.3 0.3 {layer=4}
+T {kit cell, well-behaved on fast det edges} 90 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l98 lab=vpulse}
+C {lab_pin.sym} 500 1000 0 0 {name=l99 lab=pulse}
+C {lab_pin.sym} 540 1030 0 1 {name=l100 lab=vhi}
+C {lab_pin.sym} 540 1000 0 1 {name=l101 lab=vss}
+T {output transmission gates} 460 910 0 0 0.3 0.3 {layer=4}
+T {vhi while the pulse is high} 610 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l102 lab=vpulse}
+C {lab_pin.sym} 1020 1000 0 0 {name=l103 lab=pulse_b}
+C {lab_pin.sym} 1060 970 0 1 {name=l104 lab=vhi}
+C {lab_pin.sym} 1060 1000 0 1 {name=l105 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 970 0 1 {name=l106 lab=vpulse}
+C {lab_pin.sym} 1540 1000 0 0 {name=l107 lab=pulse_b}
+C {lab_pin.sym} 1580 1030 0 1 {name=l108 lab=vmid}
+C {lab_pin.sym} 1580 1000 0 1 {name=l109 lab=vss}
+T {vmid otherwise} 1650 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1000 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1030 0 1 {name=l110 lab=vpulse}
+C {lab_pin.sym} 2060 1000 0 0 {name=l111 lab=pulse}
+C {lab_pin.sym} 2100 970 0 1 {name=l112 lab=vmid}
+C {lab_pin.sym} 2100 1000 0 1 {name=l113 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2600 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 970 0 1 {name=l114 lab=det}
+C {lab_pin.sym} 2600 1030 0 1 {name=l115 lab=vss}
+T {estimated wire loads} 2540 910 0 0 0.3 0.3 {layer=4}
+T {det route from the comparator} 2690 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l116 lab=vpulse}
+C {lab_pin.sym} 0 1230 0 1 {name=l117 lab=vss}
+T {vpulse route to both filter pairs} 90 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l118 lab=ramp}
+C {lab_pin.sym} 520 1230 0 1 {name=l119 lab=vss}

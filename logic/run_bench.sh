@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run_bench.sh  Build and run the self-checking rate_search bench
+# ============================================================================
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=$root/build/logic
+mkdir -p "$out"
+
+# The design has no delays and so no timescale; the bench's is inherited
+iverilog -g2012 -Wall -Wno-timescale -o "$out/rate_search_tb.vvp" \
+  "$root/logic/tb/rate_search_tb.sv" "$root/logic/rate_search.sv"
+
+# Keep the figure only if the bench ran to its end
+if ! vvp -n "$out/rate_search_tb.vvp" >"$out/rate_search_tb.log" 2>&1; then
+  cat "$out/rate_search_tb.log" >&2
+  echo "rate_search_tb stopped" >&2
+  exit 1
+fi
+sed -i '/\$finish called/d' "$out/rate_search_tb.log"
+last=$(tail -n 1 "$out/rate_search_tb.log")
+if [[ ! $last =~ ^failures\ =\ [0-9]+$ ]]; then
+  grep -v '^failures = ' "$out/rate_search_tb.log" >&2 || true
+  echo "rate_search_tb did not finish" >&2
+  exit 1
+fi
+cat "$out/rate_search_tb.log"
