@@ -5,7 +5,7 @@ detect_offset: detection comparator input-referred offset, DC
 
 vdd  vdd 0 {vdd}
 
-* Threshold at code 12 through 1 MOhm, the DAC's tap impedance near top code
+* Threshold at code 12 through 1 MOhm, about the DAC's largest tap impedance
 vt   vt0 0 {vmid - 0.048}
 rt   vt0 vth 1meg
 

@@ -3,20 +3,16 @@ filter_loop: rate filter loop gain by Middlebrook injection at the vrate gates
 * filter_loop.sp  Rate filter loop gain and phase margin
 * ============================================================================
 
-* Copy of rate_filter whose vrate gates come out on port vfb, written into
-* the run folder by filter_loop_post.py from the netlist under test
-.include rate_filter_open.spice
-
 * Supply and references
 vdd  vdd 0 {vdd}
-vt   vt0 0 {vtarget}
-rt   vt0 vtarget 1k
+vm   vm0 0 {vmid}
+rm   vm0 vmid 1k
 ib   0 ibias {ibias}
 
 * Bias cell; the outputs that no block here uses sink into vdd
 xbias vdd 0 ibias vdd vdd vdd ib_ota vdd ib_rc bias
 
-* Input held at the target level through the pulse string's impedance
+* Input at the target level through the pulse string's impedance
 vin  vs0 0 dc {vtarget} ac 0
 rin  vs0 vpulse 360k
 
@@ -24,10 +20,24 @@ rin  vs0 vpulse 360k
 xfilt vdd 0 vpulse ib_ota vrate vfb rate_filter_open
 vinj  vfb vrate dc 0 ac 1
 iinj  0 vfb dc 0 ac 0
-xrc   vdd 0 vrate vtarget ib_rc rate_hi rate_comparator
+* Comparator reference at vmid, at least 4 mV below vrate, so that it rests
+* decided: at its trip point its gain defeats the operating point solution
+xrc   vdd 0 vrate vmid ib_rc rate_hi rate_comparator
+
+* Pin for the operating point; the 1e15 H choke is 6e14 Ohm at 1 mHz
+* beside the node's 1e10 Ohm, so the loop gain is read unloaded
+vpin  pin 0 dc {vrate_settled}
+lpin  pin vrate 1e15
+
+* Start of the settling run. filter_loop_post.py writes rate_filter_open,
+* the filter with its vrate gates on port vfb, and sets vrate_settled.
+.ic v(vrate)={vtarget} v(vfb)={vtarget}
 
 .control
 set num_threads=1
+op
+let pin_current = i(vpin)
+print pin_current
 save v(vrate) v(vfb) i(vinj)
 
 * Voltage injection

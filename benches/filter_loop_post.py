@@ -1,6 +1,14 @@
 # ============================================================================
-# filter_loop_post.py  Open the filter loop and run its deck
+# filter_loop_post.py  Open the filter loop, settle, run the deck
 # ============================================================================
+#
+# Newton, gmin and source stepping do not find the operating point of a rate
+# filter loaded by the rate comparator at reltol 1e-4, even from a .nodeset
+# of every node, and ngspice then falls back to a 10 us transient that leaves
+# vrate near 0 V. The runner therefore settles the deck's circuit in a
+# transient from its .ic lines, without the elements named vpin and lpin, and
+# runs the deck with .param vrate_settled set to the last vrate, so that vpin
+# can pin vrate through the choke lpin for the operating point alone.
 
 import os
 import re
@@ -9,12 +17,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "filter_loop.sp"
 CELL = "rate_filter"
 OPEN_CELL = "rate_filter_open"
 OUTPUT_PORT = "vrate"
 GATE_PORT = "vfb"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SETTLE_TIME = 0.5
+PIN_LIMIT = 1e-13
+FALLBACKS = ("gmin stepping failed", "source stepping failed", "transient op started")
 
 
 def logical_lines(text):
@@ -61,40 +71,108 @@ def open_loop_copy(netlist_text):
     return "\n".join(body) + "\n", moved
 
 
-def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+def split_deck(text):
+    """Title, circuit lines and .control block of a deck."""
+    title, _, rest = text.partition("\n")
+    match = re.search(r"^\.control\b.*?^\.endc\b.*?$", rest, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise ValueError("deck has no .control block")
+    circuit = rest[:match.start()] + rest[match.end():]
+    circuit = re.sub(r"^\.end\s*$", "", circuit, flags=re.MULTILINE)
+    return title, circuit, match.group(0)
 
-    copy, moved = open_loop_copy(netlist.read_text())
-    (run_dir / f"{OPEN_CELL}.spice").write_text(copy)
-    print(f"gates opened: {' '.join(moved)}")
 
-    # title line, then the corner's header and cells, then the deck body
-    title, _, body = DECK.read_text().partition("\n")
-    deck = run_dir / "filter_loop.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+def last_value(path, name):
+    """Last sample of one vector in a wrdata file."""
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2 or name not in rows[0]:
+        raise ValueError(f"{path}: no {name} record")
+    value = float(rows[-1][rows[0].index(name)])
+    if value != value:
+        raise ValueError(f"{path}: {name} is not a number")
+    return value
 
+
+def run_ngspice(deck, run_dir):
+    """Run one deck in batch mode; return its log, or raise on any failure."""
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (run_dir / "filter_loop.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
 
-    # ngspice exits 0 on a failed meas, so read its log as well
-    failures = [line for line in log.splitlines()
-                if re.search(r"\berror\b|\bfailed\b", line, re.IGNORECASE)]
-    figures = [line for line in log.splitlines()
-               if re.match(r"\s*phase_margin_deg\s*=", line)]
-    if result.returncode != 0 or failures or len(figures) != 1:
-        sys.stderr.write("\n".join(failures) or log[-2000:])
-        sys.stderr.write(f"\nngspice exited {result.returncode}; see {run_dir}/filter_loop.log\n")
-        return 1
+    # ngspice exits 0 on a failed meas or a lost operating point
+    failures = [line.strip() for line in log.splitlines()
+                if re.search(r"\berror\b|\bfailed\b|\bnan\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or failures:
+        detail = "; ".join(failures[:3]) or f"exit {result.returncode}"
+        raise RuntimeError(f"{deck.name}: {detail}; see {deck.with_suffix('.log')}")
+    return log
 
+
+def settled_run(deck_path, figures, includes=()):
+    """Settle the deck's circuit, then run the deck from that point."""
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    title, circuit, control = split_deck(Path(deck_path).read_text())
+    preamble = [f".include {header}", f".include {netlist}"]
+    preamble += [f".include {name}" for name in includes]
+
+    # settle from the deck's .ic lines, with the pin left out
+    loose = re.sub(r"^[vl]pin\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
+    settle = run_dir / "settle.sp"
+    settle.write_text("\n".join([title, *preamble, loose, ".control",
+                                 "set num_threads=1", "set wr_singlescale",
+                                 "set wr_vecnames", "save v(vrate)",
+                                 f"tran 1m {SETTLE_TIME} 0 1m",
+                                 "wrdata settle.txt v(vrate)", ".endc", ".end", ""]))
+    run_ngspice(settle, run_dir)
+    vrate = last_value(run_dir / "settle.txt", "v(vrate)")
+
+    # the deck itself, pinned at the settled point
+    pinned = re.sub(r"^\.ic\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
+    if not re.search(r"^vpin\b", pinned, re.MULTILINE | re.IGNORECASE):
+        raise ValueError(f"{deck_path}: no vpin element")
+    deck = run_dir / Path(deck_path).name
+    deck.write_text("\n".join([title, *preamble, f".param vrate_settled={vrate:.12g}",
+                               pinned, control, ".end", ""]))
+    log = run_ngspice(deck, run_dir)
+    fallback = [line for line in log.splitlines()
+                if any(text in line.lower() for text in FALLBACKS)]
+    if fallback:
+        raise RuntimeError(f"{deck.name}: operating point lost ({fallback[0].strip()})")
+
+    # the pin must carry no more than the settling error
+    found = {}
     for line in log.splitlines():
-        if re.match(r"\s*(crossover_hz|dc_gain_db|phase_margin_deg)\s*=", line):
-            print(line.strip())
+        match = re.match(r"\s*([\w()#]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    pin = found.get("pin_current")
+    if pin is None or not abs(float(pin)) < PIN_LIMIT:
+        raise RuntimeError(f"{deck.name}: pin current {pin} A, limit {PIN_LIMIT:g} A")
+    missing = [name for name in figures if name not in found]
+    if missing:
+        raise RuntimeError(f"{deck.name}: no {', '.join(missing)} in the log")
+    for name in figures:
+        print(f"{name} = {found[name]}")
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    copy, moved = open_loop_copy(netlist.read_text())
+    (run_dir / f"{OPEN_CELL}.spice").write_text(copy)
+    print(f"gates on {GATE_PORT}: {' '.join(moved)}")
+    settled_run(ROOT / "benches" / "filter_loop.sp",
+                ["crossover_hz", "dc_gain_db", "phase_margin_deg"],
+                includes=[f"{OPEN_CELL}.spice"])
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, RuntimeError) as failure:
+        sys.stderr.write(f"{failure}\n")
+        sys.exit(1)

@@ -26,10 +26,12 @@ xbias vdd 0 ibias ib_det ib_pf ib_ramp ib_ota ib_otr ib_rc bias
 xotr ib_otr ib_otr vdd vdd sg13_lv_pmos w=10u l=20u ng=10 m=1
 xrc  ib_rc  ib_rc  vdd vdd sg13_lv_pmos w=2u  l=10u ng=1  m=1
 
+* Detector fires the pulse former; the rate filter loads vpulse
 xdet vdd 0 vin vth ib_det det detect_comparator
 xpf  vdd 0 vmid vref det ib_pf ib_ramp vpulse pulse pulse_former
 xflt vdd 0 vpulse ib_ota vrate rate_filter
 
+* Ramp discharged, filter output at mid-level
 .ic v(xpf.ramp)=0 v(vrate)=0.5
 
 .control

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from godrate.measure import pulse_area
 from godrate.waveform import read_wrdata, require
 
+# Window: 0.5 ms before the 5 ms spike to 3.5 ms after it
 T_START = 4.5e-3
 T_STOP = 8.5e-3
 

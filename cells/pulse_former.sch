@@ -70,10 +70,10 @@ C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=ib_ramp}
 C {lab_pin.sym} 1060 370 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1060 400 0 1 {name=l34 lab=vdd}
 T {1:1 ramp source} 1130 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CR0 model=cap_cmim w=66.3u l=66.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CR0 model=cap_cmim w=64.3u l=64.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 370 0 1 {name=l35 lab=ramp}
 C {lab_pin.sym} 1560 430 0 1 {name=l36 lab=vss}
-T {6.6 pF: 2 nA reaches 0.3 V in 0.99 ms} 1650 360 0 0 0.2 0.2 {}
+T {6.2 pF: the measured 1.88 nA reaches vref/3 in 1.0 ms} 1650 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MRS0 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 1 {name=l37 lab=ramp}
 C {lab_pin.sym} 2060 400 0 0 {name=l38 lab=pulse_b}

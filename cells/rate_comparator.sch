@@ -29,19 +29,19 @@ C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
 T {second-stage load 20 nA} 1130 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MA l=20u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MA l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 lab=o1}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=vrate}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 lab=cs}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=cs}
 T {input pair} 1500 -90 0 0 0.3 0.3 {layer=4}
-T {400 um2 against the offset budget} 1650 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MB l=20u w=20.085u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow: its gate-edge current loads vrate} 1650 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MB l=20u w=1.005u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 30 0 1 {name=l17 lab=dn}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=vtarget}
 C {lab_pin.sym} 2100 -30 0 1 {name=l19 lab=cs}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 lab=cs}
-T {0.42 % wider: trips 0.15 mV below vtarget} 2170 -40 0 0 0.2 0.2 {}
+T {0.5 % wider: trips 0.16 mV below vtarget} 2170 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MND l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=dn}

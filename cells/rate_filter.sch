@@ -34,26 +34,26 @@ C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=nt}
 C {lab_pin.sym} 1580 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 lab=vss}
 T {tail sink, 1:1} 1650 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=M1 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=M1 l=50u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=vpulse}
 C {lab_pin.sym} 2100 30 0 1 {name=l19 lab=cs}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 lab=vss}
-T {bump-linearised nmos pair} 2020 -90 0 0 0.3 0.3 {layer=4}
-T {outer device, 200 um2} 2170 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M2 l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bump-linearised nmos pair, narrow and long} 2020 -90 0 0 0.3 0.3 {layer=4}
+T {200 um2; narrow: gate-edge tunnelling scales with W} 2170 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M2 l=50u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l21 lab=d2}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=vrate}
 C {lab_pin.sym} 2620 30 0 1 {name=l23 lab=cs}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 lab=vss}
-T {outer device, 200 um2} 2690 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB1 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {200 um2, on vrate} 2690 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MB1 l=50u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=xb}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=vpulse}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=cs}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
 T {centre branch, twice the outer W/L} 90 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MB2 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MB2 l=50u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=vrate}
 C {lab_pin.sym} 540 230 0 1 {name=l31 lab=xb}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l49 lab=n2}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=n2}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=q0}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {five short devices in series: high vth, 20 fingers} 90 360 0 0 0.2 0.2 {}
+T {ten short devices in series: high vth, 20 fingers each} 90 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MN2O0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l53 lab=vrate}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=n2}
 C {lab_pin.sym} 540 430 0 1 {name=l55 lab=s0}
 C {lab_pin.sym} 540 400 0 1 {name=l56 lab=vss}
-T {one finger of each diode device} 610 360 0 0 0.2 0.2 {}
+T {one finger of each diode device; ten in series for output resistance} 610 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MN2D1 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l57 lab=q0}
 C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=n2}
@@ -130,33 +130,83 @@ C {lab_pin.sym} 540 600 0 1 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 600 0 0 {name=MN2D4 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l81 lab=q3}
 C {lab_pin.sym} 1020 600 0 0 {name=l82 lab=n2}
-C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=q4}
 C {lab_pin.sym} 1060 600 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=MN2O4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l85 lab=s3}
 C {lab_pin.sym} 1540 600 0 0 {name=l86 lab=n2}
-C {lab_pin.sym} 1580 630 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1580 630 0 1 {name=l87 lab=s4}
 C {lab_pin.sym} 1580 600 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 600 0 0 {name=C0 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 570 0 1 {name=l89 lab=vrate}
-C {lab_pin.sym} 2080 630 0 1 {name=l90 lab=vss}
-T {20 pF} 2020 510 0 0 0.3 0.3 {layer=4}
-T {5 pF each, 1.5 fF/um2} 2170 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 1 {name=l91 lab=vrate}
-C {lab_pin.sym} 2600 630 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l93 lab=vrate}
-C {lab_pin.sym} 0 830 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 770 0 1 {name=l95 lab=vrate}
-C {lab_pin.sym} 520 830 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 1 {name=l97 lab=vpulse}
-C {lab_pin.sym} 1040 830 0 1 {name=l98 lab=vss}
-T {estimated wire loads} 980 710 0 0 0.3 0.3 {layer=4}
-T {vpulse route} 1130 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 800 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1560 770 0 1 {name=l99 lab=vrate}
-C {lab_pin.sym} 1560 830 0 1 {name=l100 lab=vss}
-T {vrate route to the comparator} 1650 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 600 0 0 {name=MN2D5 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 1 {name=l89 lab=q4}
+C {lab_pin.sym} 2060 600 0 0 {name=l90 lab=n2}
+C {lab_pin.sym} 2100 630 0 1 {name=l91 lab=q5}
+C {lab_pin.sym} 2100 600 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MN2O5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=l93 lab=s4}
+C {lab_pin.sym} 2580 600 0 0 {name=l94 lab=n2}
+C {lab_pin.sym} 2620 630 0 1 {name=l95 lab=s5}
+C {lab_pin.sym} 2620 600 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN2D6 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l97 lab=q5}
+C {lab_pin.sym} -20 800 0 0 {name=l98 lab=n2}
+C {lab_pin.sym} 20 830 0 1 {name=l99 lab=q6}
+C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MN2O6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 1 {name=l101 lab=s5}
+C {lab_pin.sym} 500 800 0 0 {name=l102 lab=n2}
+C {lab_pin.sym} 540 830 0 1 {name=l103 lab=s6}
+C {lab_pin.sym} 540 800 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=MN2D7 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l105 lab=q6}
+C {lab_pin.sym} 1020 800 0 0 {name=l106 lab=n2}
+C {lab_pin.sym} 1060 830 0 1 {name=l107 lab=q7}
+C {lab_pin.sym} 1060 800 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MN2O7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l109 lab=s6}
+C {lab_pin.sym} 1540 800 0 0 {name=l110 lab=n2}
+C {lab_pin.sym} 1580 830 0 1 {name=l111 lab=s7}
+C {lab_pin.sym} 1580 800 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 800 0 0 {name=MN2D8 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 1 {name=l113 lab=q7}
+C {lab_pin.sym} 2060 800 0 0 {name=l114 lab=n2}
+C {lab_pin.sym} 2100 830 0 1 {name=l115 lab=q8}
+C {lab_pin.sym} 2100 800 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MN2O8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l117 lab=s7}
+C {lab_pin.sym} 2580 800 0 0 {name=l118 lab=n2}
+C {lab_pin.sym} 2620 830 0 1 {name=l119 lab=s8}
+C {lab_pin.sym} 2620 800 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN2D9 l=0.13u w=3u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l121 lab=q8}
+C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=n2}
+C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MN2O9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l125 lab=s8}
+C {lab_pin.sym} 500 1000 0 0 {name=l126 lab=n2}
+C {lab_pin.sym} 540 1030 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 540 1000 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 1000 0 0 {name=C0 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 970 0 1 {name=l129 lab=vrate}
+C {lab_pin.sym} 1040 1030 0 1 {name=l130 lab=vss}
+T {20 pF} 980 910 0 0 0.3 0.3 {layer=4}
+T {5 pF each, 1.5 fF/um2} 1130 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1000 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 970 0 1 {name=l131 lab=vrate}
+C {lab_pin.sym} 1560 1030 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1000 0 0 {name=C2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 970 0 1 {name=l133 lab=vrate}
+C {lab_pin.sym} 2080 1030 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1000 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 970 0 1 {name=l135 lab=vrate}
+C {lab_pin.sym} 2600 1030 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l137 lab=vpulse}
+C {lab_pin.sym} 0 1230 0 1 {name=l138 lab=vss}
+T {estimated wire loads} -60 1110 0 0 0.3 0.3 {layer=4}
+T {vpulse route} 90 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l139 lab=vrate}
+C {lab_pin.sym} 520 1230 0 1 {name=l140 lab=vss}
+T {vrate route to the comparator} 610 1160 0 0 0.2 0.2 {}
