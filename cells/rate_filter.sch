@@ -14,14 +14,14 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail: ib diode of 10 units, 7 units to the nmos tail diode} -60 -90 0 0 0.3 0.3 {layer=4}
+T {tail: ib diode of 10 units, 9 units to the nmos tail diode} -60 -90 0 0 0.3 0.3 {layer=4}
 T {10 units of 1u/20u carry ib} 90 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPT l=20u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPT l=20u w=9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=nt}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vdd}
-T {0.7 ib sets tau near 19 ms} 610 -40 0 0 0.2 0.2 {}
+T {0.9 ib centres tau at 20 ms between the corners} 610 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=nt}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=nt}
