@@ -197,6 +197,7 @@ def main():
     print(f"centre code {centre} comes from the ideal-block search, because "
           f"the Verilog-A model does not exist yet (trip shift "
           f"{shift * 1e3:.3f} mV, {time.process_time() - began:.0f} s)")
+    print(f"centre_code = {centre}")
     presets = [centre - 1, centre + 1]
     if min(presets) < 0 or max(presets) > CODE_MAX:
         raise ValueError(f"centre code {centre} leaves no code on each side")

@@ -101,3 +101,89 @@ resistor of the same width.
 
 Each limit below is not met by the first cut. Every one is open in
 signoff/pending with its figure.
+
+The table below lists the unmet limits known before the sign-off run, with
+the run that measured each and the attempts made so far. All figures are
+from schematics. Section 3 adds the figures of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Row
+     - Best figure
+     - Cause, attempts and next step
+   * - rate_offset
+     - sigma 8.85 mV over 3 mismatch samples at typical
+       (`signoff sim ... rate_offset --samples 3`)
+     - The 20:1 division is built from minimum-size units (0.15u/0.13u NMOS
+       in series, 0.5u/20u PMOS) for the leakage reason of section 1.2, and
+       the comparator pair is 1u/20u for the loading reason of section 1.8.
+       One attempt (the first cut). The offset closure needs large-area
+       division units that still run at a high current density, which is
+       open.
+   * - pulse_area at the corners
+     - 39.98 uVs at typical after the capacitor change; before it 49.1
+       (slow_cold) and 66.7 (fast_hot) with 42.5 at typical
+     - The ramp reset switch (stacked lv NMOS) leaks about 1 nA at fast_hot
+       against a 2 nA ramp, and the ten-device series division of ib_ramp
+       moves by -5% to +10% over the corners. Attempt 1: the ramp capacitor
+       was resized to 64.3u x 64.3u to centre typical. An hv switch would
+       leak 0.9 pA but the channel uses sg13_lv devices only; a reset switch
+       held off below its source, and a ramp current taken from one bias
+       unit and divided 10:1 in parallel PMOS units, are the next attempts.
+   * - detection comparator mean offset
+     - +5.2 mV at typical, +7.4 mV at fast_hot (detect_offset bench without
+       mismatch)
+     - Not a row (the row is sigma, 2.35 mV over 30 samples, met). The
+       first stage rests at 0.84 V while the first inverter trips at 0.50 V.
+       Raising the inverter's trip point is the fix, not yet made.
+
+1.8 Rate comparator loading vrate
+---------------------------------
+
+The first channel run read 70.5/s at typical with pulses of 42.5 uVs: the
+filter's mean rose only 0.66 times the mean of vpulse. The filter alone
+follows with a gain of 0.96, but the rate comparator's input gate (a 20u/20u
+PMOS pair) adds a gate-current conductance of about 0.35 nS at vrate, a
+third of the filter's Gm. The gate current scales with the gate's width
+rather than its area (a 2u/2u gate loads more than a 1u/25u one), so the
+comparator pair is now 1u/20u and the filter's pair 4u/50u. With ten short
+devices in series in the NMOS division for output resistance, the mean gain
+of the filter with its comparator is 0.937 in a 40 mV pulse-train run at
+typical (ideal 1.88 nA bias sinks).
+
+3. Figures of the CI run
+========================
+
+The CI run on a clean clone (`.ci/run`, 2026-12-23, schematic netlists)
+gives the unmet figures below. The README's results table holds every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Row
+     - Figure
+     - Note
+   * - channel_rate
+     - 137.8/s at fast_hot
+     - Follows the pulse area at fast_hot; typical (92.5/s) and slow_cold
+       (101.4/s) are met.
+   * - pulse_area
+     - 46.2 uVs at slow_cold, 62.8 uVs at fast_hot
+     - See section 2; typical is 39.98 uVs.
+   * - rate_offset
+     - sigma 11.9 mV over 23 samples
+     - 7 of 30 samples trip outside the bench's fine sweep of 1.5 mV about
+       the coarse trip point and give no value; the bench's window must grow
+       with the offset closure.
+   * - linearity
+     - 0.036% at typical; no value at slow_cold and fast_hot
+     - slow_cold stops on 'timestep too small' at 1.1 ms; at fast_hot a pulse
+       fires before the first spike of the 200/s run. The row is judged on
+       the extracted filter, which is not drawn yet.
+   * - last_step
+     - not run
+     - Two whole-channel steps of 1.4 s each took more than 30 CPU minutes a
+       run at typical; the bench runs as `make last-step`.

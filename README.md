@@ -28,7 +28,43 @@ the rate filter, so the rate comparator compares like with like
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with the figure of the
+first cut. Each figure comes from the CI run (`.ci/run`, which runs
+`signoff run signoff/godrate.toml`) on a clean clone on 2026-12-23, and every
+figure is from the schematic (no layout is extracted yet and no model
+exists). Rows marked open stand in signoff/pending with their reasons.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| channel_rate_typical | 90 to 110 Hz | 92.5 | | | met |
+| channel_rate | 80 to 120 Hz | 92.5 | 101.4 | 137.8 | open |
+| supply_current | at most 6 uA | 1.69 | | | met |
+| pulse_area_typical | 39.6 to 40.4 uVs | 39.98 | | | met |
+| pulse_area | 34.4 to 45.5 uVs | 39.98 | 46.2 | 62.8 | open |
+| filter_tau | 12 to 30 ms | 20.8 | 28.8 | 13.8 | met |
+| filter_stability | at least 60 deg | 92.6 | 91.4 | 97.7 | met |
+| startup | at most 500 ms | 195 | 274 | 119 | met |
+| rate_offset | sigma at most 0.4 mV | 11.9 (23 of 30 samples measured) | | | open |
+| detect_offset | sigma at most 5 mV | 2.31 (30 samples) | | | met |
+| dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | met |
+| dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | met |
+| dac_monotonic | 0 reversals | 0 (30 samples) | | | met |
+| linearity | at most 4% | 0.036 | no value | no value | open (needs the extracted filter) |
+| last_step | at most 1 code | not run in CI | | | open |
+| search_rate | 75 to 125 Hz | no model | | | open |
+| model_agreement | at most 5% | no model | | | open |
+| logic_bench | 0 failures | 0 | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | met |
+| logic_slack, logic_route | slack at least 0, 0 violations | no flow | | | open |
+| output_noise (stretch) | at most 100 uV | 53.6 | 50.9 | 71.6 | met |
+| calibration (stretch) | 85 to 115 Hz | no model | | | not run |
+
+The whole channel runs at about 1000 CPU seconds per simulated second while
+it detects 100 spikes/s (about 3100 time steps of 10 ms of CPU for each
+spike) and about 190 CPU seconds per simulated second when quiet, measured
+at typical on the channel bench. The CI run took 27.4 minutes of wall time
+and 100 CPU minutes on 8 cores; the channel bench (22 CPU minutes at
+typical) is its longest job.
 
 ## 3 Commands
 
