@@ -36,10 +36,10 @@ logic-synth:
 	yosys -l build/logic/synth.log -q -p '$(LOGIC_YOSYS)'
 
 logic-bench:
-	bash logic/run_bench.sh
+	bash logic/run_tb.sh rate_search_tb failures
 
 logic-reset:
-	bash logic/run_reset.sh
+	bash logic/run_tb.sh rate_search_reset_tb unknown_outputs
 
 # Hand run of the demonstration deck: fill in $ROOT and vdd, which
 # signoff supplies, and load the kit's OSDI models through its .spiceinit.
