@@ -34,8 +34,3 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
 
 -include mk/*.mk
-
-# Too long for CI: two whole-channel steps on the last-step template
-.PHONY: last-step
-last-step: netlists cosim cases
-	signoff sim benches/long.toml last_step --corner typical

@@ -85,7 +85,8 @@ uses the kit's sg13g2_dfrbp_1, which holds its state at the same steps.
 At ngspice's default abstol of 1 pA the filter's picoamp currents are not
 resolved, and channel runs stopped on 'timestep too small' at det edges and
 during the supply ramp. abstol = 1e-15 and chgtol = 1e-17, in the signoff
-configuration's spice options, let every bench run to its end.
+configuration's spice options, let every bench run to its end. Section 1.10
+later relaxed them to 1e-14 and 1e-15.
 
 1.7 Simulation cost of the DAC decoder
 --------------------------------------
@@ -95,6 +96,111 @@ channel's CPU time. The decoder is now an NMOS pass tree (the taps lie
 between 0.248 and 0.5 V, so the pass devices keep more than 0.58 V of Vgs),
 and the 61 units below tap 63, which only set the string current, are one
 resistor of the same width.
+
+1.8 Rate comparator loading vrate
+---------------------------------
+
+The first channel run read 70.5/s at typical with pulses of 42.5 uVs: the
+filter's mean rose only 0.66 times the mean of vpulse. The filter alone
+follows with a gain of 0.96, but the rate comparator's input gate (a 20u/20u
+PMOS pair) adds a gate-current conductance of about 0.35 nS at vrate, a
+third of the filter's Gm. The gate current scales with the gate's width
+rather than its area (a 2u/2u gate loads more than a 1u/25u one), so the
+comparator pair is now 1u/20u and the filter's pair 4u/50u. With ten short
+devices in series in the NMOS division for output resistance, the mean gain
+of the filter with its comparator is 0.937 in a 40 mV pulse-train run at
+typical (ideal 1.88 nA bias sinks).
+
+1.9 Code changes through the cosim bridge
+-----------------------------------------
+
+The first last_step run at slow_cold stopped on 'timestep too small' at
+1.38501 s, the instant at which the logic put out its end code (28 to 27).
+A 40 ms channel deck that changes the preset pins by hand (the code follows
+preset while the logic is idle) stopped in the same way on 28 to 27, 28 to
+30 and 27 to 26, at slow_cold and at typical, with gear and trap
+integration, with the tight and the present tolerances, and with a
+resistor of 10 to 1000 TOhm from every node to ground. The same code
+change from PWL sources through the kit buffers ran. Every failure fell on
+the instant at which the dac_bridge outputs began their 1 us ramps.
+
+Fix: the bridge outputs ramp over 10 us (benches/include/logic_cosim.spice).
+The kit buffers still give the decoder sharp edges, and the DAC settles
+within the plan's 10 us of the buffer edge. With it the same deck runs 28
+to 27 (between spikes and on a detected spike), 28 to 30 and 27 to 26 at
+slow_cold, and 28 to 27 and 28 to 30 at typical and fast_hot. These were
+hand runs of that deck outside signoff; the last_step bench at every
+corner is the standing check.
+
+1.10 Solver tolerances and the cost of a detected spike
+-------------------------------------------------------
+
+A 120 ms channel deck at typical (preset 12, the periodic 100/s template
+from 20 ms) took 396 CPU seconds at reltol 1e-4, abstol 1e-15 and chgtol
+1e-17, against 78 CPU seconds with the spikes held off. Each detected spike
+cost about 35 CPU seconds and 3000 accepted time steps, which puts the
+channel at about 3800 CPU seconds per simulated second while it detects
+100/s. The time steps gather at four edges: the rise of det and the
+flip-flop's set (about 600 steps), the fall of det (about 460), and the end
+of the pulse (about 1070), where the ramp comparator clears the flip-flop,
+the reset switch empties the ramp and the clear returns. Each is a slow
+comparator output crossing a buffer's threshold while the flip-flop's
+inputs sit near mid-supply.
+
+Fix, first step: chgtol 1e-15 and abstol 1e-14 in the configuration's spice
+options. On a 50 ms deck with three detected spikes this takes 2.1 to 2.2
+times less CPU at slow_cold, typical and fast_hot, and moves the pulse
+widths and the mean of vrate by less than 1e-5 relative. The channel bench
+at typical reads 92.5/s and 1.686 uA as with the tight settings (92.5/s and
+1.69 uA in the CI run of 2026-12-23), in 8.0 CPU minutes against 22. A
+looser setting does not serve: reltol 3e-4 or 1e-3 with chgtol 1e-15 stops
+on 'timestep too small' at slow_cold (during the supply ramp, or at the
+first pulse end), and chgtol 1e-14 at reltol 1e-4 turned the third pulse
+of the deck into a 0.21 ms one. A maximum step of 1 ms in place of 100 us
+saved another 12% and is not used. The remaining cost sits in the four
+edges above and is a matter for the pulse former and the comparators'
+buffers, not for the solver. The deck runs were hand runs outside signoff.
+
+1.11 Rate-path offset bench
+---------------------------
+
+The first rate_offset bench ramped the input through the trip twice, a
+coarse pair over 100 mV and a fine pair over 3 mV about the coarse trip,
+and 7 of its 30 samples gave no value. Three of those have offsets beyond
+the coarse span (-111.5, +81.5 and +61.0 mV). With the present solver
+tolerances a run that crosses the trip can also stop on 'timestep too
+small'. The bench now searches settled levels instead: a bisection on
+operating points finds the comparator's trip on vrate, and a secant search
+finds the DC state of the whole path with the comparator input 0.5 mV on
+either side of it, each run stopping before the comparator flips. Every one
+of the 30 samples gives a value, within 0.1 mV of the old bench where both
+measured, in about 20 CPU seconds a sample; a run with no trip within
+150 mV at the comparator or 300 mV at the input fails.
+
+The bench showed two properties of the present rate path. The comparator's
+input gates draw about 3.5 pA each, against the few picoamps that the
+filter's output can supply near balance, so vtref moves by up to 0.5 mV per
+mV of vrate near the trip. And in one sample of another seed (20008) the
+main filter holds vrate 32.7 mV above vtarget with its input 150 mV below
+it: with minimum-size division units a large mismatch can leave the filter
+unable to follow at all. Both go with the offset closure.
+
+1.12 Linearity bench at the corners
+-----------------------------------
+
+The first linearity bench started each run with an initial condition on
+the flip-flop's output. At fast_hot the operating point then left the
+flip-flop set, so a pulse fired before the first spike, and at slow_cold
+the run stopped on 'timestep too small' at 1.08 ms, where that first pulse
+ended. The bench now starts each run with the ramp node above its trip
+point, so that the operating point holds the flip-flop in reset, and keeps
+one XSPICE bridge (an adc_bridge on vdd): without an event-driven instance
+ngspice integrates the reset edge differently and still stops at
+slow_cold. With both, the bench printed 0.181% at slow_cold and 0.023% at
+fast_hot (`signoff sim signoff/godrate.toml linearity --corner slow_cold`,
+and fast_hot, with the tolerances of section 1.6, schematic), in 13 and 12
+CPU minutes. Section 3 gives the CI run's figures with the present
+tolerances.
 
 2. Unmet limits
 ===============
@@ -114,8 +220,8 @@ from schematics. Section 3 adds the figures of the CI run.
      - Best figure
      - Cause, attempts and next step
    * - rate_offset
-     - sigma 8.85 mV over 3 mismatch samples at typical
-       (`signoff sim ... rate_offset --samples 3`)
+     - sigma 30.5 mV over 30 samples at typical, every sample measured
+       (`signoff sim signoff/godrate.toml rate_offset`, section 1.11)
      - The 20:1 division is built from minimum-size units (0.15u/0.13u NMOS
        in series, 0.5u/20u PMOS) for the leakage reason of section 1.2, and
        the comparator pair is 1u/20u for the loading reason of section 1.8.
@@ -138,20 +244,6 @@ from schematics. Section 3 adds the figures of the CI run.
      - Not a row (the row is sigma, 2.35 mV over 30 samples, met). The
        first stage rests at 0.84 V while the first inverter trips at 0.50 V.
        Raising the inverter's trip point is the fix, not yet made.
-
-1.8 Rate comparator loading vrate
----------------------------------
-
-The first channel run read 70.5/s at typical with pulses of 42.5 uVs: the
-filter's mean rose only 0.66 times the mean of vpulse. The filter alone
-follows with a gain of 0.96, but the rate comparator's input gate (a 20u/20u
-PMOS pair) adds a gate-current conductance of about 0.35 nS at vrate, a
-third of the filter's Gm. The gate current scales with the gate's width
-rather than its area (a 2u/2u gate loads more than a 1u/25u one), so the
-comparator pair is now 1u/20u and the filter's pair 4u/50u. With ten short
-devices in series in the NMOS division for output resistance, the mean gain
-of the filter with its comparator is 0.937 in a 40 mV pulse-train run at
-typical (ideal 1.88 nA bias sinks).
 
 3. Figures of the CI run
 ========================

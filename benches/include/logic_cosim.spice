@@ -18,9 +18,12 @@ asearch [clk_d rstn_d start_d resume_d track_d ratehi_d p5_d p4_d p3_d p2_d p1_d
 +       [c5_d c4_d c3_d c2_d c1_d c0_d busy_d done_d] search
 .model search d_cosim(simulation="$ROOT/build/cosim/rate_search_cosim.so" delay=10u)
 
+* Ramp the bridge outputs over 10 us. With 1 us ramps a code change stops
+* the whole channel on 'timestep too small' at the bridge's output event in
+* most transitions; the buffers still give the decoder sharp edges.
 aout [c5_d c4_d c3_d c2_d c1_d c0_d busy_d done_d]
 +    [c5_a c4_a c3_a c2_a c1_a c0_a busy done] outbridge
-.model outbridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1u t_fall=1u)
+.model outbridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=10u t_fall=10u)
 
 * Code buffers towards the DAC decoder
 xb5 code5 c5_a vdd vss sg13g2_buf_1
