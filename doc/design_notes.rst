@@ -161,6 +161,18 @@ saved another 12% and is not used. The remaining cost sits in the four
 edges above and is a matter for the pulse former and the comparators'
 buffers, not for the solver. The deck runs were hand runs outside signoff.
 
+The pulse bench, which then had no event-driven instance, read a 0.21 ms
+pulse (8.4 uVs) at slow_cold with these tolerances in a CI run, against
+1.157 ms with the tight ones: the clear edge ends the pulse early, as in the
+linearity bench of section 1.12. The bench now keeps the same adc_bridge on
+vdd and reads 46.23, 39.975 and 62.75 uVs at slow_cold, typical and
+fast_hot (`signoff sim signoff/godrate.toml pulse`, schematic), against
+46.2, 39.98 and 62.8 with the tight tolerances. Every bench that holds the
+pulse former now has an event-driven instance: the logic's d_cosim in the
+channel, start-up and last-step benches, the bridge on vdd in the pulse
+and linearity benches. The clear edge's dependence on the integration is a
+fragility of the pulse former that its rework must remove.
+
 1.11 Rate-path offset bench
 ---------------------------
 
@@ -238,6 +250,11 @@ from schematics. Section 3 adds the figures of the CI run.
        leak 0.9 pA but the channel uses sg13_lv devices only; a reset switch
        held off below its source, and a ramp current taken from one bias
        unit and divided 10:1 in parallel PMOS units, are the next attempts.
+   * - last_step
+     - 2 codes at fast_hot (CI run of 2026-12-24)
+     - Follows the pulse area at fast_hot, and the centre code comes from
+       the ideal-block search, not the model. One attempt (the bench in CI
+       at every corner); the pulse area closure and the model come next.
    * - detection comparator mean offset
      - +5.2 mV at typical, +7.4 mV at fast_hot (detect_offset bench without
        mismatch)
@@ -248,8 +265,9 @@ from schematics. Section 3 adds the figures of the CI run.
 3. Figures of the CI run
 ========================
 
-The CI run on a clean clone (`.ci/run`, 2026-12-23, schematic netlists)
-gives the unmet figures below. The README's results table holds every row.
+The CI run on a clean clone (`.ci/run`, 2026-12-24, schematic netlists,
+before the pulse bench gained its bridge) gives the unmet figures below.
+The README's results table holds every row.
 
 .. list-table::
    :header-rows: 1
@@ -263,19 +281,20 @@ gives the unmet figures below. The README's results table holds every row.
      - Follows the pulse area at fast_hot; typical (92.5/s) and slow_cold
        (101.4/s) are met.
    * - pulse_area
-     - 46.2 uVs at slow_cold, 62.8 uVs at fast_hot
-     - See section 2; typical is 39.98 uVs.
+     - 62.7 uVs at fast_hot; 8.4 uVs at slow_cold
+     - See section 2. The slow_cold figure is the solver artefact of
+       section 1.10; the bench with its bridge reads 46.23 uVs there.
    * - rate_offset
-     - sigma 11.9 mV over 23 samples
-     - 7 of 30 samples trip outside the bench's fine sweep of 1.5 mV about
-       the coarse trip point and give no value; the bench's window must grow
-       with the offset closure.
-   * - linearity
-     - 0.036% at typical; no value at slow_cold and fast_hot
-     - slow_cold stops on 'timestep too small' at 1.1 ms; at fast_hot a pulse
-       fires before the first spike of the 200/s run. The row is judged on
-       the extracted filter, which is not drawn yet.
+     - sigma 30.5 mV over 30 samples
+     - Every sample gives a value (section 1.11); the offset closure is
+       open.
    * - last_step
-     - not run
-     - Two whole-channel steps of 1.4 s each took more than 30 CPU minutes a
-       run at typical; the bench runs as `make last-step`.
+     - 2 codes at fast_hot; 0 at slow_cold and typical
+     - The centre code (25 at fast_hot) comes from the ideal-block search
+       with the budgeted pulse area of +11%, while the channel's pulse
+       there is 57% long, so the step from 26 finds the rate high and
+       moves up. Each run took 951 to 1212 CPU seconds.
+
+The linearity row reads 0.034, 0.178 and 0.020% at typical, slow_cold and
+fast_hot in the same run, met on the schematic; the specification judges it
+with the extracted filter, which is not drawn yet.

@@ -53,8 +53,9 @@ so and stays open in signoff/pending.
      - serious
      - Fixed template with a shuffled 1 mV amplitude ladder; resume runs one
        refinement step from preset.
-     - last_step bench (open: its centre code comes from the ideal-block
-       search until the model exists).
+     - last_step bench, in CI at every corner (open: its centre code comes
+       from the ideal-block search until the model exists, and the step at
+       fast_hot ends 2 codes away while the pulse area is off there).
    * - R4
      - The channel bench never leaves code 0, where vth equals the input's
        rest level.
@@ -67,6 +68,9 @@ so and stays open in signoff/pending.
      - serious
      - The channel speed was measured first and the benches were budgeted
        from it; benches start from ramped supplies with the slow nodes set.
+       A detected spike was later measured at about 3000 time steps, and
+       looser charge and current tolerances halve its CPU time (design
+       notes, section 1.10), which brings the last-step bench into CI.
      - README (measured speed and CI time).
    * - R6
      - The nominal pulse is 1.005 ms before delays.

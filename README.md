@@ -28,29 +28,33 @@ the rate filter, so the rate comparator compares like with like
 
 ## 2 Results
 
-The table below gives every row of the specification with the figure of the
-first cut. Each figure comes from the CI run (`.ci/run`, which runs
-`signoff run signoff/godrate.toml`) on a clean clone on 2026-12-23, and every
-figure is from the schematic (no layout is extracted yet and no model
-exists). Rows marked open stand in signoff/pending with their reasons.
+The table below gives every row of the specification with its figure.
+Each figure comes from the CI run (`.ci/run`, which runs `signoff run` on
+signoff/godrate.toml and signoff/rate_filter.toml) on a clean clone on
+2026-12-24, and every figure is from the schematic: no layout is extracted
+yet and no model exists. The pulse figure at slow_cold comes from
+`signoff sim signoff/godrate.toml pulse` after that run, because the run's
+own figure (8.4 uVs) was a solver artefact that the bench no longer shows
+(doc/design_notes.rst, section 1.10). Rows marked open stand in
+signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | channel_rate_typical | 90 to 110 Hz | 92.5 | | | met |
 | channel_rate | 80 to 120 Hz | 92.5 | 101.4 | 137.8 | open |
-| supply_current | at most 6 uA | 1.69 | | | met |
+| supply_current | at most 6 uA | 1.686 | | | met |
 | pulse_area_typical | 39.6 to 40.4 uVs | 39.98 | | | met |
-| pulse_area | 34.4 to 45.5 uVs | 39.98 | 46.2 | 62.8 | open |
-| filter_tau | 12 to 30 ms | 20.8 | 28.8 | 13.8 | met |
+| pulse_area | 34.4 to 45.5 uVs | 39.98 | 46.23 | 62.7 | open |
+| filter_tau | 12 to 30 ms | 20.8 | 28.8 | 13.8 | met (schematic; the drawn filter's row is open) |
 | filter_stability | at least 60 deg | 92.6 | 91.4 | 97.7 | met |
 | startup | at most 500 ms | 195 | 274 | 119 | met |
-| rate_offset | sigma at most 0.4 mV | 11.9 (23 of 30 samples measured) | | | open |
-| detect_offset | sigma at most 5 mV | 2.31 (30 samples) | | | met |
+| rate_offset | sigma at most 0.4 mV | 30.5 (30 samples) | | | open |
+| detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | met |
 | dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | met |
 | dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | met |
-| linearity | at most 4% | 0.036 | no value | no value | open (needs the extracted filter) |
-| last_step | at most 1 code | not run in CI | | | open |
+| linearity | at most 4% | 0.034 | 0.178 | 0.020 | met on the schematic filter; the extracted filter is open |
+| last_step | at most 1 code | 0 | 0 | 2 | open (centre code from the ideal-block search) |
 | search_rate | 75 to 125 Hz | no model | | | open |
 | model_agreement | at most 5% | no model | | | open |
 | logic_bench | 0 failures | 0 | | | met |
@@ -59,12 +63,17 @@ exists). Rows marked open stand in signoff/pending with their reasons.
 | output_noise (stretch) | at most 100 uV | 53.6 | 50.9 | 71.6 | met |
 | calibration (stretch) | 85 to 115 Hz | no model | | | not run |
 
-The whole channel runs at about 1000 CPU seconds per simulated second while
-it detects 100 spikes/s (about 3100 time steps of 10 ms of CPU for each
-spike) and about 190 CPU seconds per simulated second when quiet, measured
-at typical on the channel bench. The CI run took 27.4 minutes of wall time
-and 100 CPU minutes on 8 cores; the channel bench (22 CPU minutes at
-typical) is its longest job.
+Each detected spike costs the whole channel about 3000 time steps at the
+tight solver tolerances (35 CPU seconds at typical, about 3800 CPU seconds
+per simulated second at 100/s), measured in hand runs of a shortened
+channel deck. With the configuration's present tolerances (chgtol 1e-15,
+abstol 1e-14) it costs about half as much: the channel bench, 0.15 s quiet
+and 0.35 s at 100/s, took 8.0 CPU minutes at typical against 22, with the
+same rate and supply current. Each last-step run, 1.39 s of the whole
+channel with 0.78 s of spikes, took 951 to 1212 CPU seconds in the CI run.
+The CI run took 31 minutes of wall time and 177 CPU minutes on 8 cores;
+the six last-step runs are its longest jobs. doc/design_notes.rst,
+section 1.10, says where the time steps go.
 
 ## 3 Commands
 
@@ -100,5 +109,5 @@ yet.
 | benches/ | ngspice benches, one for each transistor row |
 | godrate/ | Recordings, measurements, search model and search study (Python) |
 | tests/ | pytest cases; faults planted by signoff |
-| signoff/ | Locked limits, the configuration and the pending list |
+| signoff/ | Locked limits, the channel and drawn-filter configurations, the pending list |
 | doc/ | Design notes, review record and search study |
