@@ -265,9 +265,8 @@ from schematics. Section 3 adds the figures of the CI run.
 3. Figures of the CI run
 ========================
 
-The CI run on a clean clone (`.ci/run`, 2026-12-24, schematic netlists,
-before the pulse bench gained its bridge) gives the unmet figures below.
-The README's results table holds every row.
+The CI run on a clean clone (`.ci/run`, 2026-12-24, schematic netlists)
+gives the unmet figures below. The README's results table holds every row.
 
 .. list-table::
    :header-rows: 1
@@ -281,9 +280,10 @@ The README's results table holds every row.
      - Follows the pulse area at fast_hot; typical (92.5/s) and slow_cold
        (101.4/s) are met.
    * - pulse_area
-     - 62.7 uVs at fast_hot; 8.4 uVs at slow_cold
-     - See section 2. The slow_cold figure is the solver artefact of
-       section 1.10; the bench with its bridge reads 46.23 uVs there.
+     - 46.23 uVs at slow_cold, 62.75 uVs at fast_hot
+     - See section 2; typical is 39.98 uVs. An earlier CI run the same day,
+       before the pulse bench gained its bridge, read 8.4 uVs at slow_cold
+       (section 1.10).
    * - rate_offset
      - sigma 30.5 mV over 30 samples
      - Every sample gives a value (section 1.11); the offset closure is
@@ -293,7 +293,7 @@ The README's results table holds every row.
      - The centre code (25 at fast_hot) comes from the ideal-block search
        with the budgeted pulse area of +11%, while the channel's pulse
        there is 57% long, so the step from 26 finds the rate high and
-       moves up. Each run took 951 to 1212 CPU seconds.
+       moves up. Each run took 872 to 1107 CPU seconds.
 
 The linearity row reads 0.034, 0.178 and 0.020% at typical, slow_cold and
 fast_hot in the same run, met on the schematic; the specification judges it

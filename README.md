@@ -32,11 +32,8 @@ The table below gives every row of the specification with its figure.
 Each figure comes from the CI run (`.ci/run`, which runs `signoff run` on
 signoff/godrate.toml and signoff/rate_filter.toml) on a clean clone on
 2026-12-24, and every figure is from the schematic: no layout is extracted
-yet and no model exists. The pulse figure at slow_cold comes from
-`signoff sim signoff/godrate.toml pulse` after that run, because the run's
-own figure (8.4 uVs) was a solver artefact that the bench no longer shows
-(doc/design_notes.rst, section 1.10). Rows marked open stand in
-signoff/pending with their reasons.
+yet and no model exists. Rows marked open stand in signoff/pending with
+their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -70,8 +67,8 @@ channel deck. With the configuration's present tolerances (chgtol 1e-15,
 abstol 1e-14) it costs about half as much: the channel bench, 0.15 s quiet
 and 0.35 s at 100/s, took 8.0 CPU minutes at typical against 22, with the
 same rate and supply current. Each last-step run, 1.39 s of the whole
-channel with 0.78 s of spikes, took 951 to 1212 CPU seconds in the CI run.
-The CI run took 31 minutes of wall time and 177 CPU minutes on 8 cores;
+channel with 0.78 s of spikes, took 872 to 1107 CPU seconds in the CI run.
+The CI run took 28 minutes of wall time and 164 CPU minutes on 8 cores;
 the six last-step runs are its longest jobs. doc/design_notes.rst,
 section 1.10, says where the time steps go.
 
