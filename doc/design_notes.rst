@@ -117,20 +117,22 @@ typical (ideal 1.88 nA bias sinks).
 The first last_step run at slow_cold stopped on 'timestep too small' at
 1.38501 s, the instant at which the logic put out its end code (28 to 27).
 A 40 ms channel deck that changes the preset pins by hand (the code follows
-preset while the logic is idle) stopped in the same way on 28 to 27, 28 to
-30 and 27 to 26, at slow_cold and at typical, with gear and trap
-integration, with the tight and the present tolerances, and with a
-resistor of 10 to 1000 TOhm from every node to ground. The same code
-change from PWL sources through the kit buffers ran. Every failure fell on
-the instant at which the dac_bridge outputs began their 1 us ramps.
+preset while the logic is idle) stopped in the same way at slow_cold on 28
+to 27, 28 to 30, 28 to 31, 28 to 24 (on a detected spike) and 27 to 26, and
+at typical on 28 to 27 on a detected spike; 28 to 29 at slow_cold and 28 to
+27 between spikes at typical ran. The change of 28 to 27 on a spike at
+slow_cold also stopped with the tight tolerances, with trap integration and
+with a resistor of 10 or 1000 TOhm from every node to ground, and 27 to 26
+with trap integration. The same change of 27 to 26 from PWL sources through
+the kit buffers ran. Every failure fell on the instant at which the
+dac_bridge outputs began their 1 us ramps.
 
 Fix: the bridge outputs ramp over 10 us (benches/include/logic_cosim.spice).
-The kit buffers still give the decoder sharp edges, and the DAC settles
-within the plan's 10 us of the buffer edge. With it the same deck runs 28
-to 27 (between spikes and on a detected spike), 28 to 30 and 27 to 26 at
-slow_cold, and 28 to 27 and 28 to 30 at typical and fast_hot. These were
-hand runs of that deck outside signoff; the last_step bench at every
-corner is the standing check.
+The kit buffers still give the decoder sharp edges. With it the same deck
+runs 28 to 27 (between spikes and on a detected spike), 28 to 30 and 27 to
+26 at slow_cold, 28 to 27 at typical, and 28 to 27 and 28 to 30 at
+fast_hot. These were hand runs of that deck outside signoff; the last_step
+bench at every corner is the standing check.
 
 1.10 Solver tolerances and the cost of a detected spike
 -------------------------------------------------------
