@@ -118,9 +118,10 @@ The first last_step run at slow_cold stopped on 'timestep too small' at
 1.38501 s, the instant at which the logic put out its end code (28 to 27).
 A 40 ms channel deck that changes the preset pins by hand (the code follows
 preset while the logic is idle) stopped in the same way at slow_cold on 28
-to 27, 28 to 30, 28 to 31, 28 to 24 (on a detected spike) and 27 to 26, and
-at typical on 28 to 27 on a detected spike; 28 to 29 at slow_cold and 28 to
-27 between spikes at typical ran. The change of 28 to 27 on a spike at
+to 27, 28 to 30 and 27 to 26, on 28 to 31 and 28 to 24 on a detected spike,
+and at typical on 28 to 27 on a detected spike; 28 to 29 on a spike and 28
+to 24 between spikes at slow_cold, and 28 to 27 between spikes at typical,
+ran. The change of 28 to 27 on a spike at
 slow_cold also stopped with the tight tolerances, with trap integration and
 with a resistor of 10 or 1000 TOhm from every node to ground, and 27 to 26
 with trap integration. The same change of 27 to 26 from PWL sources through
