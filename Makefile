@@ -18,7 +18,9 @@ all: netlists cosim cases
 channel: netlists cosim cases
 	signoff sim signoff/godrate.toml channel --corner typical
 
+# Install what the tests import, then run them
 test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists cosim cases

@@ -35,10 +35,12 @@ class RateSearch:
     done begins another search.  The beginning edge raises busy, clears done
     and puts the first code on code.
 
-    A step runs on the code put out on its beginning edge E.  Edges E+1 to
-    E+10 wait, edges E+11 to E+74 each sample rate_hi, and edge E+74 decides
-    (high when more than 32 of the 64 samples were high) and puts the next
-    step's code out, so E+74 is also the beginning edge of the next step.
+    rate_hi passes one register, loaded on every edge and cleared by
+    reset, before it is counted.  A step runs on the code put out on its
+    beginning edge E.  The register takes the 64 samples on edges E+10 to
+    E+73, edges E+11 to E+74 count them, and edge E+74 decides (high when
+    more than 32 of the 64 samples were high) and puts the next step's code
+    out, so E+74 is also the beginning edge of the next step.
     The edge that decides the last step puts the final code out, clears busy
     and raises done.  A full search is 38 steps and holds busy for 2812
     edges; a resume or a tracking step holds it for 74.
@@ -79,6 +81,7 @@ class RateSearch:
         self.refined = 0
         self.total = 0
         self.decisions = []
+        self.rate_hi_q = 0
 
     @property
     def outputs(self):
@@ -92,6 +95,9 @@ class RateSearch:
         if not rst_n:
             self.reset()
             return self.outputs
+
+        sample = self.rate_hi_q
+        self.rate_hi_q = 1 if rate_hi else 0
 
         locked = self.lockout > 0
         if locked:
@@ -112,7 +118,7 @@ class RateSearch:
 
         self.phase += 1
         if self.phase > WAIT_CLOCKS:
-            self.count += 1 if rate_hi else 0
+            self.count += sample
         if self.phase == STEP_CLOCKS:
             high = self.count > MAJORITY
             self.decisions.append(high)

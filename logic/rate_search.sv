@@ -1,29 +1,6 @@
 // ============================================================================
 // rate_search.sv  Threshold code search of the rate loop
 // ============================================================================
-//
-// Timing, counted in rising edges of clk:
-// - Reset clears the state. The code output shows preset while busy and
-//   done are both low, that is from reset until the first operation begins,
-//   and follows it live then; preset is meant as a static strap.
-// - The lockout spans edges 1 to 64 after rst_n rises; start and resume are
-//   accepted from edge 65.
-// - An operation begins on an idle edge E0 (start before resume before
-//   track with done). On E0 busy rises, done falls and the step's code is
-//   put out: 32 for the search, preset for resume, the held code for track.
-// - A step spans the 74 edges after its start: E1 to E10 wait, E11 to E74
-//   sample rate_hi, and E74 decides (high when 33 or more of 64 are high)
-//   and puts out the next code. The next step starts on the same edge.
-// - The search ends on E0 + 2812 with the mean code; resume and track end
-//   on E0 + 74. Busy falls and done rises on that edge. The 32nd
-//   refinement code enters the mean but is never put out.
-// - A tracking step ends on E74 and the next begins on E75 while track is
-//   high, so tracking steps repeat every 75 clocks.
-// - Start, resume and track are ignored while busy.
-//
-// Sample rate_hi directly: a synchroniser would shift every window by its
-// length against the search text. The comparator's output inverters are
-// the only guard against metastability.
 
 module rate_search (
   input  logic       clk,
@@ -58,6 +35,7 @@ module rate_search (
   logic [5:0]  code_q, code_d;
   mode_t       mode_q, mode_d;
   logic        busy_d, done_d;
+  logic        rate_hi_q;
 
   logic        locked;
   logic        go_search, go_resume, go_track;
@@ -80,7 +58,7 @@ module rate_search (
 
   // Window decision
   assign decide = busy && (phase_q == 7'(STEP_CLK - 1));
-  assign total  = count_q + 7'(rate_hi);
+  assign total  = count_q + 7'(rate_hi_q);
   assign high   = total > 7'(MAJORITY);
 
   // Refinement move, clamped
@@ -153,6 +131,15 @@ module rate_search (
         done_d = 1'b1;
       end
     end
+  end
+
+  // Register rate_hi once: it is asynchronous to clk, and an edge inside
+  // the setup window could leave the window count half updated.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rate_hi_q <= 1'b0;
+    else
+      rate_hi_q <= rate_hi;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -12,7 +12,7 @@ CASES := $(CASE_DIR)/periodic_100.spice \
          $(LINEARITY_RATES:%=$(CASE_DIR)/periodic_%.spice) \
          $(CASE_DIR)/last_step.spice $(CASE_DIR)/last_step_search.spice
 
-.PHONY: cases python-test study
+.PHONY: cases study
 
 # ----------------------------------------------------------------------------
 # Recordings for the benches
@@ -37,9 +37,6 @@ $(CASE_DIR)/last_step_search.spice: godrate/recording.py
 # ----------------------------------------------------------------------------
 # Tests and study
 # ----------------------------------------------------------------------------
-
-python-test:
-	$(PYTHON) -m pytest -q tests
 
 study: $(STUDY_DIR)/study.txt
 

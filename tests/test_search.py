@@ -94,23 +94,36 @@ def test_rounded_mean_rounds_half_up():
     assert model.code == 2
 
 
+def first_decision(high_edges):
+    """Bit 5's decision with rate_hi high on the given edges after E0."""
+    model = RateSearch(refinement_steps=0)
+    for _ in range(64):
+        model.clock()
+    edges = []
+
+    def comparator(model):
+        edge = len(edges)
+        edges.append(edge)
+        return 0 if model.decisions else int(edge in high_edges)
+
+    run_until_done(model, comparator)
+    return model.decisions[0]
+
+
 def test_majority_needs_33_of_64_samples():
-    for high_samples, kept in [(32, 0), (33, 32)]:
-        model = RateSearch(refinement_steps=0)
-        for _ in range(64):
-            model.clock()
-        edges = []
+    # edge 0 begins; 1 to 9 wait; the register samples 10 to 73
+    wait = set(range(1, 10))
+    assert not first_decision(wait | set(range(10, 42)))
+    assert first_decision(wait | set(range(10, 43)))
 
-        def comparator(model):
-            edge = len(edges)
-            edges.append(edge)
-            # edge 0 begins; 1 to 10 wait; 11 to 74 sample
-            if model.decisions:
-                return 0
-            return 1 if 1 <= edge <= 10 or 11 <= edge < 11 + high_samples else 0
 
-        run_until_done(model, comparator)
-        assert model.code == kept
+def test_window_is_edges_10_to_73():
+    # 32 samples inside, then one edge at either end of the window
+    inside = set(range(20, 52))
+    assert first_decision(inside | {10})
+    assert first_decision(inside | {73})
+    assert not first_decision(inside | {9})
+    assert not first_decision(inside | {74})
 
 
 @pytest.mark.parametrize("preset, target, final", [(20, 30, 21), (20, 10, 19),

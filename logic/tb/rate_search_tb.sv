@@ -76,7 +76,7 @@ module rate_search_tb;
   localparam int M_SEARCH = 0, M_RESUME = 1, M_TRACK = 2;
 
   int r_lock, r_phase, r_count, r_step, r_sum, r_code, r_kept, r_mode;
-  bit r_busy, r_done;
+  bit r_busy, r_done, r_hi_q;
 
   task automatic r_begin(input int mode, input int first_code);
     r_mode  = mode;
@@ -96,14 +96,17 @@ module rate_search_tb;
   endfunction
 
   always @(posedge clk or negedge rst_n) begin
-    bit unlocked, high;
+    bit unlocked, high, sample;
     int bitn;
     if (!rst_n) begin
+      r_hi_q = 0;
       r_lock = LOCK_CLK;
       r_busy = 0;
       r_done = 0;
       r_code = 0;
     end else begin
+      sample = r_hi_q;
+      r_hi_q = rate_hi;
       unlocked = (r_lock == 0);
       if (r_lock > 0) r_lock--;
       if (!r_busy) begin
@@ -111,7 +114,7 @@ module rate_search_tb;
         else if (resume && unlocked) r_begin(M_RESUME, int'(preset));
         else if (track && r_done) r_begin(M_TRACK, r_code);
       end else begin
-        if (r_phase >= 10) r_count += int'(rate_hi);
+        if (r_phase >= 10) r_count += int'(sample);
         r_phase++;
         if (r_phase == STEP_CLK) begin
           high    = r_count > 32;
@@ -216,15 +219,40 @@ module rate_search_tb;
   endtask
 
   // One resume step with rate_hi high on edges first..last after E0, and
-  // on edge 74 too when last_edge is set
-  task automatic forced_step(input int first, input int last, input bit last_edge);
+  // on one more edge when extra is nonzero
+  task automatic forced_step(input int first, input int last, input int extra);
     forced = 1;
     resume = 1;
     rate_hi = 0;
     clocks(1);
     resume = 0;
     for (int k = 1; k <= STEP_CLK; k++) begin
-      rate_hi = (k >= first && k <= last) || (last_edge && k == STEP_CLK);
+      rate_hi = (k >= first && k <= last) || (k == extra);
+      clocks(1);
+    end
+    rate_hi = 0;
+    forced = 0;
+  endtask
+
+  // One resume step with rate_hi high on edges first..last after E0, and
+  // set to level 1 ns before (skew -1) or 1 ns after (skew +1) edge k
+  task automatic skewed_step(input int first, input int last, input int k,
+                             input int skew, input bit level);
+    forced = 1;
+    resume = 1;
+    rate_hi = 0;
+    clocks(1);
+    resume = 0;
+    for (int e = 1; e <= STEP_CLK; e++) begin
+      rate_hi = (e >= first && e <= last);
+      if (e == k && skew < 0) begin
+        #(PERIOD_US / 2.0 - 0.001);
+        rate_hi = level;
+      end else if (e == k) begin
+        @(posedge clk);
+        #0.001;
+        rate_hi = level;
+      end
       clocks(1);
     end
     rate_hi = 0;
@@ -343,26 +371,47 @@ module rate_search_tb;
     end_case();
 
     // ------------------------------------------------------------------
-    // Samples are taken on edges 11 to 74 after the begin edge
+    // The rate_hi register samples on edges 10 to 73 after the begin edge
     begin_case("window_wait_and_32");
     do_reset(6'd20);
     wait_lockout();
-    forced_step(1, 42, 0);
+    forced_step(1, 41, 74);
     check(busy === 1'b0 && code === 6'd19, $sformatf("code %0d, expected 19", code));
     end_case();
 
     begin_case("window_ends_and_33");
     do_reset(6'd20);
     wait_lockout();
-    forced_step(11, 42, 1);
+    forced_step(10, 41, 73);
     check(busy === 1'b0 && code === 6'd21, $sformatf("code %0d, expected 21", code));
     end_case();
 
     begin_case("window_33_early");
     do_reset(6'd20);
     wait_lockout();
-    forced_step(11, 43, 0);
+    forced_step(10, 42, 0);
     check(busy === 1'b0 && code === 6'd21, $sformatf("code %0d, expected 21", code));
+    end_case();
+
+    // rate_hi moves 1 ns either side of the window's first and last
+    // sampling edges: a change before an edge is in that edge's sample
+    begin_case("rate_hi_across_edge");
+    do_reset(6'd20);
+    wait_lockout();
+    skewed_step(10, 41, 73, -1, 1'b1);
+    check(code === 6'd21, $sformatf("rise before edge 73: code %0d, expected 21", code));
+    do_reset(6'd20);
+    wait_lockout();
+    skewed_step(10, 41, 73, 1, 1'b1);
+    check(code === 6'd19, $sformatf("rise after edge 73: code %0d, expected 19", code));
+    do_reset(6'd20);
+    wait_lockout();
+    skewed_step(5, 42, 10, -1, 1'b0);
+    check(code === 6'd19, $sformatf("fall before edge 10: code %0d, expected 19", code));
+    do_reset(6'd20);
+    wait_lockout();
+    skewed_step(5, 42, 10, 1, 1'b0);
+    check(code === 6'd21, $sformatf("fall after edge 10: code %0d, expected 21", code));
     end_case();
 
     // ------------------------------------------------------------------
