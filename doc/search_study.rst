@@ -20,7 +20,8 @@ ideal-block Python model (godrate.study) and was made by the command
 
    make study      # python3 -m godrate.study --recordings 300 --out build/study
 
-which took 203 s of CPU time on one core and wrote ``build/study/study.txt``
+which took 151 s of CPU time on one core (run of 2026-12-24, after the
+logic's rate_hi register was added) and wrote ``build/study/study.txt``
 and the per-recording results in ``build/study/results.csv``.
 
 Each detection of a downward crossing of vth = vmid - 4 mV x code fires an
@@ -61,15 +62,17 @@ The blocks of the model take the values in the table below.
      - vtarget (4 mV) less the trip-point shift
    * - Search logic
      - Clock, step
-     - 100 Hz, 10 clocks of wait and 64 samples, high above 32
+     - 100 Hz, 64 samples through the rate_hi register after 9 clocks of
+       wait, high above 32
 
 The area factors follow cap_cmim at each corner. A smaller capacitor
 shortens the pulse at fast_hot, so fast_hot calibrates high and slow_cold
 calibrates low. The filter output is computed exactly at every clock edge
 for every code, as if that code had been held since the recording began.
 The search then reads the table at the code that it holds. This ignores the
-filter's memory of the previous code, which has decayed by exp(-5), or to
-0.7% of the step, when the 10 clocks of wait end.
+filter's memory of the previous code, which has decayed by exp(-4.5), or
+to 1.1% of the step, when the first sample is taken 9 clocks after a code
+change.
 
 3 Recordings and timeline
 =========================
@@ -154,45 +157,45 @@ one of 20 recordings lands outside 25%, computed from the share outside 25%.
      - One of 20 outside 25%
      - Range
    * - 0
-     - 105.0/s
-     - 9.99%
-     - 26.0%
-     - 1.7%
-     - 28.5%
-     - 77.0 to 127.1/s
+     - 105.1/s
+     - 10.29%
+     - 26.7%
+     - 2.3%
+     - 37.6%
+     - 69.0 to 133.9/s
    * - 8
-     - 100.6/s
-     - 5.87%
+     - 100.4/s
+     - 5.89%
      - 1.3%
      - 0
      - 0
      - 84.8 to 116.2/s
    * - 16
-     - 100.7/s
-     - 4.96%
-     - 0.7%
+     - 100.6/s
+     - 5.02%
+     - 0.3%
      - 0
      - 0
      - 86.5 to 117.3/s
    * - 32
-     - 100.7/s
-     - 4.33%
-     - 0
-     - 0
-     - 0
-     - 85.3 to 110.3/s
-   * - 64
      - 100.6/s
-     - 4.22%
+     - 4.26%
      - 0
      - 0
      - 0
      - 91.5 to 110.3/s
+   * - 64
+     - 100.6/s
+     - 4.32%
+     - 0
+     - 0
+     - 0
+     - 90.2 to 110.3/s
 
-With 32 steps the sigma is 4.33%, of which 2.2% is the counting of the
-fresh stretch. The remainder in quadrature, about 3.7%, comes from the
-search and from the final code being an integer. Beyond 32 steps the sigma
-falls only to 4.22%, and the study does not separate the remaining terms.
+With 32 steps the sigma is 4.26%, of which 2.2% is the counting of the
+fresh stretch. The remainder in quadrature, about 3.6%, comes from the
+search and from the final code being an integer. With 64 steps the sigma
+is 4.32%, no lower, and the study does not separate the remaining terms.
 
 4.3 Corners
 -----------
@@ -213,39 +216,39 @@ last row repeats the typical corner without the shift.
      - Range
    * - slow_cold
      - 3.854 mV
-     - 91.9/s
-     - 4.58%
-     - 3.7%
+     - 92.1/s
+     - 4.69%
+     - 3.0%
      - 0
      - 80.8 to 103.5/s
    * - typical
      - 3.854 mV
-     - 100.7/s
-     - 4.33%
+     - 100.6/s
+     - 4.26%
      - 0
      - 0
-     - 85.3 to 110.3/s
+     - 91.5 to 110.3/s
    * - fast_hot
      - 3.854 mV
-     - 111.6/s
-     - 3.64%
-     - 16.7%
+     - 111.4/s
+     - 3.74%
+     - 15.7%
      - 0
      - 100.2 to 123.8/s
    * - typical, no shift
      - 4.000 mV
      - 104.5/s
-     - 3.81%
-     - 0.7%
+     - 3.80%
+     - 1.0%
      - 0
-     - 92.9 to 115.5/s
+     - 92.9 to 117.3/s
 
 No recording of 300 lands outside 25% at any corner, and the highest rate,
 123.8/s at fast_hot, stays inside the specification's limit of 75 to
 125/s for the search. The specification's stretch band of 85 to 115/s is
-missed by 16.7% of the recordings at fast_hot and 3.7% at slow_cold, which
+missed by 15.7% of the recordings at fast_hot and 3.0% at slow_cold, which
 is the pulse-area term. Without the shift, typical settles at 104.5/s,
-3.8% above the shifted result.
+3.9% above the shifted result.
 
 5 Limits of the study
 =====================
