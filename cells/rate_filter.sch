@@ -201,12 +201,3 @@ C {lab_pin.sym} 2080 1030 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2600 1000 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 970 0 1 {name=l135 lab=vrate}
 C {lab_pin.sym} 2600 1030 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l137 lab=vpulse}
-C {lab_pin.sym} 0 1230 0 1 {name=l138 lab=vss}
-T {estimated wire loads} -60 1110 0 0 0.3 0.3 {layer=4}
-T {vpulse route} 90 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l139 lab=vrate}
-C {lab_pin.sym} 520 1230 0 1 {name=l140 lab=vss}
-T {vrate route to the comparator} 610 1160 0 0 0.2 0.2 {}

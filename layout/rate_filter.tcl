@@ -1,0 +1,453 @@
+# ============================================================================
+# rate_filter.tcl  Rate filter core drawn with the kit's generators
+# ============================================================================
+#
+# Batch Magic script (make layout). Writes the GDS named by $env(OUT).
+# Devices come from sg13g2::sg13_lv_*mos and sg13g2::cap_cmim; the script
+# places them in rows and wires them on fixed layers:
+#   Metal1/2  inside the generated devices; gate and tap stubs
+#   Metal3    vertical stubs: drain and source up, gate down
+#   Metal4    horizontal tracks, one a net in each zone between rows
+#   Metal5    vertical risers that join a net's tracks; capacitor bottom
+#   TopMetal1 capacitor top plates and their strap to the vrate riser
+
+# ----------------------------------------------------------------------------
+# Sizes: instance type finger-w l nf drain gate source (um)
+# ----------------------------------------------------------------------------
+# Each schematic device is split into units of one finger or a few; units
+# of one device are in parallel, and LVS merges them. D, G and S = vdd on a
+# PMOS (vss on an NMOS) make a dummy.
+
+set unit_p_mirror  {1   20}
+set unit_p_div     {0.5 20}
+set unit_n_pair    {2   50}
+set unit_n_bump    {4   50}
+set unit_n_small   {0.15 0.13}
+set cap_side       57.7
+set cap_count      4
+
+set devs [dict create]
+proc dev {name type wl nf d g s} {
+    global devs
+    dict set devs $name [list $type [lindex $wl 0] [lindex $wl 1] $nf $d $g $s]
+}
+
+# Tail mirror: ib diode MPB (10 units) and MPT (9 units), interleaved
+for {set i 0} {$i < 10} {incr i} {dev MPB$i p $unit_p_mirror 1 ib ib vdd}
+for {set i 0} {$i < 9}  {incr i} {dev MPT$i p $unit_p_mirror 1 nt ib vdd}
+dev MNT n $unit_n_small 1 nt nt vss
+dev MTL n $unit_n_small 1 cs nt vss
+
+# Input pair and bump devices, two units each (2x2 common centroid)
+foreach u {a b} {
+    dev M1$u  n $unit_n_pair 1 d1  vpulse cs
+    dev M2$u  n $unit_n_pair 1 d2  vrate  cs
+    dev MB1$u n $unit_n_bump 1 xb  vpulse cs
+    dev MB2$u n $unit_n_bump 1 vdd vrate  xb
+}
+
+# Division 1 (20:1 into vrate) and division 2 (1:1 into the NMOS stack)
+for {set i 0} {$i < 20} {incr i} {
+    dev MP1D$i p $unit_p_div 1 d1 d1 vdd
+    dev MP2D$i p $unit_p_div 1 d2 d2 vdd
+    dev MP2O$i p $unit_p_div 1 n2 d2 vdd
+}
+dev MP1O p $unit_p_div 1 vrate d1 vdd
+
+# NMOS 1:20 stack: ten diode sections of 20 single-finger units (a 0.15 um
+# finger is drawn alone, see the strip metal below), ten output devices
+for {set i 0} {$i < 10} {incr i} {
+    set dd [expr {$i == 0 ? "n2" : "q[expr {$i - 1}]"}]
+    set ds [expr {$i == 9 ? "vss" : "q$i"}]
+    set od [expr {$i == 0 ? "vrate" : "s[expr {$i - 1}]"}]
+    set os [expr {$i == 9 ? "vss" : "s$i"}]
+    for {set f 0} {$f < 20} {incr f} {dev MN2D${i}_$f n $unit_n_small 1 $dd n2 $ds}
+    dev MN2O$i n $unit_n_small 1 $od n2 $os
+}
+
+# Dummies at the ends of matched rows
+foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    dev DP$k p $unit_p_div 1 vdd vdd vdd
+}
+foreach k {0 1 2 3} {dev DM$k p $unit_p_mirror 1 vdd vdd vdd}
+
+# ----------------------------------------------------------------------------
+# Floorplan: rows from the bottom, units left to right
+# ----------------------------------------------------------------------------
+# Pair rows form a 2x2 common centroid (M1 and M2 on the diagonals, the
+# bump devices at the ends). Division rows interleave diode and output
+# units in a checkerboard with a dummy at each end.
+
+set stack_a [list]
+set stack_b [list]
+for {set i 0} {$i < 10} {incr i} {
+    for {set f 0} {$f < 20} {incr f} {
+        lappend [expr {$i < 5 ? "stack_a" : "stack_b"}] MN2D${i}_$f
+    }
+}
+set rows [list \
+    [list n $stack_a] \
+    [list n [concat $stack_b {MNT MTL MN2O0 MN2O1 MN2O2 MN2O3 MN2O4 MN2O5 MN2O6 MN2O7 MN2O8 MN2O9}]] \
+    {n {MB1a M1a M2a MB2a}} \
+    {n {MB2b M2b M1b MB1b}} \
+    {p {DM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 DM1}} \
+    {p {DM2 MPT5 MPB5 MPT6 MPB6 MPB7 MPT7 MPB8 MPT8 MPB9 DM3}} \
+    {p {DP0 MP1D0 MP1D1 MP1D2 MP1D3 MP1D4 MP1D5 MP1D6 MP1D7 MP1D8 MP1D9 DP1}} \
+    {p {DP2 MP1D10 MP1D11 MP1D12 MP1D13 MP1D14 MP1O MP1D15 MP1D16 MP1D17 MP1D18 MP1D19 DP3}} \
+    {p {DP4 MP2D0 MP2O0 MP2D1 MP2O1 MP2D2 MP2O2 MP2D3 MP2O3 MP2D4 MP2O4 DP5}} \
+    {p {DP6 MP2O5 MP2D5 MP2O6 MP2D6 MP2O7 MP2D7 MP2O8 MP2D8 MP2O9 MP2D9 DP7}} \
+    {p {DP8 MP2D10 MP2O10 MP2D11 MP2O11 MP2D12 MP2O12 MP2D13 MP2O13 MP2D14 MP2O14 DP9}} \
+    {p {DP10 MP2O15 MP2D15 MP2O16 MP2D16 MP2O17 MP2D17 MP2O18 MP2D18 MP2O19 MP2D19 DP11}} \
+]
+
+set ports {vdd vss vpulse ib vrate}
+
+# ----------------------------------------------------------------------------
+# Drawing rules of this script (um)
+# ----------------------------------------------------------------------------
+
+set dev_gap   0.6     ;# between unit boxes in a row
+set trk_w     0.3     ;# Metal4 track
+set trk_pitch 0.7
+set stub_w    0.2     ;# Metal3 stub
+set via_w     0.2     ;# Magic via areas hold the cut and its 5 nm enclosure
+set pad_w     0.4     ;# stacked-via pads, above the metal minimum area
+set zone_gap  0.8     ;# zone edge to device or tap
+set gate_drop 0.9     ;# gate strip to gate pad
+set tap_h     0.3     ;# tap contact height
+set strip_m2_h 0.8    ;# drain/source Metal2, above the 0.144 um2 minimum
+set riser_w   0.3
+set riser_pitch 1.0
+set riser_gap 3.0     ;# device area to first riser
+set cap_gap   3.0
+set strap_w   5.0     ;# capacitor plate straps, under the 30 um slot width
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc snap {v} {return [expr {round($v / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc vbox {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Stacked vias from layer a to layer b (1 = Metal1 .. 5 = Metal5) at x y
+proc via_stack {x y a b} {
+    global pad_w via_w
+    for {set m $a} {$m <= $b} {incr m} {vbox metal$m $x $y $pad_w $pad_w}
+    for {set m $a} {$m < $b} {incr m} {vbox via$m $x $y $via_w $via_w}
+}
+
+# Generated cell for one unit, cached by its parameters
+set cells [dict create]
+proc unit_cell {type w l nf} {
+    global cells
+    set key "$type $w $l $nf"
+    if {![dict exists $cells $key]} {
+        set gen [expr {$type eq "p" ? "sg13g2::sg13_lv_pmos" : "sg13g2::sg13_lv_nmos"}]
+        set c [magic::gencell_makecell $gen w $w l $l nf $nf m 1 \
+                   conn_gates 1 viagate 0 doports 0 guard 0]
+        dict set cells $key $c
+    }
+    return [dict get $cells $key]
+}
+
+proc cell_size {c} {
+    load $c
+    select top cell
+    set b [box values]
+    return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Cells and their geometry
+# ----------------------------------------------------------------------------
+# Strip pitch: NMOS box = nf pitches + 0.30 of end contact; a PMOS box adds
+# 0.31 of NWell each side. The bottom gate contact centre sits 0.15 inside
+# the box.
+
+units microns
+set geom [dict create]
+dict for {name d} $devs {
+    lassign $d type w l nf
+    set c [unit_cell $type $w $l $nf]
+    if {![dict exists $geom $c]} {
+        lassign [cell_size $c] bw bh
+        set well [expr {$type eq "p" ? 0.62 : 0.0}]
+        set pitch [expr {($bw - 0.30 - $well) / $nf}]
+        dict set geom $c [list $bw $bh $pitch]
+    }
+}
+
+cellname create rate_filter
+load rate_filter
+units microns
+
+# ----------------------------------------------------------------------------
+# Rows and zones
+# ----------------------------------------------------------------------------
+# Zone z lies under row z: the drain/source tracks of row z-1 at its
+# bottom, the gate tracks of row z at its top, so stubs from below and
+# from above never share a height.
+
+proc ordered_nets {names idxs} {
+    global devs
+    set out [list]
+    foreach n $names {
+        foreach i $idxs {
+            set net [lindex [dict get $devs $n] $i]
+            if {[lsearch $out $net] < 0} {lappend out $net}
+        }
+    }
+    return $out
+}
+
+set nrows [llength $rows]
+set tracks [dict create]     ;# zone -> list of {part net}
+for {set z 0} {$z <= $nrows} {incr z} {
+    set t [list]
+    if {$z > 0} {
+        foreach net [ordered_nets [lindex $rows [expr {$z - 1}] 1] {4 6}] {lappend t [list ds $net]}
+    }
+    if {$z < $nrows} {
+        foreach net [ordered_nets [lindex $rows $z 1] {5}] {lappend t [list g $net]}
+    }
+    dict set tracks $z $t
+}
+
+# Track heights, row centres
+set y 0.0
+set trk_y [dict create]      ;# "z part net" -> y
+set row_y [list]
+for {set z 0} {$z <= $nrows} {incr z} {
+    set y [expr {$y + $zone_gap}]
+    foreach t [dict get $tracks $z] {
+        dict set trk_y "$z [lindex $t 0] [lindex $t 1]" [snap [expr {$y + $trk_pitch / 2.0}]]
+        set y [expr {$y + $trk_pitch}]
+    }
+    set y [expr {$y + $zone_gap}]
+    if {$z == $nrows} break
+    set hmax 0.0
+    foreach n [lindex $rows $z 1] {
+        lassign [dict get $devs $n] type w l nf
+        set hmax [expr {max($hmax, [lindex [dict get $geom [unit_cell $type $w $l $nf]] 1])}]
+    }
+    set ytap [snap [expr {$y + 0.3}]]
+    set ygp  [snap [expr {$ytap + 1.0}]]
+    set yc   [snap [expr {$ygp + $gate_drop + $hmax / 2.0}]]
+    lappend row_y [list $ytap $ygp $yc $hmax]
+    set y [expr {$yc + $hmax / 2.0}]
+}
+set ytop $y
+
+# ----------------------------------------------------------------------------
+# Devices, stubs and taps
+# ----------------------------------------------------------------------------
+
+set stubs [list]             ;# {track-key x y_from}
+set row_x [list]
+set xmax 0.0
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] rtype names
+    lassign [lindex $row_y $r] ytap ygp yc hmax
+    set x 0.0
+    foreach n $names {
+        lassign [dict get $devs $n] type w l nf d g s
+        if {$w < 0.3 && $nf > 1} {error "$n: a 0.15 um finger is drawn alone"}
+        set c [unit_cell $type $w $l $nf]
+        lassign [dict get $geom $c] bw bh pitch
+        set xl [snap $x]
+        set yl [snap [expr {$yc - $bh / 2.0}]]
+        box values ${xl}um ${yl}um ${xl}um ${yl}um
+        getcell $c
+        set xc [expr {$x + $bw / 2.0}]
+        # drain and source strips alternate, drain first
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [snap [expr {$xc + ($k - $nf / 2.0) * $pitch}]]
+            set net [expr {$k % 2 ? $s : $d}]
+            lappend stubs [list "[expr {$r + 1}] ds $net" $xs $yc]
+            vbox metal2 $xs $yc 0.2 $strip_m2_h
+            vbox via2 $xs $yc $via_w $via_w
+            # a 0.15 um finger's contact Metal1 is under its minimum area
+            if {$w < 0.3} {
+                set side [expr {$k == 0 ? -1 : 1}]
+                rect metal1 [expr {$xs - 0.15 * $side}] [expr {$yc - 0.105}] \
+                    [expr {$xs + 0.3 * $side}] [expr {$yc + 0.105}]
+            }
+        }
+        # gate: Metal1 drop from the bottom contact to a stacked pad
+        set xg [snap [expr {$xc + (int($nf / 2) - $nf / 2.0 + 0.5) * $pitch}]]
+        set ygs [expr {$yc - $bh / 2.0 + 0.15}]
+        rect metal1 [expr {$xg - 0.1}] $ygp [expr {$xg + 0.1}] $ygs
+        via_stack $xg $ygp 1 3
+        lappend stubs [list "$r g $g" $xg $ygp]
+        set x [expr {$x + $bw + $dev_gap}]
+    }
+    set rowx [expr {$x - $dev_gap}]
+    set xmax [expr {max($xmax, $rowx)}]
+    lappend row_x $rowx
+}
+
+# Stubs to their tracks
+set span [dict create]       ;# track-key -> {xmin xmax}
+foreach st $stubs {
+    lassign $st key x y0
+    set yt [dict get $trk_y $key]
+    set ya [expr {min($y0, $yt) - 0.145}]
+    set yb [expr {max($y0, $yt) + 0.145}]
+    rect metal3 [expr {$x - $stub_w / 2.0}] $ya [expr {$x + $stub_w / 2.0}] $yb
+    vbox via3 $x $yt $via_w $via_w
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] a b
+        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+# A net gets a riser when its tracks are more than one, or when it is a
+# port. vrate and vss come last, next to the capacitor.
+
+set net_tracks [dict create]
+dict for {key sp} $span {
+    dict lappend net_tracks [lindex $key 2] $key
+}
+set riser_nets [list]
+dict for {net keys} $net_tracks {
+    if {$net in {vrate vss}} continue
+    if {[llength $keys] > 1 || $net in $ports} {lappend riser_nets $net}
+}
+set riser_x [dict create]
+set x [expr {$xmax + $riser_gap}]
+foreach net $riser_nets {
+    dict set riser_x $net [snap $x]
+    set x [expr {$x + $riser_pitch}]
+}
+set x [expr {$x + 1.0}]
+dict set riser_x vrate [snap $x]
+set x [expr {$x + 3.0}]
+dict set riser_x vss [snap $x]
+set xcap [expr {$x + $cap_gap}]
+
+# Tracks, with via4 onto their riser
+set riser_span [dict create]
+proc riser_reach {net y} {
+    global riser_span
+    if {[dict exists $riser_span $net]} {
+        lassign [dict get $riser_span $net] a b
+        dict set riser_span $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+    } else {
+        dict set riser_span $net [list $y $y]
+    }
+}
+dict for {key sp} $span {
+    lassign $sp a b
+    set net [lindex $key 2]
+    set yt [dict get $trk_y $key]
+    if {[dict exists $riser_x $net]} {
+        set xr [dict get $riser_x $net]
+        set b [expr {max($b, $xr)}]
+        vbox via4 $xr $yt $via_w $via_w
+        riser_reach $net $yt
+    }
+    rect metal4 [expr {$a - 0.15}] [expr {$yt - $trk_w / 2.0}] \
+        [expr {$b + 0.15}] [expr {$yt + $trk_w / 2.0}]
+}
+
+# Taps: one strip under each row, Metal1 out to the supply riser
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] rtype names
+    lassign [lindex $row_y $r] ytap ygp yc hmax
+    set rowx [lindex $row_x $r]
+    set net [expr {$rtype eq "p" ? "vdd" : "vss"}]
+    set xr [dict get $riser_x $net]
+    if {$rtype eq "p"} {
+        rect nwell -0.6 [expr {$ytap - 0.6}] [expr {$rowx + 0.6}] [expr {$yc + $hmax / 2.0 + 0.3}]
+        set c nsc; set dif nsd
+    } else {
+        set c psc; set dif psd
+    }
+    rect $dif 0.0 [expr {$ytap - $tap_h / 2.0 - 0.07}] $rowx [expr {$ytap + $tap_h / 2.0 + 0.07}]
+    rect $c 0.07 [expr {$ytap - $tap_h / 2.0}] [expr {$rowx - 0.07}] [expr {$ytap + $tap_h / 2.0}]
+    rect metal1 0.02 [expr {$ytap - $tap_h / 2.0 - 0.05}] [expr {$xr + 0.2}] [expr {$ytap + $tap_h / 2.0 + 0.05}]
+    via_stack $xr $ytap 1 5
+    riser_reach $net $ytap
+}
+
+# ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+# Bottom plates (Metal5) to vss, top plates (TopMetal1) to vrate; straps
+# join the plates in a 2x2 array.
+
+set cc [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side]
+load rate_filter
+units microns
+set cs [expr {$cap_side + 1.2}]
+set ncol 2
+set nrow [expr {$cap_count / $ncol}]
+for {set i 0} {$i < $nrow} {incr i} {
+    for {set j 0} {$j < $ncol} {incr j} {
+        set xl [snap [expr {$xcap + $j * ($cs + $cap_gap)}]]
+        set yl [snap [expr {$i * ($cs + $cap_gap)}]]
+        box values ${xl}um ${yl}um ${xl}um ${yl}um
+        getcell $cc
+    }
+}
+set xv [dict get $riser_x vss]
+set xq [dict get $riser_x vrate]
+set capw [expr {$ncol * $cs + ($ncol - 1) * $cap_gap}]
+set caph [expr {$nrow * $cs + ($nrow - 1) * $cap_gap}]
+for {set i 0} {$i < $nrow} {incr i} {
+    set ym [expr {$i * ($cs + $cap_gap) + $cs / 2.0}]
+    rect metal5 [expr {$xv - 0.15}] [expr {$ym - $strap_w / 2.0}] [expr {$xcap + $capw}] [expr {$ym + $strap_w / 2.0}]
+    riser_reach vss [expr {$ym - $strap_w / 2.0}]
+    rect metal6 [expr {$xq - 1.0}] [expr {$ym - $strap_w / 2.0 + 0.0}] [expr {$xcap + $capw - 1.0}] [expr {$ym + $strap_w / 2.0}]
+    vbox metal5 $xq $ym 1.2 1.2
+    vbox via5 $xq $ym 0.8 0.8
+    riser_reach vrate [expr {$ym - 0.6}]
+    riser_reach vrate [expr {$ym + 0.6}]
+}
+for {set j 0} {$j < $ncol} {incr j} {
+    set xm [expr {$xcap + $j * ($cs + $cap_gap) + $cs / 2.0}]
+    rect metal5 [expr {$xm - $strap_w / 2.0}] 0.0 [expr {$xm + $strap_w / 2.0}] $caph
+    rect metal6 [expr {$xm - $strap_w / 2.0}] 1.0 [expr {$xm + $strap_w / 2.0}] [expr {$caph - 1.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Risers and port labels
+# ----------------------------------------------------------------------------
+
+dict for {net sp} $riser_span {
+    lassign $sp a b
+    set xr [dict get $riser_x $net]
+    rect metal5 [expr {$xr - $riser_w / 2.0}] [expr {$a - 0.2}] [expr {$xr + $riser_w / 2.0}] [expr {$b + 0.2}]
+}
+foreach net $ports {
+    lassign [dict get $riser_span $net] a b
+    set xr [dict get $riser_x $net]
+    set ym [snap [expr {($a + $b) / 2.0}]]
+    box values [snap [expr {$xr - 0.1}]]um ${ym}um [snap [expr {$xr + 0.1}]]um [snap [expr {$ym + 0.2}]]um
+    label $net c metal5
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+puts "rate_filter: [box values] um"
+gds write $env(OUT)
+quit -noprompt
