@@ -39,12 +39,14 @@ dev MNT n $unit_n_small 1 nt nt vss
 dev MTL n $unit_n_small 1 cs nt vss
 
 # Input pair and bump devices, two units each (2x2 common centroid)
-foreach u {a b} {
-    dev M1$u  n $unit_n_pair 1 d1  vpulse cs
-    dev M2$u  n $unit_n_pair 1 d2  vrate  cs
-    dev MB1$u n $unit_n_bump 1 xb  vpulse cs
-    dev MB2$u n $unit_n_bump 1 vdd vrate  xb
-}
+dev M1a  n $unit_n_pair 1 d1  vpulse cs
+dev M2a  n $unit_n_pair 1 d2  vrate  cs
+dev M1b  n $unit_n_pair 1 d1  vpulse cs
+dev M2b  n $unit_n_pair 1 d2  vrate  cs
+dev MB1a n $unit_n_bump 1 xb  vpulse cs
+dev MB2a n $unit_n_bump 1 vdd vrate  xb
+dev MB1b n $unit_n_bump 1 xb  vpulse cs
+dev MB2b n $unit_n_bump 1 vdd vrate  xb
 
 # Division 1 (20:1 into vrate) and division 2 (1:1 into the NMOS stack)
 for {set i 0} {$i < 20} {incr i} {
