@@ -23,8 +23,12 @@ set unit_p_div     {0.5 20}
 set unit_n_pair    {2   50}
 set unit_n_bump    {4   50}
 set unit_n_small   {0.15 0.13}
-set cap_side       57.7
-set cap_count      4
+
+# Capacitor groups: top-plate net, side (um), count, columns; bottom plates
+# go to vss
+set caps {
+    {vrate 57.7 4 2}
+}
 
 set devs [dict create]
 proc dev {name type wl nf d g s} {
@@ -76,6 +80,8 @@ foreach k {0 1 2 3} {dev DM$k p $unit_p_mirror 1 vdd vdd vdd}
 # ----------------------------------------------------------------------------
 # Floorplan: rows from the bottom, units left to right
 # ----------------------------------------------------------------------------
+# A row is {type units ?bulk?}: its tap strip (and a PMOS row's NWell) goes
+# to vss or vdd unless a bulk net is named.
 # Pair rows form a 2x2 common centroid (M1 and M2 on the diagonals, the
 # bump devices at the ends). Division rows interleave diode and output
 # units in a checkerboard with a dummy at each end.
@@ -155,26 +161,29 @@ proc unit_cell {type w l nf} {
     set key "$type $w $l $nf"
     if {![dict exists $cells $key]} {
         set gen [expr {$type eq "p" ? "sg13g2::sg13_lv_pmos" : "sg13g2::sg13_lv_nmos"}]
+        # a long gate's full-length contact comes within 0.12 um of a
+        # narrow finger's contact Metal1 (M1.b): shorten it
+        set pcov [expr {$w < 0.3 && $l >= 1.0 ? 50 : 100}]
         set c [magic::gencell_makecell $gen w $w l $l nf $nf m 1 \
-                   conn_gates 1 viagate 0 doports 0 guard 0]
+                   conn_gates [expr {$nf > 1}] viagate 0 doports 0 guard 0 polycov $pcov]
         dict set cells $key $c
     }
     return [dict get $cells $key]
 }
 
-proc cell_size {c} {
+proc cell_box {c} {
     load $c
     select top cell
-    set b [box values]
-    return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+    return [box values]
 }
 
 # ----------------------------------------------------------------------------
 # Cells and their geometry
 # ----------------------------------------------------------------------------
-# Strip pitch: NMOS box = nf pitches + 0.30 of end contact; a PMOS box adds
-# 0.31 of NWell each side. The bottom gate contact centre sits 0.15 inside
-# the box.
+# A generated cell has the diffusion's centre at its origin and its box
+# from x0 y0 to x1 y1 (symmetric while both gate contacts are drawn). Strip pitch: NMOS box = nf pitches + 0.30 of end
+# contact; a PMOS box adds 0.31 of NWell each side. The bottom gate
+# contact's centre sits 0.15 above the box's bottom.
 
 units microns
 set geom [dict create]
@@ -182,10 +191,10 @@ dict for {name d} $devs {
     lassign $d type w l nf
     set c [unit_cell $type $w $l $nf]
     if {![dict exists $geom $c]} {
-        lassign [cell_size $c] bw bh
+        lassign [cell_box $c] x0 y0 x1 y1
         set well [expr {$type eq "p" ? 0.62 : 0.0}]
-        set pitch [expr {($bw - 0.30 - $well) / $nf}]
-        dict set geom $c [list $bw $bh $pitch]
+        set pitch [expr {($x1 - $x0 - 0.30 - $well) / $nf}]
+        dict set geom $c [list $x0 $y0 $x1 $y1 $pitch]
     }
 }
 
@@ -237,16 +246,20 @@ for {set z 0} {$z <= $nrows} {incr z} {
     }
     set y [expr {$y + $zone_gap}]
     if {$z == $nrows} break
-    set hmax 0.0
+    set dn 0.0
+    set up 0.0
     foreach n [lindex $rows $z 1] {
         lassign [dict get $devs $n] type w l nf
-        set hmax [expr {max($hmax, [lindex [dict get $geom [unit_cell $type $w $l $nf]] 1])}]
+        lassign [dict get $geom [unit_cell $type $w $l $nf]] x0 y0 x1 y1
+        set dn [expr {max($dn, -$y0)}]
+        set up [expr {max($up, $y1)}]
     }
     set ytap [snap [expr {$y + 0.3}]]
     set ygp  [snap [expr {$ytap + 1.0}]]
-    set yc   [snap [expr {$ygp + $gate_drop + $hmax / 2.0}]]
-    lappend row_y [list $ytap $ygp $yc $hmax]
-    set y [expr {$yc + $hmax / 2.0}]
+    set yc   [snap [expr {$ygp + $gate_drop + $dn}]]
+    set yrt  [expr {$yc + $up}]
+    lappend row_y [list $ytap $ygp $yc $yrt]
+    set y $yrt
 }
 set ytop $y
 
@@ -259,18 +272,18 @@ set row_x [list]
 set xmax 0.0
 for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $rows $r] rtype names
-    lassign [lindex $row_y $r] ytap ygp yc hmax
+    lassign [lindex $row_y $r] ytap ygp yc yrt
     set x 0.0
     foreach n $names {
         lassign [dict get $devs $n] type w l nf d g s
-        if {$w < 0.3 && $nf > 1} {error "$n: a 0.15 um finger is drawn alone"}
+        if {$w < 0.45 && $nf > 1} {error "$n: a finger under 0.45 um is drawn alone"}
         set c [unit_cell $type $w $l $nf]
-        lassign [dict get $geom $c] bw bh pitch
+        lassign [dict get $geom $c] x0 y0 x1 y1 pitch
         set xl [snap $x]
-        set yl [snap [expr {$yc - $bh / 2.0}]]
+        set yl [snap [expr {$yc + $y0}]]
         box values ${xl}um ${yl}um ${xl}um ${yl}um
         getcell $c
-        set xc [expr {$x + $bw / 2.0}]
+        set xc [expr {$xl - $x0}]
         # drain and source strips alternate, drain first
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [snap [expr {$xc + ($k - $nf / 2.0) * $pitch}]]
@@ -278,8 +291,8 @@ for {set r 0} {$r < $nrows} {incr r} {
             lappend stubs [list "[expr {$r + 1}] ds $net" $xs $yc]
             vbox metal2 $xs $yc 0.2 $strip_m2_h
             vbox via2 $xs $yc $via_w $via_w
-            # a 0.15 um finger's contact Metal1 is under its minimum area
-            if {$w < 0.3} {
+            # a narrow finger's contact Metal1 is under its minimum area
+            if {$w < 0.45} {
                 set side [expr {$k == 0 ? -1 : 1}]
                 rect metal1 [expr {$xs - 0.15 * $side}] [expr {$yc - 0.105}] \
                     [expr {$xs + 0.3 * $side}] [expr {$yc + 0.105}]
@@ -287,11 +300,14 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
         # gate: Metal1 drop from the bottom contact to a stacked pad
         set xg [snap [expr {$xc + (int($nf / 2) - $nf / 2.0 + 0.5) * $pitch}]]
-        set ygs [expr {$yc - $bh / 2.0 + 0.15}]
+        set ygs [expr {$yl + 0.15}]
         rect metal1 [expr {$xg - 0.1}] $ygp [expr {$xg + 0.1}] $ygs
+        # the unused top contact of a short gate is under the Metal1 area
+        set ygt [expr {$yc + $y1 - 0.15}]
+        rect metal1 [expr {$xg - 0.1}] $ygt [expr {$xg + 0.1}] [expr {$ygt + 0.6}]
         via_stack $xg $ygp 1 3
         lappend stubs [list "$r g $g" $xg $ygp]
-        set x [expr {$x + $bw + $dev_gap}]
+        set x [expr {$x + $x1 - $x0 + $dev_gap}]
     }
     set rowx [expr {$x - $dev_gap}]
     set xmax [expr {max($xmax, $rowx)}]
@@ -319,16 +335,28 @@ foreach st $stubs {
 # Risers
 # ----------------------------------------------------------------------------
 # A net gets a riser when its tracks are more than one, or when it is a
-# port. vrate and vss come last, next to the capacitor.
+# port. The capacitor's top-plate nets and vss come last, next to it.
 
 set net_tracks [dict create]
 dict for {key sp} $span {
     dict lappend net_tracks [lindex $key 2] $key
 }
+proc row_bulk {row} {
+    lassign $row rtype names bulk
+    if {$bulk ne ""} {return $bulk}
+    return [expr {$rtype eq "p" ? "vdd" : "vss"}]
+}
+set last_nets [list]
+foreach cg $caps {lappend last_nets [lindex $cg 0]}
+lappend last_nets vss
 set riser_nets [list]
 dict for {net keys} $net_tracks {
-    if {$net in {vrate vss}} continue
+    if {$net in $last_nets} continue
     if {[llength $keys] > 1 || $net in $ports} {lappend riser_nets $net}
+}
+foreach row $rows {
+    set net [row_bulk $row]
+    if {$net ni $riser_nets && $net ni $last_nets} {lappend riser_nets $net}
 }
 set riser_x [dict create]
 set x [expr {$xmax + $riser_gap}]
@@ -336,9 +364,13 @@ foreach net $riser_nets {
     dict set riser_x $net [snap $x]
     set x [expr {$x + $riser_pitch}]
 }
-set x [expr {$x + 1.0}]
-dict set riser_x vrate [snap $x]
-set x [expr {$x + 3.0}]
+# top-plate risers carry a 1.2 um TopVia1 landing, so they stand 2 um apart
+foreach net [lrange $last_nets 0 end-1] {
+    set x [expr {$x + 1.0}]
+    dict set riser_x $net [snap $x]
+    set x [expr {$x + 1.0}]
+}
+set x [expr {$x + 2.0}]
 dict set riser_x vss [snap $x]
 set xcap [expr {$x + $cap_gap}]
 
@@ -370,12 +402,12 @@ dict for {key sp} $span {
 # Taps: one strip under each row, Metal1 out to the supply riser
 for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $rows $r] rtype names
-    lassign [lindex $row_y $r] ytap ygp yc hmax
+    lassign [lindex $row_y $r] ytap ygp yc yrt
     set rowx [lindex $row_x $r]
-    set net [expr {$rtype eq "p" ? "vdd" : "vss"}]
+    set net [row_bulk [lindex $rows $r]]
     set xr [dict get $riser_x $net]
     if {$rtype eq "p"} {
-        rect nwell -0.6 [expr {$ytap - 0.6}] [expr {$rowx + 0.6}] [expr {$yc + $hmax / 2.0 + 0.3}]
+        rect nwell -0.6 [expr {$ytap - 0.6}] [expr {$rowx + 0.6}] [expr {$yrt + 0.3}]
         set c nsc; set dif nsd
     } else {
         set c psc; set dif psd
@@ -388,43 +420,52 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # ----------------------------------------------------------------------------
-# Capacitor array
+# Capacitor groups
 # ----------------------------------------------------------------------------
-# Bottom plates (Metal5) to vss, top plates (TopMetal1) to vrate; straps
-# join the plates in a 2x2 array.
+# Each group is an array of cap_cmim stacked above the one before. Bottom
+# plates (Metal5) go to the vss riser, top plates (TopMetal1) to their
+# net's riser through TopVia1; straps join the plates of a group.
 
-set cc [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side]
-load rate_filter
-units microns
-set cs [expr {$cap_side + 1.2}]
-set ncol 2
-set nrow [expr {$cap_count / $ncol}]
-for {set i 0} {$i < $nrow} {incr i} {
-    for {set j 0} {$j < $ncol} {incr j} {
-        set xl [snap [expr {$xcap + $j * ($cs + $cap_gap)}]]
-        set yl [snap [expr {$i * ($cs + $cap_gap)}]]
-        box values ${xl}um ${yl}um ${xl}um ${yl}um
-        getcell $cc
-    }
-}
 set xv [dict get $riser_x vss]
-set xq [dict get $riser_x vrate]
-set capw [expr {$ncol * $cs + ($ncol - 1) * $cap_gap}]
-set caph [expr {$nrow * $cs + ($nrow - 1) * $cap_gap}]
-for {set i 0} {$i < $nrow} {incr i} {
-    set ym [expr {$i * ($cs + $cap_gap) + $cs / 2.0}]
-    rect metal5 [expr {$xv - 0.15}] [expr {$ym - $strap_w / 2.0}] [expr {$xcap + $capw}] [expr {$ym + $strap_w / 2.0}]
-    riser_reach vss [expr {$ym - $strap_w / 2.0}]
-    rect metal6 [expr {$xq - 1.0}] [expr {$ym - $strap_w / 2.0 + 0.0}] [expr {$xcap + $capw - 1.0}] [expr {$ym + $strap_w / 2.0}]
-    vbox metal5 $xq $ym 1.2 1.2
-    vbox via5 $xq $ym 0.8 0.8
-    riser_reach vrate [expr {$ym - 0.6}]
-    riser_reach vrate [expr {$ym + 0.6}]
-}
-for {set j 0} {$j < $ncol} {incr j} {
-    set xm [expr {$xcap + $j * ($cs + $cap_gap) + $cs / 2.0}]
-    rect metal5 [expr {$xm - $strap_w / 2.0}] 0.0 [expr {$xm + $strap_w / 2.0}] $caph
-    rect metal6 [expr {$xm - $strap_w / 2.0}] 1.0 [expr {$xm + $strap_w / 2.0}] [expr {$caph - 1.0}]
+set ybase 0.0
+foreach cg $caps {
+    lassign $cg net side count ncol
+    set cc [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
+    load rate_filter
+    units microns
+    set cs [expr {$side + 1.2}]
+    set nrow [expr {($count + $ncol - 1) / $ncol}]
+    set xq [dict get $riser_x $net]
+    set k 0
+    for {set i 0} {$i < $nrow} {incr i} {
+        for {set j 0} {$j < $ncol && $k < $count} {incr j; incr k} {
+            set xl [snap [expr {$xcap + $j * ($cs + $cap_gap)}]]
+            set yl [snap [expr {$ybase + $i * ($cs + $cap_gap)}]]
+            box values ${xl}um ${yl}um ${xl}um ${yl}um
+            getcell $cc
+        }
+    }
+    set ncols [expr {min($ncol, $count)}]
+    set capw [expr {$ncols * $cs + ($ncols - 1) * $cap_gap}]
+    set caph [expr {$nrow * $cs + ($nrow - 1) * $cap_gap}]
+    set sw [expr {min($strap_w, $side / 3.0)}]
+    for {set i 0} {$i < $nrow} {incr i} {
+        set ym [expr {$ybase + $i * ($cs + $cap_gap) + $cs / 2.0}]
+        rect metal5 [expr {$xv - 0.15}] [expr {$ym - $sw / 2.0}] [expr {$xcap + $capw}] [expr {$ym + $sw / 2.0}]
+        riser_reach vss [expr {$ym - $sw / 2.0}]
+        riser_reach vss [expr {$ym + $sw / 2.0}]
+        rect metal6 [expr {$xq - 1.0}] [expr {$ym - $sw / 2.0}] [expr {$xcap + $capw - 1.0}] [expr {$ym + $sw / 2.0}]
+        vbox metal5 $xq $ym 1.2 1.2
+        vbox via5 $xq $ym 0.8 0.8
+        riser_reach $net [expr {$ym - 0.6}]
+        riser_reach $net [expr {$ym + 0.6}]
+    }
+    for {set j 0} {$j < $ncols} {incr j} {
+        set xm [expr {$xcap + $j * ($cs + $cap_gap) + $cs / 2.0}]
+        rect metal5 [expr {$xm - $sw / 2.0}] $ybase [expr {$xm + $sw / 2.0}] [expr {$ybase + $caph}]
+        rect metal6 [expr {$xm - $sw / 2.0}] [expr {$ybase + 1.0}] [expr {$xm + $sw / 2.0}] [expr {$ybase + $caph - 1.0}]
+    }
+    set ybase [expr {$ybase + $caph + $cap_gap}]
 }
 
 # ----------------------------------------------------------------------------
