@@ -9,7 +9,7 @@
 #   Metal3    vertical stubs: drain and source up, gate down
 #   Metal4    horizontal tracks, one a net in each zone between rows
 #   Metal5    vertical risers that join a net's tracks; capacitor bottom
-#   TopMetal1 capacitor top plates and their strap to the vrate riser
+#   TopMetal1 capacitor top plates and their straps to their net's riser
 
 # ----------------------------------------------------------------------------
 # Sizes: instance type finger-w l nf drain gate source (um)
@@ -18,97 +18,96 @@
 # of one device are in parallel, and LVS merges them. D, G and S = vdd on a
 # PMOS (vss on an NMOS) make a dummy.
 
-set unit_p_mirror  {1   20}
-set unit_p_div     {0.5 20}
-set unit_n_pair    {2   50}
-set unit_n_bump    {4   50}
-set unit_n_small   {0.15 0.13}
-
 # Capacitor groups: top-plate net, side (um), count, columns; bottom plates
 # go to vss
 set caps {
-    {vrate 57.7 4 2}
+    {vc 57.7 4 2}
+    {t2 36.5 1 1}
 }
 
 set devs [dict create]
-proc dev {name type wl nf d g s} {
+proc dev {name type w l nf d g s} {
     global devs
-    dict set devs $name [list $type [lindex $wl 0] [lindex $wl 1] $nf $d $g $s]
+    dict set devs $name [list $type $w $l $nf $d $g $s]
 }
 
-# Tail mirror: ib diode MPB (10 units) and MPT (9 units), interleaved
-for {set i 0} {$i < 10} {incr i} {dev MPB$i p $unit_p_mirror 1 ib ib vdd}
-for {set i 0} {$i < 9}  {incr i} {dev MPT$i p $unit_p_mirror 1 nt ib vdd}
-dev MNT n $unit_n_small 1 nt nt vss
-dev MTL n $unit_n_small 1 cs nt vss
+# Tail: ib diode MPB (10 units of 1u/20u) and MPT (9 units), interleaved;
+# short NMOS mirror and sinks off nt
+for {set i 0} {$i < 10} {incr i} {dev MPB$i p 1 20 1 ib ib vdd}
+for {set i 0} {$i < 9}  {incr i} {dev MPT$i p 1 20 1 nt ib vdd}
+dev MNT n 0.15 0.13 1 nt nt vss
+dev MTL n 0.15 0.13 1 cs nt vss
+for {set i 0} {$i < 4}  {incr i} {dev MS3$i n 0.15 0.13 1 g3 nt vss}
+dev MSS n 0.15 0.13 1 sn    nt vss
+dev MSO n 0.15 0.13 1 vrate nt vss
 
-# Input pair and bump devices, two units each (2x2 common centroid)
-dev M1a  n $unit_n_pair 1 d1  vpulse cs
-dev M2a  n $unit_n_pair 1 d2  vrate  cs
-dev M1b  n $unit_n_pair 1 d1  vpulse cs
-dev M2b  n $unit_n_pair 1 d2  vrate  cs
-dev MB1a n $unit_n_bump 1 xb  vpulse cs
-dev MB2a n $unit_n_bump 1 vdd vrate  xb
-dev MB1b n $unit_n_bump 1 xb  vpulse cs
-dev MB2b n $unit_n_bump 1 vdd vrate  xb
+# Input pair (two 5u/420u units each) and bump devices (two 2u/84u each)
+dev M1a  n 5 420 1 d1  vpulse cs
+dev M2a  n 5 420 1 d2  vrate  cs
+dev M1b  n 5 420 1 d1  vpulse cs
+dev M2b  n 5 420 1 d2  vrate  cs
+dev MB1a n 2 84  1 xb  vpulse cs
+dev MB2a n 2 84  1 vdd vrate  xb
+dev MB1b n 2 84  1 xb  vpulse cs
+dev MB2b n 2 84  1 vdd vrate  xb
 
-# Division 1 (20:1 into vrate) and division 2 (1:1 into the NMOS stack)
-for {set i 0} {$i < 20} {incr i} {
-    dev MP1D$i p $unit_p_div 1 d1 d1 vdd
-    dev MP2D$i p $unit_p_div 1 d2 d2 vdd
-    dev MP2O$i p $unit_p_div 1 n2 d2 vdd
+# Divisions: diode in two 10u/70u units around its 4u/280u output unit,
+# narrow cascodes
+foreach k {1 2} {
+    set dn d$k
+    set xn x$k
+    set cn [expr {$k == 1 ? "vc" : "t2"}]
+    dev MP${k}Da p 10 70  1 $dn $dn vdd
+    dev MP${k}O  p 4  280 1 $xn $dn vdd
+    dev MP${k}Db p 10 70  1 $dn $dn vdd
+    dev MP${k}C  p 0.3 0.3 1 $cn $dn $xn
 }
-dev MP1O p $unit_p_div 1 vrate d1 vdd
 
-# NMOS 1:20 stack: ten diode sections of 20 single-finger units (a 0.15 um
-# finger is drawn alone, see the strip metal below), ten output devices
-for {set i 0} {$i < 10} {incr i} {
-    set dd [expr {$i == 0 ? "n2" : "q[expr {$i - 1}]"}]
-    set ds [expr {$i == 9 ? "vss" : "q$i"}]
-    set od [expr {$i == 0 ? "vrate" : "s[expr {$i - 1}]"}]
-    set os [expr {$i == 9 ? "vss" : "s$i"}]
-    for {set f 0} {$f < 20} {incr f} {dev MN2D${i}_$f n $unit_n_small 1 $dd n2 $ds}
-    dev MN2O$i n $unit_n_small 1 $od n2 $os
-}
+# Turn: two 3u/700u units each, its cascode, buffer and source follower
+dev MN3Da n 3 700 1 t2 g3 sn
+dev MN3Oa n 3 700 1 y3 g3 sn
+dev MN3Ob n 3 700 1 y3 g3 sn
+dev MN3Db n 3 700 1 t2 g3 sn
+dev MN3C  n 1 1 1 vc t2 y3
+dev MF3   n 0.15 0.13 1 vdd t2 g3
+dev MSF   n 2.5 420 1 vdd vpulse sn
+
+# Output follower
+dev MFO n 0.15 1 1 vdd vc vrate
 
 # Dummies at the ends of matched rows
-foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    dev DP$k p $unit_p_div 1 vdd vdd vdd
-}
-foreach k {0 1 2 3} {dev DM$k p $unit_p_mirror 1 vdd vdd vdd}
+foreach k {0 1 2 3} {dev DPM$k p 1 20 1 vdd vdd vdd}
+foreach k {0 1 2 3} {dev DPD$k p 10 2 1 vdd vdd vdd}
+foreach k {0 1 2 3 4 5 6 7} {dev DN3$k n 3 2 1 vss vss vss}
+foreach k {0 1 2 3 4 5 6 7} {dev DNP$k n 5 2 1 vss vss vss}
 
 # ----------------------------------------------------------------------------
 # Floorplan: rows from the bottom, units left to right
 # ----------------------------------------------------------------------------
 # A row is {type units ?bulk?}: its tap strip (and a PMOS row's NWell) goes
-# to vss or vdd unless a bulk net is named.
-# Pair rows form a 2x2 common centroid (M1 and M2 on the diagonals, the
-# bump devices at the ends). Division rows interleave diode and output
-# units in a checkerboard with a dummy at each end.
+# to vss or vdd unless a bulk net is named. The turn's units stand in
+# ABBA order over four rows; the pair's units likewise, with the bump units
+# at opposite ends, so both pairs share one centroid.
 
-set stack_a [list]
-set stack_b [list]
-for {set i 0} {$i < 10} {incr i} {
-    for {set f 0} {$f < 20} {incr f} {
-        lappend [expr {$i < 5 ? "stack_a" : "stack_b"}] MN2D${i}_$f
-    }
-}
 set rows [list \
-    [list n $stack_a] \
-    [list n [concat $stack_b {MNT MTL MN2O0 MN2O1 MN2O2 MN2O3 MN2O4 MN2O5 MN2O6 MN2O7 MN2O8 MN2O9}]] \
-    {n {MB1a M1a M2a MB2a}} \
-    {n {MB2b M2b M1b MB1b}} \
-    {p {DM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 DM1}} \
-    {p {DM2 MPT5 MPB5 MPT6 MPB6 MPB7 MPT7 MPB8 MPT8 MPB9 DM3}} \
-    {p {DP0 MP1D0 MP1D1 MP1D2 MP1D3 MP1D4 MP1D5 MP1D6 MP1D7 MP1D8 MP1D9 DP1}} \
-    {p {DP2 MP1D10 MP1D11 MP1D12 MP1D13 MP1D14 MP1O MP1D15 MP1D16 MP1D17 MP1D18 MP1D19 DP3}} \
-    {p {DP4 MP2D0 MP2O0 MP2D1 MP2O1 MP2D2 MP2O2 MP2D3 MP2O3 MP2D4 MP2O4 DP5}} \
-    {p {DP6 MP2O5 MP2D5 MP2O6 MP2D6 MP2O7 MP2D7 MP2O8 MP2D8 MP2O9 MP2D9 DP7}} \
-    {p {DP8 MP2D10 MP2O10 MP2D11 MP2O11 MP2D12 MP2O12 MP2D13 MP2O13 MP2D14 MP2O14 DP9}} \
-    {p {DP10 MP2O15 MP2D15 MP2O16 MP2D16 MP2O17 MP2D17 MP2O18 MP2D18 MP2O19 MP2D19 DP11}} \
+    {n {DN30 MN3Da DN31}} \
+    {n {DN32 MN3Oa DN33}} \
+    {n {DN34 MN3Ob DN35}} \
+    {n {DN36 MN3Db DN37}} \
+    {n {DNP0 MB1a M1a DNP1}} \
+    {n {DNP2 MB2a M2a DNP3}} \
+    {n {DNP4 M2b MB2b DNP5}} \
+    {n {DNP6 M1b MB1b DNP7}} \
+    {n {MSF MNT MTL MS30 MS31 MS32 MS33 MSS MSO MN3C MF3 MFO}} \
+    {p {DPD0 MP1Da MP1O MP1Db DPD1 MP1C}} \
+    {p {DPD2 MP2Da MP2O MP2Db DPD3 MP2C}} \
+    {p {DPM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 MPB5 MPT5 MPB6 MPT6 MPB7 MPT7 MPB8 MPT8 MPB9 DPM1}} \
 ]
 
 set ports {vdd vss vpulse ib vrate}
+
+# Inner nets that benches probe get a label too (not a port)
+set probes {vc}
 
 # ----------------------------------------------------------------------------
 # Drawing rules of this script (um)
@@ -161,9 +160,16 @@ proc unit_cell {type w l nf} {
     set key "$type $w $l $nf"
     if {![dict exists $cells $key]} {
         set gen [expr {$type eq "p" ? "sg13g2::sg13_lv_pmos" : "sg13g2::sg13_lv_nmos"}]
-        # a long gate's full-length contact comes within 0.12 um of a
-        # narrow finger's contact Metal1 (M1.b): shorten it
-        set pcov [expr {$w < 0.3 && $l >= 1.0 ? 50 : 100}]
+        # Shorten the gate contacts of a long gate to 2 um: at full length
+        # they add 1.6 pF to g3 along the turn's 700 um gates, and on a
+        # narrow finger they come within 0.12 um of its contact Metal1 (M1.b)
+        if {$l > 2.5} {
+            set pcov [format %.4f [expr {200.0 / $l}]]
+        } elseif {$w < 0.3 && $l >= 1.0} {
+            set pcov 50
+        } else {
+            set pcov 100
+        }
         set c [magic::gencell_makecell $gen w $w l $l nf $nf m 1 \
                    conn_gates [expr {$nf > 1}] viagate 0 doports 0 guard 0 polycov $pcov]
         dict set cells $key $c
@@ -477,13 +483,13 @@ dict for {net sp} $riser_span {
     set xr [dict get $riser_x $net]
     rect metal5 [expr {$xr - $riser_w / 2.0}] [expr {$a - 0.2}] [expr {$xr + $riser_w / 2.0}] [expr {$b + 0.2}]
 }
-foreach net $ports {
+foreach net [concat $ports $probes] {
     lassign [dict get $riser_span $net] a b
     set xr [dict get $riser_x $net]
     set ym [snap [expr {($a + $b) / 2.0}]]
     box values [snap [expr {$xr - 0.1}]]um ${ym}um [snap [expr {$xr + 0.1}]]um [snap [expr {$ym + 0.2}]]um
     label $net c metal5
-    port make
+    if {$net in $ports} {port make}
 }
 
 # ----------------------------------------------------------------------------
