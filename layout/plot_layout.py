@@ -9,7 +9,6 @@ import sys
 import klayout.lay as lay
 
 WIDTH = 1200
-HEIGHT = 420
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -23,7 +22,10 @@ def main(gds, png):
     view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    # height from the cell's aspect, with a margin
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, min(1200, int(WIDTH * box.height() / box.width() * 1.08)))
+    view.save_image(png, WIDTH, height)
     return 0
 
 

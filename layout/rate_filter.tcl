@@ -19,10 +19,10 @@
 # PMOS (vss on an NMOS) make a dummy.
 
 # Capacitor groups: top-plate net, side (um), count, columns; bottom plates
-# go to vss
+# go to vss. The first group stands next to the risers.
 set caps {
-    {vc 57.7 4 2}
     {t2 36.5 1 1}
+    {vc 57.7 4 2}
 }
 
 set devs [dict create]
@@ -115,12 +115,12 @@ set probes {vc}
 
 set dev_gap   0.6     ;# between unit boxes in a row
 set trk_w     0.3     ;# Metal4 track
-set trk_pitch 0.7
+set trk_pitch 0.6
 set stub_w    0.2     ;# Metal3 stub
 set via_w     0.2     ;# Magic via areas hold the cut and its 5 nm enclosure
 set pad_w     0.4     ;# stacked-via pads, above the metal minimum area
-set zone_gap  0.8     ;# zone edge to device or tap
-set gate_drop 0.9     ;# gate strip to gate pad
+set zone_gap  0.5     ;# zone edge to device or tap
+set gate_drop 0.7     ;# gate strip to gate pad
 set tap_h     0.3     ;# tap contact height
 set strip_m2_h 0.8    ;# drain/source Metal2, above the 0.144 um2 minimum
 set riser_w   0.3
@@ -261,7 +261,7 @@ for {set z 0} {$z <= $nrows} {incr z} {
         set up [expr {max($up, $y1)}]
     }
     set ytap [snap [expr {$y + 0.3}]]
-    set ygp  [snap [expr {$ytap + 1.0}]]
+    set ygp  [snap [expr {$ytap + 0.8}]]
     set yc   [snap [expr {$ygp + $gate_drop + $dn}]]
     set yrt  [expr {$yc + $up}]
     lappend row_y [list $ytap $ygp $yc $yrt]
@@ -364,21 +364,20 @@ foreach row $rows {
     set net [row_bulk $row]
     if {$net ni $riser_nets && $net ni $last_nets} {lappend riser_nets $net}
 }
+# vss first, next to the capacitor's plates; top-plate risers carry a
+# 1.2 um TopVia1 landing, so they stand 2 um apart
 set riser_x [dict create]
 set x [expr {$xmax + $riser_gap}]
+dict set riser_x vss [snap $x]
+foreach net [lrange $last_nets 0 end-1] {
+    set x [expr {$x + 2.0}]
+    dict set riser_x $net [snap $x]
+}
+set x [expr {$x + 2.0}]
 foreach net $riser_nets {
     dict set riser_x $net [snap $x]
     set x [expr {$x + $riser_pitch}]
 }
-# top-plate risers carry a 1.2 um TopVia1 landing, so they stand 2 um apart
-foreach net [lrange $last_nets 0 end-1] {
-    set x [expr {$x + 1.0}]
-    dict set riser_x $net [snap $x]
-    set x [expr {$x + 1.0}]
-}
-set x [expr {$x + 2.0}]
-dict set riser_x vss [snap $x]
-set xcap [expr {$x + $cap_gap}]
 
 # Tracks, with via4 onto their riser
 set riser_span [dict create]
@@ -428,50 +427,75 @@ for {set r 0} {$r < $nrows} {incr r} {
 # ----------------------------------------------------------------------------
 # Capacitor groups
 # ----------------------------------------------------------------------------
-# Each group is an array of cap_cmim stacked above the one before. Bottom
-# plates (Metal5) go to the vss riser, top plates (TopMetal1) to their
-# net's riser through TopVia1; straps join the plates of a group.
+# The groups stand side by side, the first next to the risers, in the
+# space that the short rows leave at the right of the longest ones; Metal4
+# tracks and tap Metal1 pass under them. Bottom plates (Metal5) go to the
+# vss riser, top plates (TopMetal1) to their net's riser through TopVia1.
+# A group's top-plate strap runs only on its rows that clear the groups to
+# its right.
 
-set xv [dict get $riser_x vss]
-set ybase 0.0
+set cap_geo [list]
+set capw_all 0.0
 foreach cg $caps {
     lassign $cg net side count ncol
+    set cs [expr {$side + 1.2}]
+    set nrow [expr {($count + $ncol - 1) / $ncol}]
+    set ncols [expr {min($ncol, $count)}]
+    set capw [expr {$ncols * $cs + ($ncols - 1) * $cap_gap}]
+    lappend cap_geo [list $cs $nrow $ncols $capw]
+    set capw_all [expr {$capw_all + $capw + $cap_gap}]
+}
+set xcl [expr {$xmax - $capw_all}]
+set ycap ""
+for {set r $nrows} {$r > 0} {incr r -1} {
+    if {[lindex $row_x [expr {$r - 1}]] + 1.0 > $xcl} break
+}
+set ycap [expr {$r == 0 ? 0.0 : [lindex $row_y [expr {$r - 1}] 3] + 1.0}]
+
+set xv [dict get $riser_x vss]
+set xright $xmax
+set ytop_right -1e9
+foreach cg $caps geo $cap_geo {
+    lassign $cg net side count ncol
+    lassign $geo cs nrow ncols capw
     set cc [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     load rate_filter
     units microns
-    set cs [expr {$side + 1.2}]
-    set nrow [expr {($count + $ncol - 1) / $ncol}]
     set xq [dict get $riser_x $net]
+    set xcap [expr {$xright - $capw}]
     set k 0
     for {set i 0} {$i < $nrow} {incr i} {
         for {set j 0} {$j < $ncol && $k < $count} {incr j; incr k} {
             set xl [snap [expr {$xcap + $j * ($cs + $cap_gap)}]]
-            set yl [snap [expr {$ybase + $i * ($cs + $cap_gap)}]]
+            set yl [snap [expr {$ycap + $i * ($cs + $cap_gap)}]]
             box values ${xl}um ${yl}um ${xl}um ${yl}um
             getcell $cc
         }
     }
-    set ncols [expr {min($ncol, $count)}]
-    set capw [expr {$ncols * $cs + ($ncols - 1) * $cap_gap}]
     set caph [expr {$nrow * $cs + ($nrow - 1) * $cap_gap}]
     set sw [expr {min($strap_w, $side / 3.0)}]
+    set straps 0
     for {set i 0} {$i < $nrow} {incr i} {
-        set ym [expr {$ybase + $i * ($cs + $cap_gap) + $cs / 2.0}]
-        rect metal5 [expr {$xv - 0.15}] [expr {$ym - $sw / 2.0}] [expr {$xcap + $capw}] [expr {$ym + $sw / 2.0}]
+        set ym [expr {$ycap + $i * ($cs + $cap_gap) + $cs / 2.0}]
+        rect metal5 $xcap [expr {$ym - $sw / 2.0}] [expr {$xv + 0.15}] [expr {$ym + $sw / 2.0}]
         riser_reach vss [expr {$ym - $sw / 2.0}]
         riser_reach vss [expr {$ym + $sw / 2.0}]
-        rect metal6 [expr {$xq - 1.0}] [expr {$ym - $sw / 2.0}] [expr {$xcap + $capw - 1.0}] [expr {$ym + $sw / 2.0}]
+        if {$ycap + $i * ($cs + $cap_gap) < $ytop_right + $cap_gap} continue
+        rect metal6 [expr {$xcap + 1.0}] [expr {$ym - $sw / 2.0}] [expr {$xq + 1.0}] [expr {$ym + $sw / 2.0}]
         vbox metal5 $xq $ym 1.2 1.2
         vbox via5 $xq $ym 0.8 0.8
         riser_reach $net [expr {$ym - 0.6}]
         riser_reach $net [expr {$ym + 0.6}]
+        incr straps
     }
+    if {$straps == 0} {error "capacitor group $net: no row clears the groups to its right"}
     for {set j 0} {$j < $ncols} {incr j} {
         set xm [expr {$xcap + $j * ($cs + $cap_gap) + $cs / 2.0}]
-        rect metal5 [expr {$xm - $sw / 2.0}] $ybase [expr {$xm + $sw / 2.0}] [expr {$ybase + $caph}]
-        rect metal6 [expr {$xm - $sw / 2.0}] [expr {$ybase + 1.0}] [expr {$xm + $sw / 2.0}] [expr {$ybase + $caph - 1.0}]
+        rect metal5 [expr {$xm - $sw / 2.0}] $ycap [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph}]
+        rect metal6 [expr {$xm - $sw / 2.0}] [expr {$ycap + 1.0}] [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph - 1.0}]
     }
-    set ybase [expr {$ybase + $caph + $cap_gap}]
+    set ytop_right [expr {max($ytop_right, $ycap + $caph)}]
+    set xright [expr {$xcap - $cap_gap}]
 }
 
 # ----------------------------------------------------------------------------
