@@ -318,6 +318,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     set rowx [expr {$x - $dev_gap}]
     set xmax [expr {max($xmax, $rowx)}]
     lappend row_x $rowx
+    puts [format "row %2d %s: %7.2f um wide, %6.2f to %6.2f um" $r $rtype $rowx $ytap $yrt]
 }
 
 # Stubs to their tracks
@@ -494,6 +495,7 @@ foreach cg $caps geo $cap_geo {
         rect metal5 [expr {$xm - $sw / 2.0}] $ycap [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph}]
         rect metal6 [expr {$xm - $sw / 2.0}] [expr {$ycap + 1.0}] [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph - 1.0}]
     }
+    puts [format "capacitor %s: %.2f to %.2f um, %.2f to %.2f um" $net $xcap $xright $ycap [expr {$ycap + $caph}]]
     set ytop_right [expr {max($ytop_right, $ycap + $caph)}]
     set xright [expr {$xcap - $cap_gap}]
 }
