@@ -187,9 +187,10 @@ proc cell_box {c} {
 # Cells and their geometry
 # ----------------------------------------------------------------------------
 # A generated cell has the diffusion's centre at its origin and its box
-# from x0 y0 to x1 y1 (symmetric while both gate contacts are drawn). Strip pitch: NMOS box = nf pitches + 0.30 of end
-# contact; a PMOS box adds 0.31 of NWell each side. The bottom gate
-# contact's centre sits 0.15 above the box's bottom.
+# from x0 y0 to x1 y1 (symmetric while both gate contacts are drawn).
+# Strip pitch: NMOS box = nf pitches + 0.30 of end contact; a PMOS box adds
+# 0.31 of NWell each side. The bottom gate contact's centre sits 0.15 above
+# the box's bottom.
 
 units microns
 set geom [dict create]
@@ -240,7 +241,7 @@ for {set z 0} {$z <= $nrows} {incr z} {
     dict set tracks $z $t
 }
 
-# Track heights, row centres
+# Track heights, row heights
 set y 0.0
 set trk_y [dict create]      ;# "z part net" -> y
 set row_y [list]
@@ -342,7 +343,7 @@ foreach st $stubs {
 # Risers
 # ----------------------------------------------------------------------------
 # A net gets a riser when its tracks are more than one, or when it is a
-# port. The capacitor's top-plate nets and vss come last, next to it.
+# port or a row's bulk.
 
 set net_tracks [dict create]
 dict for {key sp} $span {
@@ -405,7 +406,7 @@ dict for {key sp} $span {
         [expr {$b + 0.15}] [expr {$yt + $trk_w / 2.0}]
 }
 
-# Taps: one strip under each row, Metal1 out to the supply riser
+# Taps: one strip under each row, Metal1 out to the bulk riser
 for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $rows $r] rtype names
     lassign [lindex $row_y $r] ytap ygp yc yrt
