@@ -12,10 +12,10 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists channel test signoff
-all: netlists cosim cases
+all: netlists cosim cases layout
 
 # Whole channel on transistors at the typical corner
-channel: netlists cosim cases
+channel: netlists cosim cases layout
 	signoff sim signoff/godrate.toml channel --corner typical
 
 # Install what the tests import, then run them
@@ -23,7 +23,7 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists cosim cases
+signoff: netlists cosim cases layout
 	signoff run signoff/godrate.toml
 
 netlists: $(NETLISTS)

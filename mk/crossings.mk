@@ -10,7 +10,7 @@ CROSSING_JOBS    ?= 2
 .PHONY: crossings
 
 # One sample for the mismatch rows; a failed run is kept in the table
-crossings: netlists cosim cases
+crossings: netlists cosim cases layout
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench \
