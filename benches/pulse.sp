@@ -31,11 +31,8 @@ xdet vdd 0 vin vth ib_det det detect_comparator
 xpf  vdd 0 vmid vref det ib_pf ib_ramp vpulse pulse pulse_former
 xflt vdd 0 vpulse ib_ota vrate rate_filter
 
-* Keep one XSPICE bridge in the deck, on vdd. Without an event-driven
-* instance the clear edge at slow_cold ends the pulse at 0.21 ms under the
-* configuration's chgtol of 1e-15, as in the linearity bench.
-abr [vdd] [vdd_d] supply_bridge
-.model supply_bridge adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd})
+* No event-driven instance: the pulse must come out right on the analog
+* solver alone.
 
 * Ramp discharged, filter output at mid-level
 .ic v(xpf.ramp)=0 v(vrate)=0.5
@@ -44,8 +41,10 @@ abr [vdd] [vdd_d] supply_bridge
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vpulse) v(vmid) v(pulse) v(vdd)
+* Reset leakage: drain current of the T-switch device on the ramp
+save v(vpulse) v(vmid) v(pulse) v(vdd) @n.xpf.xmrs0.nsg13_lv_nmos[ide]
 tran 1u 8.5m
-wrdata pulse_wave.txt v(vpulse) v(vmid) v(pulse) v(vdd)
+let leak = @n.xpf.xmrs0.nsg13_lv_nmos[ide]
+wrdata pulse_wave.txt v(vpulse) v(vmid) v(pulse) v(vdd) leak
 .endc
 .end

@@ -17,6 +17,9 @@ from godrate.waveform import read_wrdata, require
 T_START = 4.5e-3
 T_STOP = 8.5e-3
 
+# Leakage window inside the pulse, clear of the switch's own edges
+LEAK_GUARD = 5e-6
+
 
 def pulse_edges(t, pulse, half):
     """Rising and falling crossings of half supply, interpolated."""
@@ -33,9 +36,9 @@ def pulse_edges(t, pulse, half):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    t, vpulse, vmid, pulse, vdd = require(
+    t, vpulse, vmid, pulse, vdd, leak = require(
         read_wrdata(run / "pulse_wave.txt"),
-        "time", "v(vpulse)", "v(vmid)", "v(pulse)", "v(vdd)")
+        "time", "v(vpulse)", "v(vmid)", "v(pulse)", "v(vdd)", "leak")
 
     # One whole pulse inside the window
     rise, fall = pulse_edges(t, pulse, 0.5 * vdd[-1])
@@ -48,8 +51,12 @@ def main():
         raise ValueError("pulse is high at the start of the window")
 
     area = pulse_area(t, vpulse - vmid, 0.0, T_START, T_STOP)
+    inside = (t > rise[0] + LEAK_GUARD) & (t < fall[0] - LEAK_GUARD)
+    if inside.sum() < 10:
+        raise ValueError("too few time points inside the pulse for the leakage")
     print(f"width_ms = {(fall[0] - rise[0]) * 1e3:.5f}")
     print(f"area_uvs = {area * 1e6:.4f}")
+    print(f"leak_pa = {np.max(np.abs(leak[inside])) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

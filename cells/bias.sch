@@ -68,59 +68,14 @@ C {lab_pin.sym} 1060 170 0 1 {name=l33 lab=ib_ramp}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1060 230 0 1 {name=l35 lab=xa}
 C {lab_pin.sym} 1060 200 0 1 {name=l36 lab=vss}
-T {ib_ramp: 10 units in series, 2 nA} 980 110 0 0 0.3 0.3 {layer=4}
+T {ib_ramp: 1 unit, 20 nA, divided 10:1 in the pulse former} 980 110 0 0 0.3 0.3 {layer=4}
 T {cascode, 1 unit} 1130 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=MDA0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 1 {name=l37 lab=xa}
 C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=nd}
-C {lab_pin.sym} 1580 230 0 1 {name=l39 lab=xa0}
+C {lab_pin.sym} 1580 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1580 200 0 1 {name=l40 lab=vss}
-T {series stack divides the unit by 10} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 200 0 0 {name=MDA1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 170 0 1 {name=l41 lab=xa0}
-C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=nd}
-C {lab_pin.sym} 2100 230 0 1 {name=l43 lab=xa1}
-C {lab_pin.sym} 2100 200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MDA2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=l45 lab=xa1}
-C {lab_pin.sym} 2580 200 0 0 {name=l46 lab=nd}
-C {lab_pin.sym} 2620 230 0 1 {name=l47 lab=xa2}
-C {lab_pin.sym} 2620 200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MDA3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=xa2}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=nd}
-C {lab_pin.sym} 20 430 0 1 {name=l51 lab=xa3}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MDA4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 1 {name=l53 lab=xa3}
-C {lab_pin.sym} 500 400 0 0 {name=l54 lab=nd}
-C {lab_pin.sym} 540 430 0 1 {name=l55 lab=xa4}
-C {lab_pin.sym} 540 400 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MDA5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 1 {name=l57 lab=xa4}
-C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=nd}
-C {lab_pin.sym} 1060 430 0 1 {name=l59 lab=xa5}
-C {lab_pin.sym} 1060 400 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 400 0 0 {name=MDA6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 1 {name=l61 lab=xa5}
-C {lab_pin.sym} 1540 400 0 0 {name=l62 lab=nd}
-C {lab_pin.sym} 1580 430 0 1 {name=l63 lab=xa6}
-C {lab_pin.sym} 1580 400 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MDA7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 1 {name=l65 lab=xa6}
-C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=nd}
-C {lab_pin.sym} 2100 430 0 1 {name=l67 lab=xa7}
-C {lab_pin.sym} 2100 400 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MDA8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 1 {name=l69 lab=xa7}
-C {lab_pin.sym} 2580 400 0 0 {name=l70 lab=nd}
-C {lab_pin.sym} 2620 430 0 1 {name=l71 lab=xa8}
-C {lab_pin.sym} 2620 400 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MDA9 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=xa8}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=nd}
-C {lab_pin.sym} 20 630 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
+T {1 unit} 1650 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MCO l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l77 lab=ib_ota}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=ibias}

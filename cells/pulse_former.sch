@@ -57,143 +57,187 @@ C {lab_pin.sym} 2600 230 0 1 {name=l24 lab=vr3}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD2 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vr3}
 C {lab_pin.sym} 0 430 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MRD l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 430 0 1 {name=l27 lab=ib_ramp}
-C {lab_pin.sym} 500 400 0 0 {name=l28 lab=ib_ramp}
-C {lab_pin.sym} 540 370 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 540 400 0 1 {name=l30 lab=vdd}
-T {ramp} 460 310 0 0 0.3 0.3 {layer=4}
-T {2 nA diode, long for matching} 610 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MRO l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 1 {name=l31 lab=ramp}
-C {lab_pin.sym} 1020 400 0 0 {name=l32 lab=ib_ramp}
-C {lab_pin.sym} 1060 370 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1060 400 0 1 {name=l34 lab=vdd}
-T {1:1 ramp source} 1130 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 400 0 0 {name=CR0 model=cap_cmim w=64.3u l=64.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 370 0 1 {name=l35 lab=ramp}
-C {lab_pin.sym} 1560 430 0 1 {name=l36 lab=vss}
-T {6.2 pF: the measured 1.88 nA reaches vref/3 in 1.0 ms} 1650 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MRS0 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 370 0 1 {name=l37 lab=ramp}
-C {lab_pin.sym} 2060 400 0 0 {name=l38 lab=pulse_b}
-C {lab_pin.sym} 2100 430 0 1 {name=l39 lab=rs}
-C {lab_pin.sym} 2100 400 0 1 {name=l40 lab=vss}
-T {stacked reset switch, low leakage} 2170 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MRS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 1 {name=l41 lab=rs}
-C {lab_pin.sym} 2580 400 0 0 {name=l42 lab=pulse_b}
-C {lab_pin.sym} 2620 430 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2620 400 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPB l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l45 lab=ib}
-C {lab_pin.sym} -20 600 0 0 {name=l46 lab=ib}
-C {lab_pin.sym} 20 570 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vdd}
-T {ramp comparator} -60 510 0 0 0.3 0.3 {layer=4}
-T {20 nA diode} 90 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MPT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l49 lab=cs}
-C {lab_pin.sym} 500 600 0 0 {name=l50 lab=ib}
-C {lab_pin.sym} 540 570 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 540 600 0 1 {name=l52 lab=vdd}
-T {tail 20 nA} 610 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 600 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 1 {name=l53 lab=o2}
-C {lab_pin.sym} 1020 600 0 0 {name=l54 lab=ib}
-C {lab_pin.sym} 1060 570 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1060 600 0 1 {name=l56 lab=vdd}
-T {second stage 20 nA} 1130 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 1 {name=l57 lab=o1}
-C {lab_pin.sym} 1540 600 0 0 {name=l58 lab=vr3}
-C {lab_pin.sym} 1580 570 0 1 {name=l59 lab=cs}
-C {lab_pin.sym} 1580 600 0 1 {name=l60 lab=cs}
-T {small pair, 10 mV offset is 3 % of the ramp} 1650 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 630 0 1 {name=l61 lab=dn}
-C {lab_pin.sym} 2060 600 0 0 {name=l62 lab=ramp}
-C {lab_pin.sym} 2100 570 0 1 {name=l63 lab=cs}
-C {lab_pin.sym} 2100 600 0 1 {name=l64 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MND l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 1 {name=l65 lab=dn}
-C {lab_pin.sym} 2580 600 0 0 {name=l66 lab=dn}
-C {lab_pin.sym} 2620 630 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 2620 600 0 1 {name=l68 lab=vss}
-T {W/L 0.1 at 10 nA} 2690 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNO l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l69 lab=o1}
-C {lab_pin.sym} -20 800 0 0 {name=l70 lab=dn}
-C {lab_pin.sym} 20 830 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 770 0 1 {name=l73 lab=o2}
-C {lab_pin.sym} 500 800 0 0 {name=l74 lab=o1}
-C {lab_pin.sym} 540 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 540 800 0 1 {name=l76 lab=vss}
-T {twice the mirror at 20 nA} 610 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MI1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l77 lab=o3}
-C {lab_pin.sym} 1020 800 0 0 {name=l78 lab=o2}
-C {lab_pin.sym} 1060 770 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1060 800 0 1 {name=l80 lab=vdd}
-T {weak inverter on the slow node} 1130 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MI1N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 770 0 1 {name=l81 lab=o3}
-C {lab_pin.sym} 1540 800 0 0 {name=l82 lab=o2}
-C {lab_pin.sym} 1580 830 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1580 800 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 830 0 1 {name=l85 lab=clr}
-C {lab_pin.sym} 2060 800 0 0 {name=l86 lab=o3}
-C {lab_pin.sym} 2100 770 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 2100 800 0 1 {name=l88 lab=vdd}
-T {clr low once the ramp passes vref/3} 2170 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 770 0 1 {name=l89 lab=clr}
-C {lab_pin.sym} 2580 800 0 0 {name=l90 lab=o3}
-C {lab_pin.sym} 2620 830 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 2620 800 0 1 {name=l92 lab=vss}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1000 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 90 980 0 1 {name=l93 lab=pulse}
-C {lab_pin.sym} 90 1000 0 1 {name=l94 lab=pulse_b}
-C {lab_pin.sym} -90 980 0 0 {name=l95 lab=det}
-C {lab_pin.sym} -90 1000 0 0 {name=l96 lab=vdd}
-C {lab_pin.sym} -90 1020 0 0 {name=l97 lab=clr}
-T {kit flip-flop: d tied high, clocked by det, cleared by clr} -60 910 0 0 0.3 0.3 {layer=4}
-T {kit cell, well-behaved on fast det edges} 90 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1000 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 970 0 1 {name=l98 lab=vpulse}
-C {lab_pin.sym} 500 1000 0 0 {name=l99 lab=pulse}
-C {lab_pin.sym} 540 1030 0 1 {name=l100 lab=vhi}
-C {lab_pin.sym} 540 1000 0 1 {name=l101 lab=vss}
-T {output transmission gates} 460 910 0 0 0.3 0.3 {layer=4}
-T {vhi while the pulse is high} 610 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1000 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1030 0 1 {name=l102 lab=vpulse}
-C {lab_pin.sym} 1020 1000 0 0 {name=l103 lab=pulse_b}
-C {lab_pin.sym} 1060 970 0 1 {name=l104 lab=vhi}
-C {lab_pin.sym} 1060 1000 0 1 {name=l105 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1000 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 970 0 1 {name=l106 lab=vpulse}
-C {lab_pin.sym} 1540 1000 0 0 {name=l107 lab=pulse_b}
-C {lab_pin.sym} 1580 1030 0 1 {name=l108 lab=vmid}
-C {lab_pin.sym} 1580 1000 0 1 {name=l109 lab=vss}
-T {vmid otherwise} 1650 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1000 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1030 0 1 {name=l110 lab=vpulse}
-C {lab_pin.sym} 2060 1000 0 0 {name=l111 lab=pulse}
-C {lab_pin.sym} 2100 970 0 1 {name=l112 lab=vmid}
-C {lab_pin.sym} 2100 1000 0 1 {name=l113 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2600 1000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2600 970 0 1 {name=l114 lab=det}
-C {lab_pin.sym} 2600 1030 0 1 {name=l115 lab=vss}
-T {estimated wire loads} 2540 910 0 0 0.3 0.3 {layer=4}
-T {det route from the comparator} 2690 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l116 lab=vpulse}
-C {lab_pin.sym} 0 1230 0 1 {name=l117 lab=vss}
-T {vpulse route to both filter pairs} 90 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l118 lab=ramp}
-C {lab_pin.sym} 520 1230 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRD l=20u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l28 lab=ib_ramp}
+C {lab_pin.sym} 20 630 0 1 {name=l29 lab=ib_ramp}
+C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vdd}
+T {ramp: 2 nA by a 10:1 unit ratio} -60 510 0 0 0.3 0.3 {layer=4}
+T {10 units of 1u/20u take the 20 nA bias unit} 90 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MRO l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 500 600 0 0 {name=l32 lab=ib_ramp}
+C {lab_pin.sym} 540 630 0 1 {name=l33 lab=ramp}
+C {lab_pin.sym} 540 600 0 1 {name=l34 lab=vdd}
+T {1 unit: 2 nA into the ramp} 610 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=66.75u l=66.75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 570 0 1 {name=l35 lab=ramp}
+C {lab_pin.sym} 1040 630 0 1 {name=l36 lab=vss}
+T {6.7 pF: 2 nA reaches vref/3 in 1.0 ms at typical} 1130 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l37 lab=ramp}
+C {lab_pin.sym} -20 800 0 0 {name=l38 lab=pulse_b}
+C {lab_pin.sym} 20 830 0 1 {name=l39 lab=rs}
+C {lab_pin.sym} 20 800 0 1 {name=l40 lab=vss}
+T {ramp reset T-switch} -60 710 0 0 0.3 0.3 {layer=4}
+T {minimum length: long lv NMOS leak more} 90 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MRS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 1 {name=l41 lab=rs}
+C {lab_pin.sym} 500 800 0 0 {name=l42 lab=pulse_b}
+C {lab_pin.sym} 540 830 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 540 800 0 1 {name=l44 lab=vss}
+T {its leakage comes from the follower} 610 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MFT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1020 800 0 0 {name=l46 lab=ib}
+C {lab_pin.sym} 1060 830 0 1 {name=l47 lab=cf}
+C {lab_pin.sym} 1060 800 0 1 {name=l48 lab=vdd}
+T {follower: rs held at the ramp while off} 980 710 0 0 0.3 0.3 {layer=4}
+T {follower tail 20 nA} 1130 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 800 0 0 {name=MFP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l49 lab=cf}
+C {lab_pin.sym} 1540 800 0 0 {name=l50 lab=ramp}
+C {lab_pin.sym} 1580 830 0 1 {name=l51 lab=fd}
+C {lab_pin.sym} 1580 800 0 1 {name=l52 lab=cf}
+T {small gate on the ramp, 0.1 pA} 1650 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MFM l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 1 {name=l53 lab=cf}
+C {lab_pin.sym} 2060 800 0 0 {name=l54 lab=rs}
+C {lab_pin.sym} 2100 830 0 1 {name=l55 lab=rs}
+C {lab_pin.sym} 2100 800 0 1 {name=l56 lab=cf}
+T {unity feedback from rs} 2170 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MFD l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l57 lab=fd}
+C {lab_pin.sym} 2580 800 0 0 {name=l58 lab=fd}
+C {lab_pin.sym} 2620 830 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 2620 800 0 1 {name=l60 lab=vss}
+T {mirror load, long for low offset} 2690 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MFO l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l61 lab=rs}
+C {lab_pin.sym} -20 1000 0 0 {name=l62 lab=fd}
+C {lab_pin.sym} 20 1030 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPB l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=ib}
+C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=ib}
+C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
+T {ramp comparator} -60 1110 0 0 0.3 0.3 {layer=4}
+T {20 nA diode} 90 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1200 0 0 {name=MPT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 500 1200 0 0 {name=l70 lab=ib}
+C {lab_pin.sym} 540 1230 0 1 {name=l71 lab=cs}
+C {lab_pin.sym} 540 1200 0 1 {name=l72 lab=vdd}
+T {tail 20 nA} 610 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l73 lab=cs}
+C {lab_pin.sym} 1020 1200 0 0 {name=l74 lab=vr3}
+C {lab_pin.sym} 1060 1230 0 1 {name=l75 lab=o1}
+C {lab_pin.sym} 1060 1200 0 1 {name=l76 lab=cs}
+T {small pair, 10 mV offset is 3 % of the ramp} 1130 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l77 lab=cs}
+C {lab_pin.sym} 1540 1200 0 0 {name=l78 lab=ramp}
+C {lab_pin.sym} 1580 1230 0 1 {name=l79 lab=dn}
+C {lab_pin.sym} 1580 1200 0 1 {name=l80 lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MND l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 1 {name=l81 lab=dn}
+C {lab_pin.sym} 2060 1200 0 0 {name=l82 lab=dn}
+C {lab_pin.sym} 2100 1230 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2100 1200 0 1 {name=l84 lab=vss}
+T {W/L 0.1 at 10 nA} 2170 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MNO l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1170 0 1 {name=l85 lab=o1}
+C {lab_pin.sym} 2580 1200 0 0 {name=l86 lab=dn}
+C {lab_pin.sym} 2620 1230 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 2620 1200 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l89 lab=o2}
+C {lab_pin.sym} -20 1400 0 0 {name=l90 lab=o1}
+C {lab_pin.sym} 20 1430 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l92 lab=vss}
+T {second stage and inverter} -60 1310 0 0 0.3 0.3 {layer=4}
+T {second stage} 90 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 500 1400 0 0 {name=l94 lab=ib}
+C {lab_pin.sym} 540 1430 0 1 {name=l95 lab=o2}
+C {lab_pin.sym} 540 1400 0 1 {name=l96 lab=vdd}
+T {20 nA load} 610 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 1020 1400 0 0 {name=l98 lab=o2}
+C {lab_pin.sym} 1060 1430 0 1 {name=l99 lab=o3}
+C {lab_pin.sym} 1060 1400 0 1 {name=l100 lab=vdd}
+T {o3 high once the ramp passes vref/3; no latch on o2} 1130 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 1 {name=l101 lab=o3}
+C {lab_pin.sym} 1540 1400 0 0 {name=l102 lab=o2}
+C {lab_pin.sym} 1580 1430 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1580 1400 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MCP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=o3}
+C {lab_pin.sym} 20 1630 0 1 {name=l107 lab=clr}
+C {lab_pin.sym} 20 1600 0 1 {name=l108 lab=vdd}
+T {clear: held until the pulse has fallen} -60 1510 0 0 0.3 0.3 {layer=4}
+T {nand: clear only while tripped and high} 90 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MCP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 500 1600 0 0 {name=l110 lab=pulse}
+C {lab_pin.sym} 540 1630 0 1 {name=l111 lab=clr}
+C {lab_pin.sym} 540 1600 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MCN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l113 lab=clr}
+C {lab_pin.sym} 1020 1600 0 0 {name=l114 lab=o3}
+C {lab_pin.sym} 1060 1630 0 1 {name=l115 lab=xc}
+C {lab_pin.sym} 1060 1600 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MCN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1570 0 1 {name=l117 lab=xc}
+C {lab_pin.sym} 1540 1600 0 0 {name=l118 lab=pulse}
+C {lab_pin.sym} 1580 1630 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1580 1600 0 1 {name=l120 lab=vss}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 90 1780 0 1 {name=l121 lab=pulse}
+C {lab_pin.sym} 90 1800 0 1 {name=l122 lab=pulse_b}
+C {lab_pin.sym} -90 1780 0 0 {name=l123 lab=det}
+C {lab_pin.sym} -90 1800 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} -90 1820 0 0 {name=l125 lab=clr}
+T {kit flip-flop: d tied high} -60 1710 0 0 0.3 0.3 {layer=4}
+T {kit cell, clocked by det} 90 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l126 lab=vpulse}
+C {lab_pin.sym} -20 2000 0 0 {name=l127 lab=pulse}
+C {lab_pin.sym} 20 2030 0 1 {name=l128 lab=vhi}
+C {lab_pin.sym} 20 2000 0 1 {name=l129 lab=vss}
+T {output transmission gates} -60 1910 0 0 0.3 0.3 {layer=4}
+T {vhi while the pulse is high} 90 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l130 lab=vhi}
+C {lab_pin.sym} 500 2000 0 0 {name=l131 lab=pulse_b}
+C {lab_pin.sym} 540 2030 0 1 {name=l132 lab=vpulse}
+C {lab_pin.sym} 540 2000 0 1 {name=l133 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1970 0 1 {name=l134 lab=vpulse}
+C {lab_pin.sym} 1020 2000 0 0 {name=l135 lab=pulse_b}
+C {lab_pin.sym} 1060 2030 0 1 {name=l136 lab=vmid}
+C {lab_pin.sym} 1060 2000 0 1 {name=l137 lab=vss}
+T {vmid otherwise} 1130 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2000 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1970 0 1 {name=l138 lab=vmid}
+C {lab_pin.sym} 1540 2000 0 0 {name=l139 lab=pulse}
+C {lab_pin.sym} 1580 2030 0 1 {name=l140 lab=vpulse}
+C {lab_pin.sym} 1580 2000 0 1 {name=l141 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l142 lab=det}
+C {lab_pin.sym} 0 2230 0 1 {name=l143 lab=vss}
+T {estimated wire loads} -60 2110 0 0 0.3 0.3 {layer=4}
+T {det route from the comparator} 90 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 2170 0 1 {name=l144 lab=vpulse}
+C {lab_pin.sym} 520 2230 0 1 {name=l145 lab=vss}
+T {vpulse route to both filter pairs} 610 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 2200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 2170 0 1 {name=l146 lab=ramp}
+C {lab_pin.sym} 1040 2230 0 1 {name=l147 lab=vss}
