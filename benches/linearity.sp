@@ -68,16 +68,9 @@ xcw3 vin    0 cparasitic c=20f
 xcw4 ib_ota 0 cparasitic c=10f
 xcw5 ib_otr 0 cparasitic c=10f
 
-* Keep one XSPICE bridge in the deck, on vdd. Without an event-driven
-* instance ngspice integrates the pulse former's reset edge differently and
-* stops on 'timestep too small' at slow_cold; with one, each pulse costs
-* about twice the time steps but every corner runs.
-abr [vdd] [vdd_d] supply_bridge
-.model supply_bridge adc_bridge(in_low={0.3 * vdd} in_high={0.7 * vdd})
-
 * Start every run with vrate at its expected mean, and the ramp above its
-* trip point so that the operating point holds the flip-flop in reset; a
-* plain .ic on pulse leaves its latch inconsistent at slow_cold. Each run
+* trip point: the operating point then clears the flip-flop through the
+* pulse former's own clear, so no pulse fires before the first spike. Each run
 * stops after 0.1 s of settling (0.2 s at 20/s) and a whole number of
 * periods, because every detected spike costs thousands of time steps.
 .ic v(vrate)={vz + area * rate} v(vtref)={vzt} v(xpf.ramp)={vref}

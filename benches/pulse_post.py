@@ -56,7 +56,13 @@ def main():
         raise ValueError("too few time points inside the pulse for the leakage")
     print(f"width_ms = {(fall[0] - rise[0]) * 1e3:.5f}")
     print(f"area_uvs = {area * 1e6:.4f}")
-    print(f"leak_pa = {np.max(np.abs(leak[inside])) * 1e12:.3f}")
+
+    # Mean magnitude over the pulse moves the area; the peak comes in the
+    # first tens of microseconds, while the follower cannot reach 0 V
+    tin, magnitude = t[inside], np.abs(leak[inside])
+    mean = np.trapezoid(magnitude, tin) / (tin[-1] - tin[0])
+    print(f"leak_pa = {mean * 1e12:.3f}")
+    print(f"leak_peak_pa = {np.max(magnitude) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

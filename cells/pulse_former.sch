@@ -70,7 +70,7 @@ C {lab_pin.sym} 500 600 0 0 {name=l32 lab=ib_ramp}
 C {lab_pin.sym} 540 630 0 1 {name=l33 lab=ramp}
 C {lab_pin.sym} 540 600 0 1 {name=l34 lab=vdd}
 T {1 unit: 2 nA into the ramp} 610 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=66.75u l=66.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=66.84u l=66.84u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l35 lab=ramp}
 C {lab_pin.sym} 1040 630 0 1 {name=l36 lab=vss}
 T {6.7 pF: 2 nA reaches vref/3 in 1.0 ms at typical} 1130 560 0 0 0.2 0.2 {}
