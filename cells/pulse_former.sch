@@ -165,79 +165,68 @@ C {lab_pin.sym} 500 1400 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 540 1430 0 1 {name=l95 lab=o2}
 C {lab_pin.sym} 540 1400 0 1 {name=l96 lab=vdd}
 T {20 nA load} 610 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MI1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1400 0 0 {name=MI1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1020 1400 0 0 {name=l98 lab=o2}
 C {lab_pin.sym} 1060 1430 0 1 {name=l99 lab=o3}
 C {lab_pin.sym} 1060 1400 0 1 {name=l100 lab=vdd}
-T {o3 high once the ramp passes vref/3; no latch on o2} 1130 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=MI1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inverter on the slow node} 1130 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1400 0 0 {name=MI1N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1370 0 1 {name=l101 lab=o3}
 C {lab_pin.sym} 1540 1400 0 0 {name=l102 lab=o2}
 C {lab_pin.sym} 1580 1430 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1580 1400 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MCP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=o3}
-C {lab_pin.sym} 20 1630 0 1 {name=l107 lab=clr}
-C {lab_pin.sym} 20 1600 0 1 {name=l108 lab=vdd}
-T {clear: held until the pulse has fallen} -60 1510 0 0 0.3 0.3 {layer=4}
-T {nand: clear only while tripped and high} 90 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1600 0 0 {name=MCP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1570 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 500 1600 0 0 {name=l110 lab=pulse}
-C {lab_pin.sym} 540 1630 0 1 {name=l111 lab=clr}
-C {lab_pin.sym} 540 1600 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=MCN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l113 lab=clr}
-C {lab_pin.sym} 1020 1600 0 0 {name=l114 lab=o3}
-C {lab_pin.sym} 1060 1630 0 1 {name=l115 lab=xc}
-C {lab_pin.sym} 1060 1600 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1600 0 0 {name=MCN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1570 0 1 {name=l117 lab=xc}
-C {lab_pin.sym} 1540 1600 0 0 {name=l118 lab=pulse}
-C {lab_pin.sym} 1580 1630 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1580 1600 0 1 {name=l120 lab=vss}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1800 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 90 1780 0 1 {name=l121 lab=pulse}
-C {lab_pin.sym} 90 1800 0 1 {name=l122 lab=pulse_b}
-C {lab_pin.sym} -90 1780 0 0 {name=l123 lab=det}
-C {lab_pin.sym} -90 1800 0 0 {name=l124 lab=vdd}
-C {lab_pin.sym} -90 1820 0 0 {name=l125 lab=clr}
-T {kit flip-flop: d tied high} -60 1710 0 0 0.3 0.3 {layer=4}
-T {kit cell, clocked by det} 90 1760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l126 lab=vpulse}
-C {lab_pin.sym} -20 2000 0 0 {name=l127 lab=pulse}
-C {lab_pin.sym} 20 2030 0 1 {name=l128 lab=vhi}
-C {lab_pin.sym} 20 2000 0 1 {name=l129 lab=vss}
-T {output transmission gates} -60 1910 0 0 0.3 0.3 {layer=4}
-T {vhi while the pulse is high} 90 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1970 0 1 {name=l130 lab=vhi}
-C {lab_pin.sym} 500 2000 0 0 {name=l131 lab=pulse_b}
-C {lab_pin.sym} 540 2030 0 1 {name=l132 lab=vpulse}
-C {lab_pin.sym} 540 2000 0 1 {name=l133 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1970 0 1 {name=l134 lab=vpulse}
-C {lab_pin.sym} 1020 2000 0 0 {name=l135 lab=pulse_b}
-C {lab_pin.sym} 1060 2030 0 1 {name=l136 lab=vmid}
-C {lab_pin.sym} 1060 2000 0 1 {name=l137 lab=vss}
-T {vmid otherwise} 1130 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2000 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1970 0 1 {name=l138 lab=vmid}
-C {lab_pin.sym} 1540 2000 0 0 {name=l139 lab=pulse}
-C {lab_pin.sym} 1580 2030 0 1 {name=l140 lab=vpulse}
-C {lab_pin.sym} 1580 2000 0 1 {name=l141 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l142 lab=det}
-C {lab_pin.sym} 0 2230 0 1 {name=l143 lab=vss}
-T {estimated wire loads} -60 2110 0 0 0.3 0.3 {layer=4}
-T {det route from the comparator} 90 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 2200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 2170 0 1 {name=l144 lab=vpulse}
-C {lab_pin.sym} 520 2230 0 1 {name=l145 lab=vss}
-T {vpulse route to both filter pairs} 610 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 2200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 2170 0 1 {name=l146 lab=ramp}
-C {lab_pin.sym} 1040 2230 0 1 {name=l147 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1400 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 2060 1400 0 0 {name=l106 lab=o3}
+C {lab_pin.sym} 2100 1430 0 1 {name=l107 lab=clr}
+C {lab_pin.sym} 2100 1400 0 1 {name=l108 lab=vdd}
+T {clr low from the trip until the ramp is emptied} 2170 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1400 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1370 0 1 {name=l109 lab=clr}
+C {lab_pin.sym} 2580 1400 0 0 {name=l110 lab=o3}
+C {lab_pin.sym} 2620 1430 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2620 1400 0 1 {name=l112 lab=vss}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1600 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 90 1580 0 1 {name=l113 lab=pulse}
+C {lab_pin.sym} 90 1600 0 1 {name=l114 lab=pulse_b}
+C {lab_pin.sym} -90 1580 0 0 {name=l115 lab=det}
+C {lab_pin.sym} -90 1600 0 0 {name=l116 lab=vdd}
+C {lab_pin.sym} -90 1620 0 0 {name=l117 lab=clr}
+T {kit flip-flop: d tied high} -60 1510 0 0 0.3 0.3 {layer=4}
+T {kit cell, clocked by det} 90 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l118 lab=vpulse}
+C {lab_pin.sym} -20 1800 0 0 {name=l119 lab=pulse}
+C {lab_pin.sym} 20 1830 0 1 {name=l120 lab=vhi}
+C {lab_pin.sym} 20 1800 0 1 {name=l121 lab=vss}
+T {output transmission gates} -60 1710 0 0 0.3 0.3 {layer=4}
+T {vhi while the pulse is high} 90 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1800 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 1 {name=l122 lab=vhi}
+C {lab_pin.sym} 500 1800 0 0 {name=l123 lab=pulse_b}
+C {lab_pin.sym} 540 1830 0 1 {name=l124 lab=vpulse}
+C {lab_pin.sym} 540 1800 0 1 {name=l125 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MLN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1770 0 1 {name=l126 lab=vpulse}
+C {lab_pin.sym} 1020 1800 0 0 {name=l127 lab=pulse_b}
+C {lab_pin.sym} 1060 1830 0 1 {name=l128 lab=vmid}
+C {lab_pin.sym} 1060 1800 0 1 {name=l129 lab=vss}
+T {vmid otherwise} 1130 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1800 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1770 0 1 {name=l130 lab=vmid}
+C {lab_pin.sym} 1540 1800 0 0 {name=l131 lab=pulse}
+C {lab_pin.sym} 1580 1830 0 1 {name=l132 lab=vpulse}
+C {lab_pin.sym} 1580 1800 0 1 {name=l133 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 1 {name=l134 lab=det}
+C {lab_pin.sym} 0 2030 0 1 {name=l135 lab=vss}
+T {estimated wire loads} -60 1910 0 0 0.3 0.3 {layer=4}
+T {det route from the comparator} 90 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 2000 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 1970 0 1 {name=l136 lab=vpulse}
+C {lab_pin.sym} 520 2030 0 1 {name=l137 lab=vss}
+T {vpulse route to both filter pairs} 610 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 2000 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 1970 0 1 {name=l138 lab=ramp}
+C {lab_pin.sym} 1040 2030 0 1 {name=l139 lab=vss}
