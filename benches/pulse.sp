@@ -32,7 +32,7 @@ xpf  vdd 0 vmid vref det ib_pf ib_ramp vpulse pulse pulse_former
 xflt vdd 0 vpulse ib_ota vrate rate_filter
 
 * No event-driven instance: the pulse must come out right on the analog
-* solver alone.
+* solver alone, with the configuration's trtol of 1.
 
 * Ramp discharged, filter output at mid-level
 .ic v(xpf.ramp)=0 v(vrate)=0.5

@@ -60,7 +60,8 @@ def main():
     # Mean magnitude over the pulse moves the area; the peak comes in the
     # first tens of microseconds, while the follower cannot reach 0 V
     tin, magnitude = t[inside], np.abs(leak[inside])
-    mean = np.trapezoid(magnitude, tin) / (tin[-1] - tin[0])
+    mean = (np.sum(0.5 * (magnitude[1:] + magnitude[:-1]) * np.diff(tin))
+            / (tin[-1] - tin[0]))
     print(f"leak_pa = {mean * 1e12:.3f}")
     print(f"leak_peak_pa = {np.max(magnitude) * 1e12:.3f}")
 

@@ -157,7 +157,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l89 lab=o2}
 C {lab_pin.sym} -20 1400 0 0 {name=l90 lab=o1}
 C {lab_pin.sym} 20 1430 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l92 lab=vss}
-T {second stage and inverter} -60 1310 0 0 0.3 0.3 {layer=4}
+T {second stage and clear buffer} -60 1310 0 0 0.3 0.3 {layer=4}
 T {second stage} 90 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l93 lab=vdd}
