@@ -216,7 +216,24 @@ lasts only while the ramp is below the follower's 20 mV floor. Resetting
 the ramp to a small positive level from the vref/3 divider would remove
 it and is not done.
 
-LEAKCROSS
+Hand runs of the same deck at the two crossings gave the figures below
+(final cell, configuration's options).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Area, uVs
+     - leak_pa (mean)
+     - leak_peak_pa
+   * - ss, 0 C, 1.32 V, wcs
+     - 44.083
+     - 0.000
+     - 0.003
+   * - ff, 70 C, 1.08 V, bcs
+     - 35.039
+     - 4.01
+     - 60.9
 
 3.2 Linearity bench
 -------------------
@@ -225,14 +242,85 @@ The linearity bench now starts from the operating point with the ramp
 above its trip, which clears the flip-flop through the pulse former's own
 clear, and holds no XSPICE bridge.
 
-LINEARITY
+The table below gives the bench at each corner (signoff sim, schematic,
+one ngspice thread; wall time on the shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_pct (limit 4)
+     - slope_uvs
+     - Wall time, s
+   * - typical
+     - 0.0358
+     - 37.685
+     - 313
+   * - slow_cold
+     - 0.1757
+     - 42.847
+     - 295
+   * - fast_hot
+     - 0.0227
+     - 30.581
+     - 314
+
+Every corner runs to its end and meets the row on the schematic; the
+specification judges it with the extracted filter, which is not drawn yet.
+The first cut's bench with its bridge took 12 to 13 CPU minutes a corner.
 
 3.3 Channel
 -----------
 
-CHANNEL
+The table below gives the whole-channel and last-step benches with the
+final cells (signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow_cold
+     - fast_hot
+   * - channel rate_hz (limit 80 to 120)
+     - 92.615
+     - not run
+     - 76.368
+   * - channel supply_ua (limit 6, typical)
+     - 1.724
+     - not run
+     - 1.785
+   * - last_step error_codes (limit 1)
+     - 0 (centre 26; 864 and 766 CPU s)
+     - 0 (centre 27; 806 and 712 CPU s)
+     - 2 (centre 25; 968 and 837 CPU s)
+
+channel_rate is not met at fast_hot. The pulse there is 34.80 uVs, 13%
+below typical, as cap_cmim's bcs corner sets it, and the filter follows
+the pulse train with a gain of 0.879 at fast_hot against 0.941 at typical
+and 0.968 at slow_cold (linearity slope_uvs over the pulse area), so the
+channel reads 76.4/s. The pulse alone would need about 36.5 uVs at
+fast_hot; with the pulse_area window and typical held at 40.0 that leaves
+the filter's gain as the lever, or a ramp current that falls with the
+capacitor's corner, which this cell does not have.
+
+last_step misses at fast_hot for the same reason: the centre code comes
+from the ideal-block search with the plan's pulse-area factor of +11% at
+fast_hot (godrate/study.py), while the channel's pulse there is now 13%
+short, so the step from 24 moves down to 23. Each last-step run took 712
+to 968 CPU seconds, against 872 to 1107 for the first cut.
 
 3.4 Power-up pulse
 ------------------
 
-STARTUP
+A power-up pulse can reach the filter. Hand runs of the start-up deck
+(supplies ramped from 0 in 100 us, no initial conditions, the bench's
+100 us maximum step, stopped at 6 ms) gave one pulse from 0.050 to
+1.053 ms at typical (39.3 uVs on vpulse) and from 0.053 to 1.169 ms at
+slow_cold (41.3 uVs), and none at fast_hot: the flip-flop comes up set
+while the supply ramps, and the ramp then ends the pulse like any other.
+It adds one pulse's area to a filter that is still settling from 0 V, and
+the start-up bench at typical settles in 194.65 ms (signoff sim, 47 s
+wall), against the 640 ms lockout. The same hand deck with a 10 us maximum
+step stopped on 'timestep too small' at 83.7 us at typical, during the
+supply ramp and that pulse's rise; the bench's own step does not.

@@ -20,11 +20,12 @@ README paragraph (draft):
 
     The whole channel on transistors simulates at about 1000 CPU seconds
     per simulated second while it detects 100 spikes/s at typical
-    (schematic, ngspice 45 on one thread): SPEEDLINE. Each detected spike
+    (schematic, ngspice 45 on one thread): the channel bench, 0.5 s of which 0.35 s at 100/s, took 382 s at
+    typical. Each detected spike
     costs about 1000 accepted and 400 rejected time steps, nearly all of
     them at the rise and fall of det and at the end of the pulse, where the
     kit flip-flop and the comparators' inverters switch. The last-step
-    bench therefore takes LASTSTEPCPU CPU seconds a run, two runs at each
+    bench therefore takes 712 to 968 CPU seconds a run, two runs at each
     corner.
 
 2. Measurement
@@ -70,7 +71,11 @@ The table below gives the runs.
      - 14143 / 5490
 
 The channel bench itself (0.5 s, quiet to 150 ms, then 100/s) gives the
-before and after on the configuration: CHANNELCPU.
+before and after on the configuration: 8.0 CPU minutes (480 s) for the first cut in the CI run of
+2026-12-24, and 382 s of wall time for the rework (signoff sim channel
+--corner typical, one ngspice thread on the shared machine, so the CPU time
+is at most that). rate_hz reads 92.615 against 92.5 for the first cut, and
+the pulse bench 40.035 uVs against 39.975 at typical.
 
 2.2 Where the time steps go
 ---------------------------
