@@ -11,18 +11,21 @@ Channel simulation speed
 
 The plan asks for the whole channel at no more than 300 CPU seconds per
 simulated second while it detects 100/s at typical. This is not met. The
-reworked channel runs at about 985 CPU seconds per simulated second,
-against about 1150 for the first cut in the same deck, a gain of 14%. The
+final cells run at about 1195 CPU seconds per simulated second in the speed
+deck, against about 1150 for the first cut: no gain. An intermediate cell
+whose clear was a NAND of the trip and the pulse ran at 985 (14% faster),
+but it stopped the linearity bench at slow_cold (pulse drafts, section
+2.3) and was not kept. The
 README paragraph below states the measured speed; sections 2 to 4 give the
 measurements behind it.
 
 README paragraph (draft):
 
-    The whole channel on transistors simulates at about 1000 CPU seconds
+    The whole channel on transistors simulates at about 1200 CPU seconds
     per simulated second while it detects 100 spikes/s at typical
     (schematic, ngspice 45 on one thread): the channel bench, 0.5 s of which 0.35 s at 100/s, took 382 s at
     typical. Each detected spike
-    costs about 1000 accepted and 400 rejected time steps, nearly all of
+    costs about 1200 accepted and 550 rejected time steps, nearly all of
     them at the rise and fall of det and at the end of the pulse, where the
     kit flip-flop and the comparators' inverters switch. The last-step
     bench therefore takes 712 to 968 CPU seconds a run, two runs at each
@@ -69,6 +72,16 @@ The table below gives the runs.
      - 98.5
      - 985
      - 14143 / 5490
+   * - Final cells (two-inverter clear)
+     - on
+     - 119.5
+     - 1195
+     - 14948 / 6055
+   * - Final cells (two-inverter clear)
+     - off
+     - 16.1
+     - 161
+     - 3116 / 549
 
 The channel bench itself (0.5 s, quiet to 150 ms, then 100/s) gives the
 before and after on the configuration: 8.0 CPU minutes (480 s) for the first cut in the CI run of
@@ -99,14 +112,19 @@ each spike.
      - 230
      - 437
      - 1193
-   * - Rework
+   * - Rework, NAND clear
      - 234
      - 230
      - 344
      - 1106
+   * - Final cells
+     - 232
+     - 230
+     - 418
+     - 1177
 
 The step sizes near an edge run through every decade from 1 ps to 10 us.
-In one spike of the rework at typical (0.03 s run), the 299 points within
+In one spike of the NAND-clear rework at typical (0.03 s run), the 299 points within
 200 us of the det rise hold 77 steps below 100 ps (the flip-flop's and the
 inverters' switching) and 107 between 0.1 and 10 us (the comparator output
 crossing the first inverter); the pulse end holds 149 steps below 100 ps.
