@@ -22,7 +22,7 @@ xfilt vdd 0 vpulse ib_ota vrate rate_filter
 xrc   vdd 0 vrate vtarget ib_rc rate_hi rate_comparator
 
 * Hold vrate for the operating point, which Newton does not find otherwise
-.ic v(vrate)={vmid}
+.ic v(xfilt.vc)={vmid + 0.18}
 
 .control
 set num_threads=1

@@ -1,0 +1,96 @@
+# ============================================================================
+# mirror.py  Put ammeters on the rate filter's mirrors, run mirror.sp
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from filter_loop_post import CELL, logical_lines
+
+ROOT = Path(__file__).resolve().parent.parent
+PROBE_CELL = "rate_filter_probe"
+FIGURES = ("div1_ratio", "div2_ratio", "turn_ratio", "turn_error_pa", "turn_in_pa",
+           "leak_mfo_pa", "leak_mp1c_pa", "leak_mn3c_pa", "vc_leak_pa", "drift_uv")
+
+# Terminal ammeters: (instance, terminal 0 drain 1 gate 2 source, name). Each
+# reads the current that flows from the node into the device, except those in
+# SIGN, which read the current that the device delivers into the node.
+PROBES = (("XM1", 0, "vp_m1"), ("XM2", 0, "vp_m2"),
+          ("XMP1C", 0, "vp_mp1c"), ("XMP1C", 2, "vs_mp1c"),
+          ("XMP2C", 0, "vp_mp2c"),
+          ("XMN3C", 0, "vp_mn3c"), ("XMN3C", 2, "vs_mn3c"),
+          ("XMFO", 1, "vp_mfo"))
+SIGN = {"vp_mp1c": -1, "vp_mp2c": -1, "vs_mn3c": -1}
+
+
+def probe_copy(netlist_text):
+    """rate_filter with a 0 V source in series with each probed terminal."""
+    lines = logical_lines(netlist_text)
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\.subckt\s+{CELL}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise ValueError(f"no .subckt {CELL} in the netlist")
+    stop = next(index for index in range(start, len(lines))
+                if re.match(r"\.ends\b", lines[index], re.IGNORECASE))
+    body = [lines[start].replace(CELL, PROBE_CELL, 1)]
+    found = set()
+    for line in lines[start + 1:stop]:
+        fields = line.split()
+        for instance, terminal, name in PROBES:
+            if fields and fields[0].upper() == instance:
+                node = fields[1 + terminal]
+                fields[1 + terminal] = f"{name}_n"
+                if SIGN.get(name, 1) > 0:
+                    body.append(f"{name} {node} {name}_n 0")
+                else:
+                    body.append(f"{name} {name}_n {node} 0")
+                found.add(name)
+        body.append(" ".join(fields))
+    missing = [name for _, _, name in PROBES if name not in found]
+    if missing:
+        raise ValueError(f"{CELL} has no device for {', '.join(missing)}")
+    body.append(".ends")
+    return "\n".join(body) + "\n"
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    (run_dir / f"{PROBE_CELL}.spice").write_text(probe_copy(netlist.read_text()))
+
+    title, _, rest = (ROOT / "benches" / "mirror.sp").read_text().partition("\n")
+    deck = run_dir / "mirror.sp"
+    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}",
+                               f".include {PROBE_CELL}.spice", rest]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "mirror.log").write_text(log)
+    failures = [line.strip() for line in log.splitlines()
+                if re.search(r"\berror\b|\bnan\b|aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or failures:
+        raise RuntimeError(f"mirror.sp: {'; '.join(failures[:3]) or result.returncode}")
+
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise RuntimeError(f"mirror.sp: no {', '.join(missing)} in the log")
+    for name in FIGURES:
+        print(f"{name} = {found[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, RuntimeError) as failure:
+        sys.stderr.write(f"{failure}\n")
+        sys.exit(1)
