@@ -28,10 +28,12 @@ xrc   vdd 0 vrate vmid ib_rc rate_hi rate_comparator
 * beside the node's 1e10 Ohm, so the loop gain is read unloaded
 vpin  pin 0 dc {vrate_settled}
 lpin  pin vrate 1e15
+vpinc pinc 0 dc {vc_settled}
+lpinc pinc xfilt.vc 1e15
 
 * Start of the settling run. filter_loop_post.py writes rate_filter_open,
 * the filter with its vrate gates on port vfb, and sets vrate_settled.
-.ic v(vrate)={vtarget} v(vfb)={vtarget}
+.ic v(vrate)={vtarget} v(vfb)={vtarget} v(xfilt.vc)={vtarget + 0.2}
 
 .control
 set num_threads=1

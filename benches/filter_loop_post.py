@@ -8,7 +8,9 @@
 # vrate near 0 V. The runner therefore settles the deck's circuit in a
 # transient from its .ic lines, without the elements named vpin and lpin, and
 # runs the deck with .param vrate_settled set to the last vrate, so that vpin
-# can pin vrate through the choke lpin for the operating point alone.
+# can pin vrate through the choke lpin for the operating point alone. The
+# capacitor node xfilt.vc is pinned the same way (vpinc, lpinc, vc_settled),
+# since with vrate alone held Newton still does not converge.
 
 import os
 import re
@@ -22,9 +24,12 @@ OPEN_CELL = "rate_filter_open"
 OUTPUT_PORT = "vrate"
 GATE_PORT = "vfb"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SETTLE_TIME = 0.5
+SETTLE_TIME = 1.0
 PIN_LIMIT = 1e-13
-FALLBACKS = ("gmin stepping failed", "source stepping failed", "transient op started")
+FALLBACKS = ("source stepping failed", "transient op started")
+# gmin stepping may fail where source stepping then converges; the pin
+# current shows that the point found is the settled one
+STEPPING = re.compile(r"warning: (dynamic|true) gmin stepping failed", re.IGNORECASE)
 
 
 def logical_lines(text):
@@ -102,7 +107,8 @@ def run_ngspice(deck, run_dir):
 
     # ngspice exits 0 on a failed meas or a lost operating point
     failures = [line.strip() for line in log.splitlines()
-                if re.search(r"\berror\b|\bfailed\b|\bnan\b", line, re.IGNORECASE)]
+                if re.search(r"\berror\b|\bfailed\b|\bnan\b", line, re.IGNORECASE)
+                and not STEPPING.search(line)]
     if result.returncode != 0 or failures:
         detail = "; ".join(failures[:3]) or f"exit {result.returncode}"
         raise RuntimeError(f"{deck.name}: {detail}; see {deck.with_suffix('.log')}")
@@ -119,15 +125,16 @@ def settled_run(deck_path, figures, includes=()):
     preamble += [f".include {name}" for name in includes]
 
     # settle from the deck's .ic lines, with the pin left out
-    loose = re.sub(r"^[vl]pin\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
+    loose = re.sub(r"^[vl]pinc?\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
     settle = run_dir / "settle.sp"
     settle.write_text("\n".join([title, *preamble, loose, ".control",
                                  "set num_threads=1", "set wr_singlescale",
-                                 "set wr_vecnames", "save v(vrate)",
+                                 "set wr_vecnames", "save v(vrate) v(xfilt.vc)",
                                  f"tran 1m {SETTLE_TIME} 0 1m",
-                                 "wrdata settle.txt v(vrate)", ".endc", ".end", ""]))
+                                 "wrdata settle.txt v(vrate) v(xfilt.vc)", ".endc", ".end", ""]))
     run_ngspice(settle, run_dir)
     vrate = last_value(run_dir / "settle.txt", "v(vrate)")
+    vc = last_value(run_dir / "settle.txt", "v(xfilt.vc)")
 
     # the deck itself, pinned at the settled point
     pinned = re.sub(r"^\.ic\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
@@ -135,6 +142,7 @@ def settled_run(deck_path, figures, includes=()):
         raise ValueError(f"{deck_path}: no vpin element")
     deck = run_dir / Path(deck_path).name
     deck.write_text("\n".join([title, *preamble, f".param vrate_settled={vrate:.12g}",
+                               f".param vc_settled={vc:.12g}",
                                pinned, control, ".end", ""]))
     log = run_ngspice(deck, run_dir)
     fallback = [line for line in log.splitlines()

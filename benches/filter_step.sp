@@ -13,23 +13,24 @@ ib   0 ibias {ibias}
 xbias vdd 0 ibias vdd vdd vdd ib_ota vdd ib_rc bias
 
 * Step input through 360 kOhm, the pulse string's tap impedance, after
-* 200 ms of settling from vmid
-vin  vs0 0 pwl(0 {vmid} 200m {vmid} 200.001m {vmid + 8m})
+* 300 ms of settling from vmid
+vin  vs0 0 pwl(0 {vmid} 300m {vmid} 300.001m {vmid + 8m})
 rin  vs0 vpulse 360k
 
 * Filter under test, loaded by the rate comparator
 xfilt vdd 0 vpulse ib_ota vrate rate_filter
 xrc   vdd 0 vrate vtarget ib_rc rate_hi rate_comparator
 
-* Hold vrate for the operating point, which Newton does not find otherwise
-.ic v(xfilt.vc)={vmid + 0.18}
+* Hold vrate and the capacitor node for the operating point, which Newton
+* does not find otherwise
+.ic v(vrate)={vmid} v(xfilt.vc)={vmid + 0.2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vrate)
-tran 50u 0.45 0 200u
+tran 50u 0.55 0 200u
 wrdata filter_step.txt v(vrate)
 .endc
 .end

@@ -14,7 +14,7 @@ import numpy as np
 from godrate.measure import time_constant
 from godrate.waveform import read_wrdata, require
 
-STEP_TIME = 200e-3
+STEP_TIME = 300e-3
 SETTLE_CHECK = 50e-3
 SETTLE_SHARE = 0.005
 STEP = 8e-3

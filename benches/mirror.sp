@@ -18,13 +18,17 @@ rin  vs0 vpulse 360k
 * by mirror.py)
 xfilt vdd 0 vpulse ib_ota vrate rate_filter_probe
 
-* Start near the settled point; the operating point needs both nodes held
-* at slow_cold. 0.6 s is 30 time constants.
+* Start from the held nodes without an operating point, which Newton does
+* not find at slow_cold; 1 s is 50 time constants.
 .ic v(xfilt.vc)={vtarget + 0.2} v(vrate)={vtarget}
+
+* Take gmin down from 1e-12 S for this bench alone: at the default, each
+* probe node carries about 1 pA to ground, as large as the leakage it reads.
+.option gmin=1e-16
 
 .control
 set num_threads=1
-tran 1m 0.6 0 1m
+tran 1m 1 0 1m uic
 let n = length(time) - 1
 
 * Path 1 division, path 2 division, turn

@@ -25,9 +25,11 @@ xrc   vdd 0 vrate vmid ib_rc rate_hi rate_comparator
 * Pin for the operating point; the 1e15 H choke is 6e14 Ohm at 0.1 Hz
 vpin  pin 0 dc {vrate_settled}
 lpin  pin vrate 1e15
+vpinc pinc 0 dc {vc_settled}
+lpinc pinc xfilt.vc 1e15
 
 * Start of the settling run in noise_post.py, which sets vrate_settled
-.ic v(vrate)={vtarget}
+.ic v(vrate)={vtarget} v(xfilt.vc)={vtarget + 0.2}
 
 .control
 set num_threads=1

@@ -51,14 +51,14 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l21 lab=ib_pf}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 2620 30 0 1 {name=l23 lab=xp}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MDR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MDR l=4u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=xr}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=nd}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
-T {ib_rc: 1 unit, 20 nA} -60 110 0 0 0.3 0.3 {layer=4}
+T {ib_rc: 5 units, 100 nA} -60 110 0 0 0.3 0.3 {layer=4}
 T {1 unit} 90 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MCR l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MCR l=4u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l29 lab=ib_rc}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 540 230 0 1 {name=l31 lab=xr}

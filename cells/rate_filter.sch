@@ -72,7 +72,7 @@ C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=d1}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 lab=x1}
 C {lab_pin.sym} 1580 200 0 1 {name=l40 lab=vdd}
 T {1120 um2 output unit, matched to MP1D} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MP1C l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MP1C l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l41 lab=x1}
 C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=d1}
 C {lab_pin.sym} 2100 230 0 1 {name=l43 lab=vc}
@@ -91,7 +91,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=x2}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as MP1O} 90 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2C l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2C l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l53 lab=x2}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=d2}
 C {lab_pin.sym} 540 430 0 1 {name=l55 lab=t2}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1540 400 0 0 {name=l62 lab=g3}
 C {lab_pin.sym} 1580 430 0 1 {name=l63 lab=sn}
 C {lab_pin.sym} 1580 400 0 1 {name=l64 lab=vss}
 T {matched to MN3D} 1650 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MN3C l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MN3C l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 1 {name=l65 lab=vc}
 C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=t2}
 C {lab_pin.sym} 2100 430 0 1 {name=l67 lab=y3}
@@ -128,7 +128,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l74 lab=nt}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
 T {7.2 nA buffer bias} 90 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MSF l=420u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MSF l=420u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=vpulse}
 C {lab_pin.sym} 540 630 0 1 {name=l79 lab=sn}
@@ -153,18 +153,18 @@ C {lab_pin.sym} 2060 600 0 0 {name=l90 lab=nt}
 C {lab_pin.sym} 2100 630 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2100 600 0 1 {name=l92 lab=vss}
 T {1.8 nA follower bias} 2170 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C0 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C0 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l93 lab=vc}
 C {lab_pin.sym} 2600 630 0 1 {name=l94 lab=vss}
-T {20 pF on vc, the capacitor node} 2540 510 0 0 0.3 0.3 {layer=4}
-T {5 pF each, 1.5 fF/um2} 2690 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {23 pF on vc, the capacitor node} 2540 510 0 0 0.3 0.3 {layer=4}
+T {5.7 pF each: centres tau between 12 and 30 ms} 2690 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C1 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l95 lab=vc}
 C {lab_pin.sym} 0 830 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=C2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=C2 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 1 {name=l97 lab=vc}
 C {lab_pin.sym} 520 830 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=C3 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=C3 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 1 {name=l99 lab=vc}
 C {lab_pin.sym} 1040 830 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CC3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
