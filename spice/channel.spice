@@ -22,4 +22,7 @@ xcw2 vref   vss cparasitic c=50f
 xcw3 vin    vss cparasitic c=20f
 xcw4 ib_ota vss cparasitic c=10f
 xcw5 ib_otr vss cparasitic c=10f
+xcw6 vpulse vss cparasitic c=20f
+xcw7 vrate  vss cparasitic c=20f
+xcw8 vtref  vss cparasitic c=20f
 .ends
