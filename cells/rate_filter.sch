@@ -115,7 +115,7 @@ C {lab_pin.sym} 2100 370 0 1 {name=l65 lab=vc}
 C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=t2}
 C {lab_pin.sym} 2100 430 0 1 {name=l67 lab=y3}
 C {lab_pin.sym} 2100 400 0 1 {name=l68 lab=vss}
-T {cascode on t2: y3 near t2, so the pair sees equal drains} 2170 360 0 0 0.2 0.2 {}
+T {long narrow cascode on t2: saturates at fast_hot, small drain edge on vc} 2170 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2580 400 0 0 {name=l70 lab=t2}
@@ -171,3 +171,4 @@ C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CC3 model=cap_cmim w=36.5u l=36.5u
 C {lab_pin.sym} 1560 770 0 1 {name=l101 lab=t2}
 C {lab_pin.sym} 1560 830 0 1 {name=l102 lab=vss}
 T {2 pF on t2: turn buffer loop stable, pole near 100 Hz} 1650 760 0 0 0.2 0.2 {}
+T {Matched pairs: M1/M2 (common centroid, interleaved), MP1D/MP1O and MP2D/MP2O (the two divisions side by side), MN3D/MN3O (interleaved). No dummies are in the schematic; layout dummies are tied off at the array ends.} -400 -360 0 0 0.25 0.25 {layer=4}
