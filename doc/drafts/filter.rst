@@ -192,3 +192,16 @@ vrate plus the follower's gate-source voltage, which moves with corner and
 with the follower's own mismatch (about 10 mV). The bench's searches must
 be moved to the capacitor nodes before the 30-sample run. No attempt at the
 0.4 mV row is recorded yet; the written budget gives 0.300 mV.
+
+7. Channel check
+================
+
+The channel bench was run once at typical with this rate path
+(`signoff sim signoff/godrate.toml channel --corner typical -j 1 --out
+build/work/ch1`, schematic, about 10 minutes). Its operating point fell back
+to a transient one, as it did for the first cut, and the deck holds vrate
+and vtref but not the capacitor nodes, so the filters start unsettled. It
+read rate_hz = 2706 (row missed) and supply_ua = 1.80 uA (row met). The
+rate figure does not measure the filter; the channel deck needs
+v(xch.xfilt.vc) and v(xch.xrepl.vc) in its .ic line, which is the bench's
+owner's change.
