@@ -22,7 +22,7 @@
 # go to vss. The first group stands next to the risers.
 set caps {
     {t2 36.5 1 1}
-    {vc 57.7 4 2}
+    {vc 61.5 4 2}
 }
 
 set devs [dict create]
@@ -60,7 +60,7 @@ foreach k {1 2} {
     dev MP${k}Da p 10 70  1 $dn $dn vdd
     dev MP${k}O  p 4  280 1 $xn $dn vdd
     dev MP${k}Db p 10 70  1 $dn $dn vdd
-    dev MP${k}C  p 0.3 0.3 1 $cn $dn $xn
+    dev MP${k}C  p 0.3 0.15 1 $cn $dn $xn
 }
 
 # Turn: two 3u/700u units each, its cascode, buffer and source follower
@@ -68,9 +68,9 @@ dev MN3Da n 3 700 1 t2 g3 sn
 dev MN3Oa n 3 700 1 y3 g3 sn
 dev MN3Ob n 3 700 1 y3 g3 sn
 dev MN3Db n 3 700 1 t2 g3 sn
-dev MN3C  n 1 1 1 vc t2 y3
+dev MN3C  n 0.15 20 1 vc t2 y3
 dev MF3   n 0.15 0.13 1 vdd t2 g3
-dev MSF   n 2.5 420 1 vdd vpulse sn
+dev MSF   n 1 420 1 vdd vpulse sn
 
 # Output follower
 dev MFO n 0.15 1 1 vdd vc vrate
