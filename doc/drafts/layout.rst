@@ -17,10 +17,13 @@ under a second, and ``make layout-png`` draws doc/img/rate_filter_layout.png
 from it with KLayout ($PYTHON_EXE, layout/plot_layout.py). The GDS is built,
 never committed.
 
-The drawn circuit is cells/rate_filter.sch as committed on the filter branch
-(commit 09a81e1: PMOS divisions, buffered NMOS turn on a raised source,
+The drawn circuit is cells/rate_filter.sch as merged on main (last changed
+in commit 5ded3db: PMOS divisions, buffered NMOS turn on a raised source,
 cascoded outputs, follower between the capacitor node vc and the large
-gates). The flow was first proved on the first-cut filter (section 8).
+gates, four 61.5 um capacitors on vc). The script was first written for the
+filter branch's commit 09a81e1 and brought to the final sizes afterwards
+(section 5.2). The flow was first proved on the first-cut filter
+(section 8).
 
 2. Script organisation
 ======================
@@ -90,17 +93,18 @@ from the bottom.
        and 2u/84u units), a 5u/2u dummy at each end
    * - 8
      - NMOS
-     - 438.5
-     - MSF (2.5u/420u), MNT, MTL, MS3 (four 0.15u/0.13u units), MSS, MSO,
-       MN3C (1u/1u), MF3, MFO (0.15u/1u)
+     - 457.6
+     - MSF (1u/420u), MNT, MTL, MS3 (four 0.15u/0.13u units for the
+       schematic's 0.6u ng=4), MSS, MSO, MN3C (0.15u/20u), MF3, MFO
+       (0.15u/1u)
    * - 9
      - PMOS
-     - 435.1
+     - 435.0
      - Division 1: MP1Da MP1O MP1Db (10u/70u, 4u/280u, 10u/70u) between
-       10u/2u dummies, cascode MP1C (0.3u/0.3u)
+       10u/2u dummies, cascode MP1C (0.3u/0.15u)
    * - 10
      - PMOS
-     - 435.1
+     - 435.0
      - Division 2, the same with MP2C
    * - 11
      - PMOS
@@ -110,9 +114,10 @@ from the bottom.
 
 The capacitor groups stand in the space that rows 4 to 11 leave at the right
 of the turn rows, from y = 37.4 um: CC3 (36.5 um, t2) next to the risers,
-and the four 57.7 um units on vc in a 2 by 2 array to its left, 3 um apart.
-Metal4 tracks and the taps' Metal1 pass under them. The vc array sets the
-cell's height (158.2 um); the turn rows set its width.
+and the four 61.5 um units on vc in a 2 by 2 array to its left, 3 um apart
+(x = 538.1 to 666.5 um, clear of the 512.5 um pair rows). Metal4 tracks and
+the taps' Metal1 pass under them. The vc array sets the cell's height
+(165.8 um); the turn rows set its width.
 
 4. Matching measures
 ====================
@@ -133,41 +138,111 @@ cell's height (158.2 um); the turn rows set its width.
 5. Results
 ==========
 
-The figures below come from ``signoff run signoff/rate_filter.toml``
-(signoff 1.6c) on the extracted netlist (Magic, capacitance only), after
-commit 7bc526b.
+5.1 Final schematic
+-------------------
 
-.. list-table:: Sign-off of the drawn filter
+The figures below come from ``signoff run signoff/rate_filter.toml --out
+build/work/lay2 -j 1`` (signoff 1.6c, 101 s of CPU) on the extracted netlist
+(Magic, capacitance only), with the size table of section 3 (commit
+f53b5ce).
+
+.. list-table:: Sign-off of the drawn filter, final schematic
    :header-rows: 1
 
    * - Check
      - Result
    * - DRC (KLayout kit deck)
-     - 0 violations
+     - 0 violations (density and antenna rules not run)
    * - LVS (netgen)
-     - match
+     - match: 28 devices and 5 ports
    * - Area (rate_filter.area_um2)
-     - 114,702 um2 (727.4 um by 157.6 um)
+     - 120,235 um2 (728.0 um by 165.2 um)
    * - Wiring (rate_filter.wiring_fF)
-     - 8,594 fF in all; vc 295 fF, vrate 945 fF, g3 1,638 fF
+     - 8,555 fF in all; vc 293 fF, vrate 946 fF, g3 1,637 fF, vpulse
+       1,066 fF, t2 528 fF
+   * - filter_tau, extracted (limit 12 to 30 ms)
+     - met: 17.30 to 24.35 ms over the corners
    * - Layout fault pair_diagonal_crossed
      - caught by LVS
+   * - Verdict
+     - SIGNOFF FAIL, from the spec check alone: the pending row
+       rate_filter:spec:filter_tau in signoff/pending still holds the row
+       open, and signoff asks for its removal now that the row is met
+
+The per-net wiring figures are sums of the extracted netlist's capacitors
+(build/work/lay2/netlists/rate_filter.spice) that touch the net. vc, the
+capacitor node, carries 293 fF, 1.3% of its 23 pF (four 61.5 um MIM units).
+
+The table below gives filter_tau on the extraction at each corner, from the
+same run (build/work/lay2/spec/values.csv). The step bench of this branch
+gives a value at every corner. The schematic was not simulated in this run.
+
+.. list-table:: filter_tau of the final filter, extracted (limit 12 to 30 ms)
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (ms)
+   * - typical
+     - 19.97
+   * - slow_cold
+     - 24.35
+   * - fast_hot
+     - 17.30
+
+The area is 0.120 mm2 for one filter, against the plan's 0.05 to 0.09 mm2
+for both filters and the comparator with their capacitors (R17); the
+estimate is not met with this floorplan. The larger vc array adds 7.6 um to
+the cell's height; the turn's 700 um units still set its width.
+
+5.2 Changes from the 09a81e1 sizing
+-----------------------------------
+
+The final schematic changes five entries of the size table; all other
+devices keep their units. The table below lists them.
+
+.. list-table:: Size table changes for the final schematic
+   :header-rows: 1
+
+   * - Device
+     - 09a81e1
+     - Final
+   * - C0 to C3 (vc)
+     - 57.7 um side
+     - 61.5 um side
+   * - MP1C, MP2C
+     - 0.3u/0.3u
+     - 0.3u/0.15u
+   * - MN3C
+     - 1u/1u
+     - 0.15u/20u
+   * - MSF
+     - 2.5u/420u
+     - 1u/420u
+   * - MS3
+     - four 0.15u/0.13u
+     - 0.6u/0.13u ng=4 in the schematic; still four 0.15u/0.13u units,
+       which LVS merges
+
+MS3's fingers are 0.15 um wide, under the 0.45 um below which the script
+draws a finger alone (section 6.1), so it stays four single-finger units.
+MN3C at 0.15u/20u takes the narrow-finger gate contact rule of section 6.2;
+it drew without DRC errors at the first run.
+
+5.3 Earlier sizing (09a81e1)
+----------------------------
+
+The figures of this section come from the 09a81e1 sizing, after commit
+7bc526b, and are kept for the comparison with the schematic that they hold.
+That run gave 0 DRC violations, an LVS match, 114,702 um2 (727.4 um by
+157.6 um) and 8,594 fF of wiring (vc 295 fF, vrate 945 fF, g3 1,638 fF).
 
 The wiring is dominated by the long gates' own poly and contacts: Magic
 gives one 3u/700u unit 291 fF from its gate to the substrate, from the gate
 poly's ends along 700 um, so the four turn units put about 1.2 pF on g3, and
-the pair and MSF gates about 1 pF each on vpulse and vrate. vc, the
-capacitor node, carries 295 fF, 1.5% of its 20 pF.
+the pair and MSF gates about 1 pF each on vpulse and vrate.
 
-The area is 0.115 mm2 for one filter, against the plan's 0.05 to 0.09 mm2
-for both filters and the comparator with their capacitors (R17). The gate
-area of the redesign is about 24,000 um2 and its capacitors 15,300 um2; the
-rest is the rows' wiring overhead (about 9 um of zones, taps and gate drops
-a row) and the length of the 700 um turn units, which sets the width. The
-estimate is not met with this floorplan.
-
-The table below gives filter_tau at each corner. The rows marked with the
-filter branch's bench come from a copy of that branch's
+The table below gives filter_tau of the 09a81e1 sizing at each corner. The
+rows marked with the filter branch's bench come from a copy of that branch's
 benches/filter_step.sp (``.ic`` on xfilt.vc) in a trial configuration under
 build/work, since the bench in this branch still holds ``.ic`` on vrate,
 which does not settle the redesign (vrate drifts 31.6 mV in the 50 ms before
@@ -276,12 +351,16 @@ feeds the filter from the bias cell and loads it with the comparator.
 signoff/godrate.toml gives rate_filter its layout in a [[cell]] entry, so
 every bench of the channel configuration simulates the extraction, for the
 rate filter and the replica alike. ``signoff sim signoff/godrate.toml
-filter_step --corner typical -j 1 --out build/work/fs2`` (16.4 s) simulated
-the extraction (its cells.spice opens with "rate_filter, extracted by
-Magic") and gave no value, because this branch's bench holds vrate (31.6 mV
-of drift). The same run with the filter branch's bench (trial configuration,
-build/work/fs3, 15.7 s) reads tau_ms = 16.96 on the extraction. The long
-channel benches were not run.
+filter_step --corner typical -j 1 --out build/work/fs4`` (23.5 s) simulated
+the extraction of the final filter (its netlists/rate_filter.spice opens
+with "rate_filter, extracted by Magic"; bias and rate comparator are
+schematic) and gave tau_ms = 19.99, against 19.97 ms from the rate_filter
+configuration's run at typical (section 5.1). The other corners and the long
+channel benches were not run in the channel configuration.
+
+For the 09a81e1 sizing the same bench gave no value, because the bench then
+held vrate (31.6 mV of drift); the filter branch's bench in a trial
+configuration (build/work/fs3, 15.7 s) read 16.96 ms on that extraction.
 
 8. First cut
 ============
