@@ -142,7 +142,7 @@ the taps' Metal1 pass under them. The vc array sets the cell's height
 -------------------
 
 The figures below come from ``signoff run signoff/rate_filter.toml --out
-build/work/lay2 -j 1`` (signoff 1.6c, 101 s of CPU) on the extracted netlist
+build/work/lay2 -j 1`` (signoff 1.6c, 101 s wall, 100 s CPU) on the extracted netlist
 (Magic, capacitance only), with the size table of section 3 (commit
 f53b5ce).
 
