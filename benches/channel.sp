@@ -5,7 +5,7 @@ channel: whole channel at its preset code, periodic 100/s spikes
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/include/logic_cosim.spice
-.include $ROOT/build/cases/periodic_100.spice
+.include $ROOT/tests/cases/periodic_100.spice
 
 * Supply and references ramp up in 200 us; the slow nodes start near their
 * settled values, since the channel's operating point does not converge.
@@ -41,12 +41,23 @@ xlogic vdd 0 clk rstn 0 0 0 p5 p4 p3 p2 p1 p0 rate_hi code5 code4 code3 code2
 xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + rate_hi det pulse vpulse vrate vth vtref channel
 
-.ic v(vrate)=0.505 v(vtref)=0.509 v(xch.xpf.ramp)=0
+* Start each capacitor node near the follower's gate voltage at typical;
+* the servo below takes it to the right level at every corner.
+.ic v(vrate)=0.505 v(vtref)=0.509 v(xch.xfilt.vc)=0.685 v(xch.xrepl.vc)=0.689
++ v(xch.xpf.ramp)=0
+
+* Filter pre-charge: a bench servo drives each capacitor node until vrate
+* sits on vmid and vtref on vtarget, then lets go at 40 ms. Without it the
+* divided currents slew the 23 pF node at about 2 mV/ms, and a start a few
+* tenths of a volt off at one corner is not settled by the zero-rate reading.
+vhold hold 0 pwl(0 0 250u 0 300u 1 40m 1 41m 0)
+bsf 0 xch.xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
+bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
 .control
 set num_threads=1
 save v(vrate) v(vth) i(vdd) i(vm) i(vr) i(vt) i(vib)
-tran 100u 0.5
+tran 100u 0.5 0 1m
 meas tran zero_v avg v(vrate) from=0.13 to=0.15
 meas tran mean_v avg v(vrate) from=0.3 to=0.5
 meas tran vth_v avg v(vth) from=0.3 to=0.5

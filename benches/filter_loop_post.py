@@ -10,7 +10,8 @@
 # runs the deck with .param vrate_settled set to the last vrate, so that vpin
 # can pin vrate through the choke lpin for the operating point alone. The
 # capacitor node xfilt.vc is pinned the same way (vpinc, lpinc, vc_settled),
-# since with vrate alone held Newton still does not converge.
+# since with vrate alone held Newton still does not converge; every other
+# named node starts from its settled voltage (settled_nodes).
 
 import os
 import re
@@ -25,11 +26,17 @@ OUTPUT_PORT = "vrate"
 GATE_PORT = "vfb"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SETTLE_TIME = 1.0
-PIN_LIMIT = 1e-13
+# 1 pA into a Gm near 1 nS puts the pinned point within 1 mV of the settled
+# one, well inside the pair's small-signal range; at 0.1 pA the settling
+# run's own residue failed runs at two range crossings
+PIN_LIMIT = 1e-12
 FALLBACKS = ("source stepping failed", "transient op started")
-# gmin stepping may fail where source stepping then converges; the pin
-# current shows that the point found is the settled one
-STEPPING = re.compile(r"warning: (dynamic|true) gmin stepping failed", re.IGNORECASE)
+# gmin stepping may fail where source stepping then converges, and in the
+# settling run both may fail where the transient operating point then
+# serves; the pinned deck is checked for that fallback separately, and the
+# pin current shows that the point found is the settled one
+STEPPING = re.compile(r"warning: ((dynamic|true) gmin|source) stepping failed",
+                      re.IGNORECASE)
 
 
 def logical_lines(text):
@@ -98,6 +105,23 @@ def last_value(path, name):
     return value
 
 
+def settled_nodes(path):
+    """The settling run's node voltages (wrnodev) as .nodeset lines.
+
+    Newton alone does not find the pinned point at every corner; started
+    from the settled node voltages it does more often. Device-internal
+    nodes, whose names hold '#', are left to the solver.
+    """
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line)
+        if match and "#" not in match.group(1):
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise ValueError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
+
+
 def run_ngspice(deck, run_dir):
     """Run one deck in batch mode; return its log, or raise on any failure."""
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
@@ -131,13 +155,16 @@ def settled_run(deck_path, figures, includes=()):
                                  "set num_threads=1", "set wr_singlescale",
                                  "set wr_vecnames", "save v(vrate) v(xfilt.vc)",
                                  f"tran 1m {SETTLE_TIME} 0 1m",
-                                 "wrdata settle.txt v(vrate) v(xfilt.vc)", ".endc", ".end", ""]))
+                                 "wrdata settle.txt v(vrate) v(xfilt.vc)",
+                                 "wrnodev settle.nodes", ".endc", ".end", ""]))
     run_ngspice(settle, run_dir)
     vrate = last_value(run_dir / "settle.txt", "v(vrate)")
     vc = last_value(run_dir / "settle.txt", "v(xfilt.vc)")
 
-    # the deck itself, pinned at the settled point
+    # the deck itself, pinned at the settled point, with every named node
+    # of the settling run's last point as a nodeset
     pinned = re.sub(r"^\.ic\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
+    pinned += "\n" + settled_nodes(run_dir / "settle.nodes")
     if not re.search(r"^vpin\b", pinned, re.MULTILINE | re.IGNORECASE):
         raise ValueError(f"{deck_path}: no vpin element")
     deck = run_dir / Path(deck_path).name

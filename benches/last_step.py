@@ -20,8 +20,8 @@ from godrate import recording as rec
 from godrate import study
 from godrate.search import CODE_MAX
 
-SEARCH_TEMPLATE = ROOT / "build/cases/last_step_search.spice"
-STEP_TEMPLATE = ROOT / "build/cases/last_step.spice"
+SEARCH_TEMPLATE = ROOT / "tests/cases/last_step_search.spice"
+STEP_TEMPLATE = ROOT / "tests/cases/last_step.spice"
 DECK = ROOT / "benches/last_step_deck.sp"
 LOGIC = ROOT / "benches/include/logic_cosim.spice"
 

@@ -46,13 +46,24 @@ xlogic vdd 0 clk rstn 0 resume 0 p5 p4 p3 p2 p1 p0 rate_hi code5 code4 code3
 xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + rate_hi det pulse vpulse vrate vth vtref channel
 
-.ic v(vrate)=0.505 v(vtref)=0.509 v(xch.xpf.ramp)=0
+* Start each capacitor node near the follower's gate voltage at typical;
+* the servo below takes it to the right level at every corner.
+.ic v(vrate)=0.505 v(vtref)=0.509 v(xch.xfilt.vc)=0.685 v(xch.xrepl.vc)=0.689
++ v(xch.xpf.ramp)=0
+
+* Filter pre-charge: a bench servo drives each capacitor node until vrate
+* sits on vmid and vtref on vtarget, then lets go at 40 ms. Without it the
+* divided currents slew the 23 pF node at about 2 mV/ms, and a start a few
+* tenths of a volt off at one corner is not settled by the first reading.
+vhold hold 0 pwl(0 0 250u 0 300u 1 40m 1 41m 0)
+bsf 0 xch.xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
+bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
 * Code bits just before and just after the step decides
 .control
 set num_threads=1
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(done)
-tran 100u ${stop} 0 100u
+tran 100u ${stop} 0 1m
 meas tran before5 find v(code5) at=${before}
 meas tran before4 find v(code4) at=${before}
 meas tran before3 find v(code3) at=${before}

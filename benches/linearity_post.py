@@ -19,14 +19,14 @@ ZERO_WINDOW = (0.3, 0.4)
 # Rate, 1/s, and its settled window, s: a whole number of periods
 WINDOWS = {
     20:  (0.20, 0.30),
-    50:  (0.10, 0.14),
-    100: (0.10, 0.14),
-    150: (0.10, 0.14),
-    200: (0.10, 0.14),
+    50:  (0.16, 0.20),
+    100: (0.16, 0.20),
+    150: (0.16, 0.20),
+    200: (0.16, 0.20),
 }
 
-# No pulse may start before the first spike of any template (2.5 ms at 200/s)
-QUIET_START = 2e-3
+# No pulse may start before the spikes are gated on at 40 ms
+QUIET_START = 39e-3
 
 
 def record(name):

@@ -3,7 +3,7 @@ pulse: pulse former area from one detected spike
 * pulse.sp  Pulse former area above mid-level for one spike
 * ============================================================================
 
-.include $ROOT/build/cases/periodic_100.spice
+.include $ROOT/tests/cases/periodic_100.spice
 
 * Supply and references ramp up in 200 us
 vdd  vdd 0 pwl(0 0 200u {vdd})
@@ -35,7 +35,10 @@ xflt vdd 0 vpulse ib_ota vrate rate_filter
 * solver alone, with the configuration's trtol of 1.
 
 * Ramp discharged, filter output at mid-level
-.ic v(xpf.ramp)=0 v(vrate)=0.5
+* Start each capacitor node near the follower's gate voltage, about
+* 0.18 V above its output at typical (0.29 V at slow_cold, 0.06 V at
+* fast_hot); the filter settles the rest before the first reading.
+.ic v(xpf.ramp)=0 v(vrate)=0.5 v(xflt.vc)=0.68
 
 .control
 set num_threads=1

@@ -41,7 +41,7 @@ xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 .control
 set num_threads=1
 save v(vrate)
-tran 100u 0.7 0 100u
+tran 100u 0.7 0 1m
 meas tran final_v avg v(vrate) from=0.65 to=0.7
 let band = 0.5m
 let dev = abs(v(vrate) - final_v)

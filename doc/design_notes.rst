@@ -170,11 +170,11 @@ pulse (8.4 uVs) at slow_cold with these tolerances in a CI run, against
 linearity bench of section 1.12. The bench now keeps the same adc_bridge on
 vdd and reads 46.23, 39.975 and 62.75 uVs at slow_cold, typical and
 fast_hot (`signoff sim signoff/godrate.toml pulse`, schematic), against
-46.2, 39.98 and 62.8 with the tight tolerances. Every bench that holds the
-pulse former now has an event-driven instance: the logic's d_cosim in the
-channel, start-up and last-step benches, the bridge on vdd in the pulse
-and linearity benches. The clear edge's dependence on the integration is a
-fragility of the pulse former that its rework must remove.
+46.2, 39.98 and 62.8 with the tight tolerances. The bridge was later found
+to act only through the truncation tolerance: ngspice sets trtol to 1 in
+any deck with an XSPICE instance (section 5.2.2). The configuration now
+sets trtol 1 for every deck, and the pulse and linearity benches hold no
+bridge.
 
 1.11 Rate-path offset bench
 ---------------------------
@@ -200,6 +200,10 @@ main filter holds vrate 32.7 mV above vtarget with its input 150 mV below
 it: with minimum-size division units a large mismatch can leave the filter
 unable to follow at all. Both go with the offset closure.
 
+With the rebuilt filter this bench gave no value: vrate and vtref are now
+follower outputs, and holding them no longer fixes the filter's state.
+Section 8.1 describes the present bench.
+
 1.12 Linearity bench at the corners
 -----------------------------------
 
@@ -214,8 +218,74 @@ ngspice integrates the reset edge differently and still stops at
 slow_cold. With both, the bench printed 0.181% at slow_cold and 0.023% at
 fast_hot (`signoff sim signoff/godrate.toml linearity --corner slow_cold`,
 and fast_hot, with the tolerances of section 1.6, schematic), in 13 and 12
-CPU minutes. Section 3 gives the CI run's figures with the present
-tolerances.
+CPU minutes. The bridge's effect was the trtol of 1 that ngspice imposes
+with it (section 5.2.2), and section 1.15 gives the bench's present start.
+
+1.13 Rate comparator stuck high
+-------------------------------
+
+The rebuilt rate_offset bench (section 8) found rate_hi high for every
+input within 4 mV of vtref at typical. The mirror load MND/MNO was 40u/69u
+(W/L 0.58) so that its gate-source voltage stayed low at 50 nA, and long lv
+NMOS have a threshold near 0.2 V: the diode sat at 63 mV at typical and
+26 mV at fast_hot (DC runs of a bench diode at 50 nA). MNO was then not
+saturated, the first stage's gain was about 5, and the second-stage device
+MN2 (20u/17.25u) needed 97 mV at 100 nA, which o1 never reached. The
+earlier trip figure of -0.146 mV was the design value of the MB trim, not a
+measured one.
+
+Attempt 1: MND/MNO 6u/460u (W/L 0.013, 0.27 V at 50 nA) and MN2 1u/30u. A
+slow triangle on vrate against a fixed vtref (bench deck, 0.25 mV/ms, the
+mean of the rising and falling trips) gave trips of +0.24, -0.30 and
++3.29 mV at typical, slow_cold and fast_hot. The fast_hot shift is the gate
+current of 5520 um2 of thin-oxide gate on dn, which only the diode side
+pays: the same bench with a 300 um2 load read +0.39 mV there.
+
+Attempt 2: a source-follower helper on the mirror gates. It rang, and the
+triangle runs stopped on 'timestep too small' at typical and fast_hot: the
+40 pF gate node and the high-impedance diode drain form two close poles.
+
+Fix: MND/MNO 2u/150u and MN2 4u/150u. MN2 has the same length and twice
+the width, so at 100 nA it sits at the diode's gate-source voltage, and its
+gate puts the leakage of both mirror gates on o1 as the mirror puts it on
+dn. The triangle reads -0.06, -0.03 and -0.06 mV at typical, slow_cold and
+fast_hot. A 3u/230u version read -0.03 and +0.03 mV at typical and
+slow_cold and stopped on 'timestep too small' at fast_hot. The price is
+matching: 300 um2 a device in place of 2760 (section 8.2).
+
+1.14 Filter start from a guessed level
+--------------------------------------
+
+The divided currents of the rate filter (35 to 58 pA) slew its 23 pF node
+at about 2 mV/ms, and the follower's gate-source voltage that separates vc
+from vrate moves from 0.06 V (fast_hot) to 0.29 V (slow_cold). A bench that
+starts vc from one guessed level is then a few tenths of a volt off at some
+corner and does not settle before its first reading. The CI run read
+3307/s at typical with vrate alone held, and the channel bench at slow_cold
+read 8430/s with vc started 0.18 V above vrate (zero-rate level 0.169 V at
+0.13 s).
+
+Fix: every bench that reads the filter after a start holds it with a bench
+servo: a behavioural current source into each capacitor node, 1 uA at most
+and 20 uA/V, drives vrate to its expected level (vmid, the expected mean or
+the input) and vtref to vtarget, and lets go before the first reading.
+The mirror gates need tens of milliseconds to settle from the supply ramp:
+released at 20 ms, the servo left both outputs 11 mV off, and released over
+100 to 120 ms it left them on their own offsets. The channel bench at
+slow_cold then read 82.6/s (signoff sim, extracted filter). The start-up
+bench keeps no servo, since the start-up itself is under test.
+
+1.15 Linearity bench operating point
+------------------------------------
+
+With the reworked pulse former the linearity bench's operating point, with
+the supply on at time zero, fails on the T-switch's middle node (singular
+matrix at xpf.t7), and the transient operating point then stopped on
+'timestep too small' in six of the bench's runs at typical. The bench now
+ramps its supply and references in 200 us with the ramp node started above
+its trip point, so that the pulse former's clear holds the flip-flop reset
+through the ramp. In a 2 ms probe of each run the pulse output stayed below
+0.16 V at every corner before the first spike.
 
 2. Unmet limits
 ===============
@@ -301,3 +371,1302 @@ gives the unmet figures below. The README's results table holds every row.
 The linearity row reads 0.034, 0.178 and 0.020% at typical, slow_cold and
 fast_hot in the same run, met on the schematic; the specification judges it
 with the extracted filter, which is not drawn yet.
+
+4. Rate path
+============
+
+4.1 Rate filter topology
+------------------------
+
+The rate filter is a unity-feedback Gm-C low-pass. A bump-linearised NMOS
+pair (M1 on vpulse, M2 on vrate) feeds two PMOS 1:20 divisions directly.
+Path 1 (MP1D, MP1O) sources i1/20 into the capacitor node vc. Path 2 (MP2D,
+MP2O) sources i2/20 into the diode of an NMOS 1:1 turn (MN3D, MN3O), whose
+output sinks it from vc. So one filter has four matching-critical pairs.
+Both division outputs and the turn output reach vc through small cascodes
+(MP1C, MP2C, MN3C). A small-gate follower (MFO) between vc and the large
+gates gives vrate. The capacitor is four cap_cmim squares of 61.5 um, 23 pF
+at typical.
+
+The turn carries the divided current (35 to 58 pA) on both sides, and at
+that density a 6u/700u NMOS needs a gate-source voltage near zero or below
+it at fast_hot. The turn is therefore built as follows.
+
+* Its sources sit on sn, held by the follower MSF one pair-like gate-source
+  voltage below vpulse (0.26 to 0.31 V over the corners). The body effect
+  then lifts the turn's threshold, so g3 stays above vss at fast_hot.
+  Taking sn from vpulse and not from vrate matters: with sn on vrate the
+  operating point at fast_hot found a second, latched state with vc near
+  0 V.
+* Its gates are driven by the short follower MF3 from the diode's drain t2,
+  which holds t2 one gate-source voltage (0.13 to 0.45 V) above g3, so the
+  diode stays saturated at every corner. The gate current of 8400 um2 of
+  NMOS (about 23 pA at fast_hot) comes from MF3, not from the signal.
+* The buffer loop (t2 to g3) has the large gate capacitance on g3 as its
+  second pole. CC3, 2 pF of cap_cmim on t2, makes t2 the dominant pole of
+  that loop. Without it the loop oscillated with a period near 1 ms.
+* The output cascode MN3C takes its gate from t2, so that y3 sits near the
+  diode's drain voltage. It is 0.15u/20u so that its drain-edge current
+  into vc stays small and it still saturates at fast_hot.
+
+The PMOS divisions are plain diodes. A gate buffer on MP1D and MP2D was
+tried and removed. It removes only the diode's own gate current, about 1.3%
+of the branch at typical and 2.5% at fast_hot, which is the same in both
+paths. It cost 0.13 V of pair headroom at slow_cold, and its loop needed
+about 3 pF of compensation on each diode node. The division ratio is set
+mostly by the output unit's own gate current, which flows from its channel
+to the gate whatever drives the gate.
+
+4.2 Mirror proof
+----------------
+
+The mirror bench (benches/mirror.sp with benches/mirror.py) puts a 0 V
+ammeter on each mirror terminal of a copy of the schematic netlist, settles
+the filter at vtarget for 1 s and prints the terminal ratios and the current
+into vc that does not pass a cascode channel. It lowers gmin to 1e-16 S for
+itself: at the default 1e-12 S each probe node carries about 1 pA to
+ground, which read as 1.4 pA of false leakage into vc at typical.
+
+The table below gives the last runs (schematic, `signoff sim
+signoff/godrate.toml mirror --corner C -j 1 --out build/work/mi_C`).
+Division ratios are 20 times output over input. The turn ratio is output
+over input at the terminals.
+
++-----------+-------+-------+-------+---------+--------+---------+
+| Corner    | div1  | div2  | turn  | turn    | turn   | vc leak |
+|           |       |       |       | error   | input  |         |
++===========+=======+=======+=======+=========+========+=========+
+| typical   | 0.955 | 0.955 | 0.978 | -0.95 pA| 43.0 pA| 0.09 pA |
++-----------+-------+-------+-------+---------+--------+---------+
+| slow_cold | 0.969 | 0.970 | 0.962 | -1.40 pA| 36.8 pA| 0.04 pA |
++-----------+-------+-------+-------+---------+--------+---------+
+| fast_hot  | 0.986 | 0.995 | 1.013 | +0.75 pA| 57.9 pA| 3.1 pA  |
++-----------+-------+-------+-------+---------+--------+---------+
+
+The typical and fast_hot rows were run with MP1C and MP2C at 1u/0.3u, the
+slow_cold row from a held start (uic) in a copy of the deck with the
+earlier cascodes. The committed bench (uic, 1 s) stops at slow_cold with
+the final netlist on 'timestep too small' at the initial time point, so
+the mirror bench has no slow_cold value for the committed cell. The cascodes were then narrowed to 0.3u/0.15u to cut the
+fast_hot leakage (2.8 pA from MP1C at 1u), and that netlist is the one
+committed; its fast_hot leakage was not measured again before this note.
+
+The turn meets 2 pA at every corner and 2% at typical and fast_hot. At
+slow_cold it returns 0.962 (3.8% low). The diode's drain sits at 0.50 V
+above sn and the output's at 0.31 V, and the remaining difference is the
+output conductance of the 700 um device between the two. The division
+ratios are 1.4 to 4.5% low. That error is the same in both paths and both
+filters, so it moves Gm and not the offset. The capacitor-node current is
+within the 1 pA budget at typical and slow_cold and over it at fast_hot.
+
+4.3 Offset budget
+-----------------
+
+Each matching-critical pair refers its own threshold difference to the
+input one to one in weak inversion. The threshold sigma of one device is
+3.9 mV um/sqrt(WL) for NMOS and 2.2 mV um/sqrt(WL) for PMOS (the kit's
+mismatch library, sg13g2_moslv_mismatch.lib). The same library draws a
+width error of 4 nm per device, which a pair turns into a current error of
+4 nm x sqrt(1/W1^2 + 1/W2^2) and refers to the input times n UT (33 mV).
+That term is listed separately, because it rules out narrow matching
+devices. The current-factor terms are below 0.005 mV and are left out.
+
+The table below gives one line per pair, the sums and each share of the
+path variance.
+
++-----------------+------+----------------+----------+--------+--------+-------+
+| Pair            | Type | Area (um2)     | Vt sigma | Width  | Pair   | Share |
+|                 |      |                | (mV)     | term   | (mV)   |       |
++=================+======+================+==========+========+========+=======+
+| M1/M2           | N    | 4200 / 4200    | 0.085    | 0.020  | 0.087  | 8%    |
++-----------------+------+----------------+----------+--------+--------+-------+
+| MP1D/MP1O       | P    | 1400 / 1120    | 0.088    | 0.036  | 0.095  | 10%   |
++-----------------+------+----------------+----------+--------+--------+-------+
+| MP2D/MP2O       | P    | 1400 / 1120    | 0.088    | 0.036  | 0.095  | 10%   |
++-----------------+------+----------------+----------+--------+--------+-------+
+| MN3D/MN3O       | N    | 4200 / 4200    | 0.085    | 0.033  | 0.091  | 9%    |
++-----------------+------+----------------+----------+--------+--------+-------+
+| One filter      |      |                |          |        | 0.185  |       |
++-----------------+------+----------------+----------+--------+--------+-------+
+| Both filters    |      |                |          |        | 0.261  | 36%   |
++-----------------+------+----------------+----------+--------+--------+-------+
+| MA/MB           | P    | 880 / 884      | 0.105    | 0.009  | 0.105  | 6%    |
++-----------------+------+----------------+----------+--------+--------+-------+
+| MND/MNO         | N    | 300 / 300      | 0.318    | 0.093  | 0.331  | 58%   |
++-----------------+------+----------------+----------+--------+--------+-------+
+| Comparator      |      |                |          |        | 0.347  | 64%   |
++-----------------+------+----------------+----------+--------+--------+-------+
+| Rate path       |      |                |          |        | 0.434  | 100%  |
++-----------------+------+----------------+----------+--------+--------+-------+
+
+The shares in the per-filter lines are shares of the path variance for
+both filters together (twice one filter's line). The bump devices, the
+cascodes and the followers carry no branch current or sit inside a loop,
+and add no first-order offset. The comparator's load is weighted one to
+one, an upper bound: at 0.27 V it sits nearer moderate inversion than the
+input pair, and its weight gm_load/gm_in was not measured. Written for the
+2760 um2 load that the plan's table assumed, the path came to 0.300 mV; the
+300 um2 load that gate leakage forced (section 1.13) brings it to 0.434 mV
+at weight one, above the 0.4 mV row. Section 8 sets the 30-sample figure
+against it.
+
+4.4 Rate comparator
+-------------------
+
+The rate comparator keeps its form: PMOS pair (MA on vrate, MB on vtref),
+NMOS mirror load (MND, MNO), second stage MN2 with load MP2, and two
+inverters. Its gate loading is the same on vrate and vtref. The tail runs at
+100 nA, five units of ib_rc. MB is 0.45% wider than MA (20.09u against
+20u), a trim meant to put the trip n UT x 0.0045 = 0.146 mV below zero.
+
+The mirror load and the second stage were redesigned after the rate_offset
+bench found the comparator stuck (section 1.13). MND and MNO are 2u/150u
+(0.27 V of gate-source voltage at 50 nA), and MN2 is 4u/150u: at twice the
+current it sits at the diode's gate-source voltage, and its gate carries
+the leakage of both mirror gates, so that o1 and dn lose the same gate
+current. A slow triangle on vrate against a fixed vtref (bench deck,
+0.25 mV/ms, mean of the rising and falling trips, schematic) reads the
+trips below.
+
++-----------+----------+---------------+
+| Corner    | Trip, mV | Hysteresis at |
+|           |          | 0.25 mV/ms, mV|
++===========+==========+===============+
+| typical   | -0.06    | 0.32          |
++-----------+----------+---------------+
+| slow_cold | -0.03    | 0.39          |
++-----------+----------+---------------+
+| fast_hot  | -0.06    | 0.18          |
++-----------+----------+---------------+
+
+The hysteresis is the comparator's delay at that slope and cancels in the
+mean.
+
+4.5 Time constant, stability and noise
+--------------------------------------
+
+The table below gives the block benches on the schematic. Each was run at
+one corner with `signoff sim signoff/godrate.toml BENCH --corner C -j 1`.
+
++-------------------------------+---------+-----------+----------+
+| Figure                        | typical | slow_cold | fast_hot |
++===============================+=========+===========+==========+
+| filter_step tau_ms            | 18.42   | 22.78     | 15.68    |
++-------------------------------+---------+-----------+----------+
+| filter_loop phase_margin_deg  | 86.2    | no value  | 85.3     |
++-------------------------------+---------+-----------+----------+
+| filter_loop crossover_hz      | 7.97    | no value  | 9.33     |
++-------------------------------+---------+-----------+----------+
+| noise output_uv               | 126.9   | not run   | not run  |
++-------------------------------+---------+-----------+----------+
+
+The step figures are those of `signoff run signoff/rate_filter.toml`
+(schematic, the committed netlists, 15 s), which reads filter_tau as met on
+the schematic and stays open only because the filter is not drawn yet. The
+loop runs were made with 23 pF and the 20 nA comparator.
+At slow_cold the loop bench's pinned operating point did not converge
+(DC solution failed), so filter_stability has no value there. The noise
+figure (127 uV, stretch row, limit 100 uV) is read from the .noise log; the
+bench itself failed its pin check by 13 fA (0.113 pA against 0.1 pA), so it
+gave no row value.
+
+The benches changed with the cell: filter_step holds vrate and vc for its
+operating point and steps at 300 ms; filter_loop and noise settle for 1 s,
+pin vc as well as vrate through 1e15 H chokes, and accept gmin stepping
+that fails where source stepping then converges, since the pin current
+shows that the point found is the settled one.
+
+
+5. Pulse former
+===============
+
+
+Every figure below is from schematics with the kit's models (ngspice 45,
+IHP SG13G2 sg13_lv). A figure marked *signoff sim* comes from
+``signoff sim signoff/godrate.toml BENCH --corner CORNER``; a figure marked
+*hand run* comes from a deck run outside signoff with the same corner
+libraries and solver options, and is a design aid only.
+
+5.1 Circuit
+-----------
+
+5.1.1 Ramp current
+~~~~~~~~~~~~~~~~~~
+
+The ramp current is taken from ibias by unit ratios in parallel only. The
+bias cell's ib_ramp branch is now one cascoded unit of the 50-unit mirror
+(20 nA), in place of a cascode over ten 1u/4u units in series. In the pulse
+former a PMOS diode of ten 1u/20u fingers takes that unit, and one 1u/20u
+finger feeds the ramp, 2.02 nA at typical. The ramp capacitor is 66.84 um
+square (6.70 pF), which centres the typical pulse on 1.00 ms.
+
+The table below gives the ramp current and the bias unit at each corner
+(hand run, operating point of bias and the ramp mirror, ramp held at
+0.15 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias unit, nA
+     - Ramp current, nA
+   * - typical
+     - 20.15
+     - 2.024
+   * - slow_cold
+     - 20.07
+     - 2.014
+   * - fast_hot
+     - 20.65
+     - 2.076
+
+The 10:1 ratio holds within 0.5% at every corner. The +2.5% of the bias
+unit at fast_hot comes from the shared mirror core, not from the ratio.
+
+5.1.2 Reset T-switch
+~~~~~~~~~~~~~~~~~~~~
+
+The ramp reset is a T-switch of two 0.15u/0.13u NMOS devices, both gated by
+pulse_b. While they are off, a unity-gain follower (PMOS pair 4u/2u, NMOS
+mirror 1u/10u, 20 nA tail from ib) holds their middle node rs at the ramp
+voltage, so the device on the ramp sees no drain-source voltage and a
+negative gate-source voltage as soon as the ramp rises. The other device's
+leakage is drawn from the follower, not from the ramp.
+
+Minimum length is deliberate. A single-device run at ff and 70 C with
+0.3 V on the drain and the gate at 0 V gave 157 pA for 0.15u/0.13u and
+2.92 nA for 0.15u/1u (hand run): long lv NMOS devices have the lower
+threshold, which is why the first cut's stacked 0.15u/0.5u switch leaked
+about 1 nA.
+
+The follower cannot pull rs below about 20 mV, because its mirror output
+device enters triode. For the first few tens of microseconds of each pulse,
+while the ramp is below that level, the device on the ramp passes current
+from rs into the ramp. The pulse bench therefore prints two figures: the
+mean magnitude of the drain current of that device over the pulse
+(leak_pa, the figure that moves the pulse area) and its peak
+(leak_peak_pa).
+
+5.1.3 Ramp comparator and clear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp comparator keeps its first-cut stages: a PMOS pair against vref/3,
+an NMOS second stage with a 20 nA load, a weak inverter on the slow node and
+a minimum-length inverter that drives the flip-flop's RESET_B. The clear is
+low from the trip until the reset has emptied the ramp below vref/3, a few
+microseconds, so the flip-flop's reset is always complete.
+
+At DC the ramp has no path to ground while the pulse is high, so its
+current source takes it above vref/3 and the comparator clears the
+flip-flop: an operating point with the flip-flop set is not consistent.
+This is what now starts the linearity bench cleared (section 5.3).
+
+5.2 Design failures and attempts
+--------------------------------
+
+5.2.1 Positive feedback on the comparator's second stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first rework added a second 20 nA load on the second stage, switched
+off by the inverter's output, so that the stage snaps at the trip, and
+cleared the flip-flop through a NAND of the trip and the pulse, so that the
+clear would hold until the pulse had fallen. Hand runs of the pulse deck
+(1 us maximum step, solver options of the configuration, no XSPICE
+instance) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Area, uVs
+     - Width, ms
+     - Ramp device current, largest, pA
+   * - typical
+     - 39.99
+     - 1.001
+     - 0.06
+   * - slow_cold
+     - 44.19
+     - 1.106
+     - 0.0002
+   * - fast_hot
+     - 35.02
+     - 0.876
+     - 3.0
+   * - ss, 0 C, 1.32 V, wcs
+     - 44.02
+     - 1.100
+     - 0.0002
+   * - ff, 70 C, 1.08 V, bcs
+     - 35.25
+     - 0.883
+     - 3.2
+
+The current column is the subthreshold channel current of the device on
+the ramp from 160 us after the pulse's rise, so it misses the start of
+the pulse (section 5.1.2).
+
+The pulse bench through signoff then read 8.32 uVs (0.209 ms) at
+slow_cold. Cause: a numerical flip of the kit flip-flop. At 5.2545 ms,
+while det, RESET_B, D and the clock inverters' outputs were all steady at
+the rails, one accepted step of 25 to 96 ns flipped both latches of the
+flip-flop into the reset state; the internal stack nodes net3 and xc of that
+step read 1.35 V and -0.29 V, outside the rails. The flip fell on the slow
+falling transition of the detection comparator's first inverter. With
+RESET_B tied to vdd no flip occurred. Removing the positive feedback made
+that run right, but a hand run with a capacitor 0.14% larger flipped again
+at the same instant (8.34 uVs), and so did runs with trap integration,
+chgtol 1e-16, rshunt 1e15 or 1e12, gmin 1e-10, an ideal bias for either
+comparator, and a minimum-length first inverter in the detection
+comparator.
+
+5.2.2 Cause: the truncation tolerance, not the clear edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hand run of the same deck with trtol=1 gave 44.2351 uVs and a 1.10703 ms
+pulse at slow_cold, the same to every printed digit as the run with the
+adc_bridge on vdd. ngspice sets trtol to 1 by itself in any deck that holds
+an XSPICE instance (cktdojob.c, 'Reducing trtol to 1 for xspice A
+devices'), which is why the event-driven instance appeared to be a fix. At
+the default trtol of 7 the truncation test accepts a step in which the
+flip-flop's femtofarad latch nodes swing the whole supply; with trtol 1 it
+rejects it.
+
+Fix: the configuration's spice options now read ``reltol=1e-4 abstol=1e-14
+chgtol=1e-15 trtol=1 method=gear``. The channel, start-up and last-step
+decks hold the logic's d_cosim and ran with trtol 1 already, so their
+integration does not change. The pulse and linearity benches no longer hold
+an XSPICE bridge.
+
+5.2.3 NAND clear stops the linearity bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With trtol 1 and the NAND clear, the pulse bench read 44.235, 40.017 and
+34.765 uVs at slow_cold, typical and fast_hot (signoff sim), but the
+linearity bench at slow_cold stopped on 'timestep too small' (trouble with
+node vmid) at the end of a pulse, at 117.819 ms in the 150/s run and at
+43.65 ms in the 200/s run. The NAND releases the clear as soon as the pulse
+falls, so the flip-flop's reset and its release form one fast loop. The
+clear now comes from the comparator through two inverters, as in the first
+cut (section 5.1.3).
+
+5.3 Results
+-----------
+
+The runs of this section were made with the first cut's rate filter,
+before the rebuilt filter was merged; the pulse bench's load on vpulse is
+the only part of the filter that they see. Sections 2 and 3 of these notes
+give the figures with the present filter.
+
+5.3.1 Pulse bench
+~~~~~~~~~~~~~~~~~
+
+The pulse bench runs without any XSPICE instance. The table below gives
+its figures for the final cell (signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Area, uVs (limit 34.4 to 45.5)
+     - Width, ms
+     - leak_pa (mean)
+     - leak_peak_pa
+   * - typical
+     - 40.035 (typical limit 39.6 to 40.4)
+     - 1.0019
+     - 0.046
+     - 0.708
+   * - slow_cold
+     - 44.250
+     - 1.1074
+     - 0.000
+     - 0.003
+   * - fast_hot
+     - 34.803
+     - 0.8711
+     - 4.03
+     - 61.0
+
+The area follows cap_cmim, which the kit moves by -10% (bcs) and +10%
+(wcs), plus the +2.6% of the ramp current at fast_hot. Every corner is
+met, with 1.2% of margin at fast_hot. The mean reset leakage is within
+the 20 pA budget at every corner; the peak at fast_hot (61 pA) is not, and
+lasts only while the ramp is below the follower's 20 mV floor. Resetting
+the ramp to a small positive level from the vref/3 divider would remove
+it and is not done.
+
+Hand runs of the same deck at the two crossings gave the figures below
+(final cell, configuration's options).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Area, uVs
+     - leak_pa (mean)
+     - leak_peak_pa
+   * - ss, 0 C, 1.32 V, wcs
+     - 44.083
+     - 0.000
+     - 0.003
+   * - ff, 70 C, 1.08 V, bcs
+     - 35.039
+     - 4.01
+     - 60.9
+
+5.3.2 Linearity bench
+~~~~~~~~~~~~~~~~~~~~~
+
+The linearity bench now starts from the operating point with the ramp
+above its trip, which clears the flip-flop through the pulse former's own
+clear, and holds no XSPICE bridge.
+
+The table below gives the bench at each corner (signoff sim, schematic,
+one ngspice thread; wall time on the shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_pct (limit 4)
+     - slope_uvs
+     - Wall time, s
+   * - typical
+     - 0.0358
+     - 37.685
+     - 313
+   * - slow_cold
+     - 0.1757
+     - 42.847
+     - 295
+   * - fast_hot
+     - 0.0227
+     - 30.581
+     - 314
+
+Every corner runs to its end and meets the row on the schematic; the
+specification judges it with the extracted filter, which is not drawn yet.
+The first cut's bench with its bridge took 12 to 13 CPU minutes a corner.
+
+5.3.3 Channel
+~~~~~~~~~~~~~
+
+The table below gives the whole-channel and last-step benches with the
+final cells (signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow_cold
+     - fast_hot
+   * - channel rate_hz (limit 80 to 120)
+     - 92.615
+     - not run
+     - 76.368
+   * - channel supply_ua (limit 6, typical)
+     - 1.724
+     - not run
+     - 1.785
+   * - last_step error_codes (limit 1)
+     - 0 (centre 26; 864 and 766 CPU s)
+     - 0 (centre 27; 806 and 712 CPU s)
+     - 2 (centre 25; 968 and 837 CPU s)
+
+channel_rate is not met at fast_hot. The pulse there is 34.80 uVs, 13%
+below typical, as cap_cmim's bcs corner sets it, and the filter follows
+the pulse train with a gain of 0.879 at fast_hot against 0.941 at typical
+and 0.968 at slow_cold (linearity slope_uvs over the pulse area), so the
+channel reads 76.4/s. The pulse alone would need about 36.5 uVs at
+fast_hot; with the pulse_area window and typical held at 40.0 that leaves
+the filter's gain as the lever, or a ramp current that falls with the
+capacitor's corner, which this cell does not have.
+
+last_step misses at fast_hot for the same reason: the centre code comes
+from the ideal-block search with the plan's pulse-area factor of +11% at
+fast_hot (godrate/study.py), while the channel's pulse there is now 13%
+short, so the step from 24 moves down to 23. Each last-step run took 712
+to 968 CPU seconds, against 872 to 1107 for the first cut.
+
+5.3.4 Power-up pulse
+~~~~~~~~~~~~~~~~~~~~
+
+A power-up pulse can reach the filter. Hand runs of the start-up deck
+(supplies ramped from 0 in 100 us, no initial conditions, the bench's
+100 us maximum step, stopped at 6 ms) gave one pulse from 0.050 to
+1.053 ms at typical (39.3 uVs on vpulse) and from 0.053 to 1.169 ms at
+slow_cold (41.3 uVs), and none at fast_hot: the flip-flop comes up set
+while the supply ramps, and the ramp then ends the pulse like any other.
+It adds one pulse's area to a filter that is still settling from 0 V, and
+the start-up bench at typical settled in 194.65 ms with the first cut's
+filter (signoff sim, 47 s wall), against the 640 ms lockout. With the
+rebuilt, extracted filter a 0.1 s run of the start-up deck at typical shows
+the same pulse (pulse high from about 0.1 to 1 ms, vpulse at 0.54 V), and
+the start-up bench settles in 270.7 ms (signoff sim, maximum step 1 ms):
+the filter's output slews from 0 V at about 4 mV/ms and takes some 200 ms to
+reach its level, against which one pulse's area is small. The same hand deck with a 10 us maximum
+step stopped on 'timestep too small' at 83.7 us at typical, during the
+supply ramp and that pulse's rise; the bench's own step does not.
+
+
+6. Channel simulation speed
+===========================
+
+
+6.1 Summary
+-----------
+
+The plan asks for the whole channel at no more than 300 CPU seconds per
+simulated second while it detects 100/s at typical. This is not met. The
+final cells run at about 1195 CPU seconds per simulated second in the speed
+deck, against about 1150 for the first cut: no gain. An intermediate cell
+whose clear was a NAND of the trip and the pulse ran at 985 (14% faster),
+but it stopped the linearity bench at slow_cold (section 5.2.3) and was
+not kept. Sections 6.2 to 6.4 give the measurements on the schematic filter,
+and section 6.5 those on the drawn filter's extraction, which costs about 90%
+more.
+
+6.2 Measurement
+---------------
+
+6.2.1 Deck
+~~~~~~~~~~
+
+The speed deck is the channel bench with the spikes on from 5 ms: the whole
+channel with the logic in d_cosim holding preset 12, supplies ramped in
+200 us, the periodic 100/s template, 0.1 s (ten detected spikes), typical
+corner, the configuration's solver options, ``tran 100u``, and ``rusage
+all`` for the counts of time points. Each figure below is a hand run of
+that deck at typical on the schematic netlists, one ngspice thread, while
+other jobs shared the machine; the CPU seconds are user time from
+``/usr/bin/time``. The same deck with the spikes held off gives the cost of
+the quiet channel.
+
+The table below gives the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Spikes
+     - CPU s for 0.1 s
+     - CPU s per simulated second
+     - Accepted / rejected points
+   * - First cut (d2e43f3)
+     - on
+     - 114.8
+     - 1148
+     - 15114 / 6205
+   * - First cut (d2e43f3)
+     - off
+     - 17.2
+     - 172
+     - 3125 / 556
+   * - Rework, NAND clear (573c7d5)
+     - on
+     - 98.5
+     - 985
+     - 14143 / 5490
+   * - Final cells (two-inverter clear)
+     - on
+     - 119.5
+     - 1195
+     - 14948 / 6055
+   * - Final cells (two-inverter clear)
+     - off
+     - 16.1
+     - 161
+     - 3116 / 549
+
+The channel bench itself (0.5 s, quiet to 150 ms, then 100/s) gives the
+before and after on the configuration: 8.0 CPU minutes (480 s) for the first cut in the CI run of
+2026-12-24, and 382 s of wall time for the rework (signoff sim channel
+--corner typical, one ngspice thread on the shared machine, so the CPU time
+is at most that). rate_hz reads 92.615 against 92.5 for the first cut, and
+the pulse bench 40.035 uVs against 39.975 at typical.
+
+6.2.2 Where the time steps go
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each time point of the deck's waveform was binned by its distance from the
+nearest det rise, det fall and pulse fall (rising and falling crossings of
+half supply). The table below gives the mean accepted points within 30 us
+of each edge, per spike, and all points from 0.1 ms before to 1.5 ms after
+each spike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - det rise
+     - det fall
+     - Pulse end
+     - Whole spike
+   * - First cut
+     - 231
+     - 230
+     - 437
+     - 1193
+   * - Rework, NAND clear
+     - 234
+     - 230
+     - 344
+     - 1106
+   * - Final cells
+     - 232
+     - 230
+     - 418
+     - 1177
+
+The step sizes near an edge run through every decade from 1 ps to 10 us.
+In one spike of the NAND-clear rework at typical (0.03 s run), the 299 points within
+200 us of the det rise hold 77 steps below 100 ps (the flip-flop's and the
+inverters' switching) and 107 between 0.1 and 10 us (the comparator output
+crossing the first inverter); the pulse end holds 149 steps below 100 ps.
+The ramp between the edges costs 52 points and the 8.8 ms between spikes
+108.
+
+6.3 What changed
+----------------
+
+6.3.1 Devices
+~~~~~~~~~~~~~
+
+The bias cell's ib_ramp branch lost its ten-device series stack (41 to 32
+MOS devices). The pulse former gained the T-switch's second device and a
+five-device follower (20 to 25). The channel holds about 340 MOS devices, of
+which the DAC holds 138; its decoder is unchanged.
+
+6.3.2 Solver options
+~~~~~~~~~~~~~~~~~~~~
+
+The configuration's options gained trtol=1 (reltol 1e-4, abstol 1e-14,
+chgtol 1e-15, gear unchanged). Decks that hold the logic's d_cosim already
+ran with trtol 1, which ngspice imposes on any deck with an XSPICE
+instance, so the channel's speed does not change with it. No option was
+loosened: at trtol 7, chgtol 1e-14 or reltol 3e-4 the kit flip-flop can
+flip in one accepted step at slow_cold (section 5.2).
+
+6.3.3 Edges
+~~~~~~~~~~~
+
+A minimum-length first inverter in the detection comparator (0.13u in place
+of 1u) left the counts unchanged: 4643 against 4632 accepted points in the
+0.03 s deck, 207 points at each det rise in both. The cost of an edge is
+the flip-flop's and the inverters' own switching, which the truncation
+test follows down to picosecond steps, and it does not shrink with a
+faster driving edge.
+
+6.3.4 Breakpoints
+~~~~~~~~~~~~~~~~~
+
+No breakpoint was removed. The quiet channel costs about 170 CPU seconds
+per simulated second, of which the 100 us maximum step and the logic clock
+(about 80 points at each rising clk edge, 20 at each falling one) take
+most.
+
+6.4 What remains
+----------------
+
+The 300 CPU-second target needs about four times fewer steps per spike or
+a much cheaper step. The steps sit in the digital switching of the kit
+flip-flop and the comparator buffers, which the tolerances that keep the
+flip-flop's state (trtol 1, chgtol 1e-15) resolve in picoseconds. A lighter
+DAC decoder (138 of about 340 devices) would cut the cost of every step,
+and a pulse former whose flip-flop switches once per spike, with the clear
+and the clock edges merged, would cut the edges; neither was done.
+
+6.5 The extracted filter
+------------------------
+
+Every bench of the channel configuration now simulates the drawn filter's
+extraction. A 35 ms channel deck with three detected spikes (the channel
+bench with the spikes gated on at 5 ms, typical, ``rusage all``, signoff
+sim on the shared machine) gives the counts below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - Maximum step
+     - CPU s
+     - Equations
+     - Newton iterations
+     - Accepted / rejected points
+   * - Schematic
+     - 100 us
+     - 73.4
+     - 1701
+     - 40221
+     - 6267 / 2476
+   * - Extracted
+     - 100 us
+     - 140.5
+     - 2001
+     - 52280
+     - 6209 / 2458
+   * - Extracted
+     - 1 ms
+     - 121.5
+     - 2001
+     - 43896
+     - 5967 / 2449
+
+The extraction holds 73 MOS instances for each filter against 23 in the
+schematic, because the drawn units, the interleaved division units and the
+dummies each come out as a device, and it needs about 30% more Newton
+iterations for the same time points. Each iteration costs 2.4 ms against
+1.6 ms. The channel bench (0.5 s, 0.35 s of it at 100/s) took about
+28 CPU minutes a corner on the extracted filter with up to ten jobs on the
+machine's eight cores, against 8 minutes for the first cut.
+
+The channel, start-up and last-step decks now take a maximum step of 1 ms
+in place of 100 us, which saves 13% in the deck above and most of the
+quiet stretches' cost. The linearity bench keeps 100 us: its slow_cold run
+is the one that stops on 'timestep too small' at a pulse end when the
+integration changes (section 5.2.3).
+
+
+7. Drawn rate filter
+====================
+
+
+7.1 Scope
+---------
+
+The rate filter core (cell rate_filter, ports vdd vss vpulse ib vrate) is
+drawn by one batch Magic script, layout/rate_filter.tcl, with the kit's
+device generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos,
+sg13g2::cap_cmim). ``make layout`` writes build/layout/rate_filter.gds in
+under a second, and ``make layout-png`` draws doc/img/rate_filter_layout.png
+from it with KLayout ($PYTHON_EXE, layout/plot_layout.py). The GDS is built,
+never committed.
+
+The drawn circuit is cells/rate_filter.sch as merged on main (last changed
+in commit 5ded3db: PMOS divisions, buffered NMOS turn on a raised source,
+cascoded outputs, follower between the capacitor node vc and the large
+gates, four 61.5 um capacitors on vc). The script was first written for the
+filter branch's commit 09a81e1 and brought to the final sizes afterwards
+(section 7.5.2). The flow was first proved on the first-cut filter
+(section 7.8).
+
+7.2 Script organisation
+-----------------------
+
+The script has five parts, in this order.
+
+1. A size table: one ``dev`` line for each unit (type, finger width, length,
+   fingers, drain, gate, source), and the capacitor groups (top-plate net,
+   side, count, columns). A schematic device is split into units; units of
+   one device are in parallel, and LVS merges them. A unit whose three
+   terminals are all the supply is a dummy.
+2. A floorplan: rows from the bottom, each a list of units from the left,
+   with the row's type (NMOS or PMOS) and, where it is not the supply, the
+   row's bulk net.
+3. The script's own drawing rules (track pitch, gaps, pad sizes).
+4. Placement and wiring, derived from the two tables, on fixed layers:
+
+   - Metal1 and Metal2 inside the generated devices; a Metal1 drop from each
+     unit's bottom gate contact to a stacked gate pad; a 0.8 um Metal2 strip
+     over every drain and source contact;
+   - Metal3 vertical stubs, drain and source strips upwards, gates
+     downwards;
+   - Metal4 horizontal tracks in the zone between two rows, one for each net
+     that the zone's stubs reach. The drain and source tracks of the row
+     below lie at the bottom of the zone and the gate tracks of the row
+     above at its top, so stubs from below and from above never share a
+     height;
+   - Metal5 vertical risers to the right of the rows, one for each net with
+     more than one track, for each port and for each bulk net, joined to
+     the tracks by Via4. The vss riser stands first, next to the capacitor;
+   - TopMetal1 for the capacitor's top plates and their straps to their
+     net's riser through TopVia1.
+
+5. The capacitor groups, the taps (a tap strip under each row, NWell over
+   each PMOS row, Metal1 out to the row's bulk riser through a Via1 to Via4
+   stack) and the labels: vdd vss vpulse ib vrate as ports on their Metal5
+   risers in the top cell, and vc, which the filter branch's step bench
+   probes, as a plain label.
+
+Every drain and source strip of every unit has its own stub, so the fingers
+of a multi-finger unit are joined on the tracks, not inside the generated
+cell. The script holds no general router: a new circuit is drawn by editing
+the two tables, as was done for the redesign.
+
+7.3 Floorplan
+-------------
+
+The rows below are those that ``make layout`` logs (build/layout/rate_filter.log),
+from the bottom.
+
+.. list-table:: Rows of the drawn filter
+   :header-rows: 1
+
+   * - Row
+     - Type
+     - Width (um)
+     - Units
+   * - 0 to 3
+     - NMOS
+     - 707.2
+     - Turn: MN3Da, MN3Oa, MN3Ob, MN3Db (3u/700u each), one a row, a 3u/2u
+       dummy at each end
+   * - 4 to 7
+     - NMOS
+     - 512.5
+     - Pair and bump: MB1a M1a / MB2a M2a / M2b MB2b / M1b MB1b (5u/420u
+       and 2u/84u units), a 5u/2u dummy at each end
+   * - 8
+     - NMOS
+     - 457.6
+     - MSF (1u/420u), MNT, MTL, MS3 (four 0.15u/0.13u units for the
+       schematic's 0.6u ng=4), MSS, MSO, MN3C (0.15u/20u), MF3, MFO
+       (0.15u/1u)
+   * - 9
+     - PMOS
+     - 435.0
+     - Division 1: MP1Da MP1O MP1Db (10u/70u, 4u/280u, 10u/70u) between
+       10u/2u dummies, cascode MP1C (0.3u/0.15u)
+   * - 10
+     - PMOS
+     - 435.0
+     - Division 2, the same with MP2C
+   * - 11
+     - PMOS
+     - 459.3
+     - Tail mirror: MPB and MPT 1u/20u units alternating, a dummy at each
+       end
+
+The capacitor groups stand in the space that rows 4 to 11 leave at the right
+of the turn rows, from y = 37.4 um: CC3 (36.5 um, t2) next to the risers,
+and the four 61.5 um units on vc in a 2 by 2 array to its left, 3 um apart
+(x = 538.1 to 666.5 um, clear of the 512.5 um pair rows). Metal4 tracks and
+the taps' Metal1 pass under them. The vc array sets the cell's height
+(165.8 um); the turn rows set its width.
+
+7.4 Matching measures
+---------------------
+
+- Input pair and bump devices: each device is two units, stacked in ABBA
+  order over four rows (M1, M2, M2, M1), and the bump units sit at opposite
+  row ends, mirrored between the two halves, so that M1, M2, MB1 and MB2 all
+  have their centroid at the array's centre.
+- Turn: MN3D and MN3O are two units each in ABBA order over four rows.
+- Divisions: each diode is two 10u/70u units on either side of its
+  4u/280u output unit in one row, so diode and output share a centroid;
+  dummies close both row ends.
+- Tail mirror: MPB and MPT units alternate in one row, with a dummy at each
+  end.
+- All units have the same orientation: every unit is a generated cell
+  placed without rotation or mirroring.
+
+7.5 Results
+-----------
+
+7.5.1 Final schematic
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/rate_filter.toml --out
+build/work/lay2 -j 1`` (signoff 1.6c, 101 s wall, 100 s CPU) on the extracted netlist
+(Magic, capacitance only), with the size table of section 7.3 (commit
+f53b5ce).
+
+.. list-table:: Sign-off of the drawn filter, final schematic
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout kit deck)
+     - 0 violations (density and antenna rules not run)
+   * - LVS (netgen)
+     - match: 28 devices and 5 ports
+   * - Area (rate_filter.area_um2)
+     - 120,235 um2 (728.0 um by 165.2 um)
+   * - Wiring (rate_filter.wiring_fF)
+     - 8,555 fF in all; vc 293 fF, vrate 946 fF, g3 1,637 fF, vpulse
+       1,066 fF, t2 528 fF
+   * - filter_tau, extracted (limit 12 to 30 ms)
+     - met: 17.30 to 24.35 ms over the corners
+   * - Layout fault pair_diagonal_crossed
+     - caught by LVS
+   * - Verdict
+     - SIGNOFF FAIL, from the spec check alone: the pending row
+       rate_filter:spec:filter_tau in signoff/pending still holds the row
+       open, and signoff asks for its removal now that the row is met
+
+The per-net wiring figures are sums of the extracted netlist's capacitors
+(build/work/lay2/netlists/rate_filter.spice) that touch the net. vc, the
+capacitor node, carries 293 fF, 1.3% of its 23 pF (four 61.5 um MIM units).
+
+The table below gives filter_tau on the extraction at each corner, from the
+same run (build/work/lay2/spec/values.csv). The step bench of this branch
+gives a value at every corner. The schematic was not simulated in this run.
+
+.. list-table:: filter_tau of the final filter, extracted (limit 12 to 30 ms)
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (ms)
+   * - typical
+     - 19.97
+   * - slow_cold
+     - 24.35
+   * - fast_hot
+     - 17.30
+
+The area is 0.120 mm2 for one filter, against the plan's 0.05 to 0.09 mm2
+for both filters and the comparator with their capacitors (R17); the
+estimate is not met with this floorplan. The larger vc array adds 7.6 um to
+the cell's height; the turn's 700 um units still set its width.
+
+7.5.2 Changes from the 09a81e1 sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The final schematic changes five entries of the size table; all other
+devices keep their units. The table below lists them.
+
+.. list-table:: Size table changes for the final schematic
+   :header-rows: 1
+
+   * - Device
+     - 09a81e1
+     - Final
+   * - C0 to C3 (vc)
+     - 57.7 um side
+     - 61.5 um side
+   * - MP1C, MP2C
+     - 0.3u/0.3u
+     - 0.3u/0.15u
+   * - MN3C
+     - 1u/1u
+     - 0.15u/20u
+   * - MSF
+     - 2.5u/420u
+     - 1u/420u
+   * - MS3
+     - four 0.15u/0.13u
+     - 0.6u/0.13u ng=4 in the schematic; still four 0.15u/0.13u units,
+       which LVS merges
+
+MS3's fingers are 0.15 um wide, under the 0.45 um below which the script
+draws a finger alone (section 7.6.1), so it stays four single-finger units.
+MN3C at 0.15u/20u takes the narrow-finger gate contact rule of section 7.6.2;
+it drew without DRC errors at the first run.
+
+7.5.3 Earlier sizing (09a81e1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section come from the 09a81e1 sizing, after commit
+7bc526b, and are kept for the comparison with the schematic that they hold.
+That run gave 0 DRC violations, an LVS match, 114,702 um2 (727.4 um by
+157.6 um) and 8,594 fF of wiring (vc 295 fF, vrate 945 fF, g3 1,638 fF).
+
+The wiring is dominated by the long gates' own poly and contacts: Magic
+gives one 3u/700u unit 291 fF from its gate to the substrate, from the gate
+poly's ends along 700 um, so the four turn units put about 1.2 pF on g3, and
+the pair and MSF gates about 1 pF each on vpulse and vrate.
+
+The table below gives filter_tau of the 09a81e1 sizing at each corner. The
+rows marked with the filter branch's bench come from a copy of that branch's
+benches/filter_step.sp (``.ic`` on xfilt.vc) in a trial configuration under
+build/work, since the bench in this branch still holds ``.ic`` on vrate,
+which does not settle the redesign (vrate drifts 31.6 mV in the 50 ms before
+the step at typical).
+
+.. list-table:: filter_tau of the redesign (limit 12 to 30 ms), filter branch's bench
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (ms)
+     - Schematic (ms)
+   * - typical
+     - 16.96
+     - 15.70
+   * - slow_cold
+     - no value: vrate drifts 130.4 mV before the step
+     - no value: vrate drifts 137.7 mV before the step
+   * - fast_hot
+     - 14.48
+     - 13.09
+
+At slow_cold the filter has not settled 200 ms after the start on the
+schematic either (vrate rises from 5 mV at 1 ms to 0.35 V at 200 ms); this is
+the circuit's start-up, not the layout's.
+
+The extraction reads 8% (typical) to 11% (fast_hot) slower than the
+schematic. The wiring capacitance is not the cause: the extracted netlist
+without its capacitors reads 16.94 ms at typical, and without its junction
+areas 16.95 ms. The cause is the split of devices into units of half the
+width, which the PSP model sees as narrower fingers. Splitting one device
+pair at a time in the schematic netlist at typical (same deck, ngspice with
+the kit's OSDI start-up file) gives:
+
+.. list-table:: Effect of the unit split on tau at typical (schematic 15.70 ms)
+   :header-rows: 1
+
+   * - Devices split into two half-width units
+     - tau (ms)
+   * - M1, M2 (10u into 2 x 5u)
+     - 17.23
+   * - MP1D, MP2D (20u into 2 x 10u)
+     - 16.26
+   * - MB1, MB2 (4u into 2 x 2u)
+     - 15.19
+   * - MN3D, MN3O (6u into 2 x 3u)
+     - 15.65
+
+The schematic can carry the drawn units (two instances or ng=2 for each
+split device) so that the schematic and the extraction agree; that is the
+filter's schematic's choice.
+
+7.6 Failures met
+----------------
+
+7.6.1 Metal minimum area of narrow fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first KLayout run of the first cut gave 234 violations of M1.d (Metal1
+area under 0.09 um2) and 380 of M2.d (Metal2 area under 0.144 um2): the
+generated contact Metal1 of a 0.15 um finger is 0.3 um by 0.21 um, and the
+Metal2 strip of a 0.5 um finger 0.2 um by 0.44 um.
+
+Fix: the script draws a 0.8 um Metal2 strip over every drain and source
+contact, and extends a narrow finger's (under 0.45 um) contact Metal1
+outwards by 0.15 um. The outward extension needs a free side, so such a
+finger is drawn as a single-finger unit, and the script stops with an error
+on a multi-finger unit of that width.
+
+7.6.2 Gate-joining metal and unused top contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the redesign's 0.15u/20u and 0.3u/2u devices KLayout found M1.b (Metal1
+spacing 0.12 um) and M1.d. With conn_gates set on a single finger, the
+generator paints Metal1 along the whole gate, which comes within 0.12 um of
+a narrow finger's contact Metal1; the top gate contact of a short gate,
+which the script does not use, is under the Metal1 area.
+
+Fix: conn_gates only on multi-finger units; a 0.6 um Metal1 stub on every top
+gate contact; gate contacts of gates over 2.5 um long cut to 2 um (polycov),
+those of narrow fingers 1 um or longer to half. Turning the top contact off
+instead (topc 0) moved the device off the cell's centre, and the script's
+strips missed the contacts by 0.135 um (M1.b again); the script therefore
+keeps both contacts and places each unit by its cell's box.
+
+7.6.3 Ideal wire loads in the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS of the first cut failed with "the schematic holds ideal elements, which
+can't be drawn: XCW1, XCW2". They were taken out of that schematic; the
+redesign has none.
+
+7.6.4 The step bench's fixtures listed as cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With bias and rate_comparator in the configuration's cell list and no
+layout, filter_tau failed with "bias, rate_comparator has no layout yet;
+met on the schematic".
+
+Fix: signoff/rate_filter.toml lists rate_filter alone and brings the two
+fixtures in as schematic netlists through spice.include; the bench still
+feeds the filter from the bias cell and loads it with the comparator.
+
+7.7 The channel on the extracted filter
+---------------------------------------
+
+signoff/godrate.toml gives rate_filter its layout in a [[cell]] entry, so
+every bench of the channel configuration simulates the extraction, for the
+rate filter and the replica alike. ``signoff sim signoff/godrate.toml
+filter_step --corner typical -j 1 --out build/work/fs4`` (23.5 s) simulated
+the extraction of the final filter (its netlists/rate_filter.spice opens
+with "rate_filter, extracted by Magic"; bias and rate comparator are
+schematic) and gave tau_ms = 19.99, against 19.97 ms from the rate_filter
+configuration's run at typical (section 7.5.1). The other corners and the long
+channel benches were not run in the channel configuration.
+
+For the 09a81e1 sizing the same bench gave no value, because the bench then
+held vrate (31.6 mV of drift); the filter branch's bench in a trial
+configuration (build/work/fs3, 15.7 s) read 16.96 ms on that extraction.
+
+7.8 First cut
+-------------
+
+The first-cut filter (36 devices, 0.15u/0.13u division stacks, 20 um PMOS
+units, four 57.7 um capacitors on vrate) was drawn with the same script
+before the redesign: DRC clean, LVS match, 53,073 um2, 2,886 fF of wiring,
+and filter_tau of 19.90, 27.48 and 13.52 ms on the extraction at typical,
+slow_cold and fast_hot against 20.72, 28.78 and 13.75 ms on the schematic.
+Its pair and bump devices were split into half-width units as well; the
+cause of its 4% difference was not isolated.
+
+7.9 Layout fault
+----------------
+
+tests/faults/pair_diagonal_crossed.patch crosses the gates of the pair's
+second half in the size table: unit b of M1 takes vrate and unit b of M2
+takes vpulse. The fault entry in signoff/rate_filter.toml rebuilds the GDS
+(``make layout``) and expects LVS to fail; signoff reports it caught by
+LVS, with 17 NMOS in the layout against 15 in the schematic after parallel
+merging and vpulse and vrate each reaching one gate too many.
+
+
+8. Rate-path offset
+===================
+
+8.1 Bench
+---------
+
+The rate_offset bench (benches/rate_offset.sp) holds the rate filter, the
+replica on vtarget and the rate comparator, fed from the bias cell, with
+the filter's input through 360 kOhm. Each sample makes two runs.
+
+* A coarse run: a bench servo holds both filters for 100 ms and lets go
+  over 100 to 120 ms (section 1.14), the input sits 3 mV below vtarget, and
+  the difference of the two filters' offsets is read at 190 to 200 ms.
+* A fine run: the same start, then a triangle of +-3 mV about the input at
+  which vrate meets vtref by the coarse reading, up over 250 to 400 ms and
+  down over 400 to 550 ms (40 mV/s). The offset is the mean of the input at
+  the rising and at the falling trip of rate_hi, less vtarget; the filter's
+  lag and the comparator's delay change sign with the slope and drop out.
+
+A sample whose fine run sees no rising or no falling trip has no value, and
+its run fails. The settled-level search of section 1.11 was dropped: with
+the rebuilt filter vrate and vtref are follower outputs, and holding them
+no longer fixes the filter's state, so its first run found no trip within
+150 mV.
+
+8.2 Budget
+----------
+
+Section 4.3 gives the written budget: 0.184 mV for one filter, 0.261 mV
+for both, 0.347 mV for the comparator at a load weight of one, 0.434 mV
+for the path. The plan's 0.300 mV assumed a 2760 um2 comparator load, which
+gate leakage ruled out (section 1.13).
+
+8.3 Attempts
+------------
+
+The table below gives every 30-sample attempt at typical with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Attempt
+     - Figure
+     - Design and run
+   * - 1
+     - sigma 30.5 mV, every sample measured (-111.5 to +81.5 mV)
+     - First cut: minimum-size division units, 1u/20u comparator pair
+       (CI run of 2026-12-24, schematic, settled-level bench).
+   * - 2
+     - 23 of 30 samples gave a value; sigma 0.41 mV over those (-1.07 to
+       +0.52 mV, mean -0.07 mV)
+     - Rebuilt filter (four matched pairs of 1120 to 4200 um2, section 4)
+       with the 2u/150u comparator load (`signoff sim
+       signoff/godrate.toml rate_offset --corner typical -j 3 --out
+       build/work/ro30b`, extracted filter).
+
+A first run of the same design with the bench's servo let go at 20 ms
+(build/work/ro30) gave values for 15 of 30 samples: the release kicked both
+outputs by about 10 mV, and the coarse reading at 150 ms was off by up to
+1.5 mV in the samples that measured. That run is a bench fault, not an
+attempt, and led to the 100 ms hold.
+
+In the seven samples without a value one filter's coarse reading lay 3 to
+12 mV from its input (samples 6, 7, 11, 13, 19, 22 and 26), and the fine
+run's trips fell outside the triangle or on the wrong slope: the filters
+were still moving at 250 to 550 ms. In the 23 that measured, the coarse and
+fine figures differ by up to 1.2 mV, so the 200 ms reading is not settled
+either. The row stays open. The figure over 23 samples is at the limit, and
+the budget at a load weight of one is over it; the next steps are a longer
+hold and settle in the bench, and a comparator load whose gate leakage is
+balanced at a larger area (the 3u/230u load with 6u/230u MN2 tripped
+within 0.03 mV at typical and slow_cold, and stopped on 'timestep too
+small' at fast_hot).
+
+
+9. Range crossings
+==================
+
+9.1 Run
+-------
+
+``make crossings`` runs the shortest bench of each block once at four
+crossings of the specification's ranges (crossings/crossings.toml, which
+includes the channel configuration and adds the corners): ss_cold_high (ss,
+0 C, 1.32 V, wcs passives), ff_hot_low (ff, 70 C, 1.08 V, bcs), ss_bcs (ss,
+0 C, 1.08 V, bcs) and ff_wcs (ff, 70 C, 1.32 V, wcs). It writes
+build/crossings/table.txt with crossings/table.py. The benches with
+mismatch rows run two fixed-seed samples (signoff sim takes no fewer), and
+the table's sigma of two samples is no estimate of the row's statistic.
+The run below was made on the committed cells with the extracted filter;
+filter_loop was run with the bench's earlier pin limit of 0.1 pA.
+
+9.2 Results
+-----------
+
+The table below gives each bench's figure at each crossing, failures too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure (limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - Status
+   * - pulse area_uvs (34.4 to 45.5)
+     - 43.98
+     - 34.88
+     - 36.14
+     - 42.30
+     - met
+   * - pulse leak_peak_pa (budget 20)
+     - 0.003
+     - 60.9
+     - 0.003
+     - 61.9
+     - over at ff
+   * - filter_step tau_ms (12 to 30)
+     - 23.90
+     - 17.91
+     - 19.98
+     - 21.43
+     - met
+   * - filter_loop phase_margin_deg (60)
+     - no value (settling run: source stepping failed)
+     - no value (pin 0.15 pA)
+     - no value (DC solution failed)
+     - 84.98
+     - open
+   * - detect_offset offset_mv, 2 samples
+     - 3.19, 7.80
+     - 5.10, 9.74
+     - 1.87, 6.47
+     - 6.09, 10.73
+     - runs
+   * - dac inl_lsb, worst of 2 (0.5)
+     - 0.028
+     - 0.029
+     - 0.029
+     - 0.050
+     - met
+   * - rate_offset offset_mv, 2 samples
+     - -4.01, -0.33
+     - -1.02, +0.66
+     - -4.38, -0.59
+     - -1.15, +0.65
+     - runs
+
+Every bench runs at every crossing except the loop bench, whose pinned
+operating point is the fragile part, not the filter: the same filter's
+step response settles at every crossing. The reset-switch leakage peak at
+ff is the same as at fast_hot (section 5.3.1) and is listed in
+signoff/pending. No crossing is added as a corner: the pulse area, the
+filter's time constant and the DAC hold at every crossing, and the open
+figures stand in signoff/pending.
+

@@ -14,6 +14,9 @@ reading and hand calculation, with concrete cases worked through it. No
 circuit was simulated for the review itself. The findings below keep the
 review's numbers R1 to R9. Findings B1 and B2 come from a second reading of
 the plan, and H2 and H3 are hazards of the plan that the first cut measured.
+Findings R10 to R18 come from the review of the revised plan after the first
+cut; their rows give the runs that cover them, each named with its source
+(schematic or extracted filter).
 
 2. Findings
 ===========
@@ -121,3 +124,75 @@ so and stays open in signoff/pending.
      - Measured: a 4u/20u NMOS conducts 178 pA at Vgs = 0 at typical. The
        OTA divides the NMOS half with series stacks of short devices.
      - filter_step and filter_stability rows at every corner.
+   * - R10
+     - Large thin-oxide gates on the capacitor node carry 8 to 185 pA at
+       fast_hot against a 4 mV signal, and the comparator's gate loaded
+       vrate.
+     - serious
+     - Replica filter on vtarget; a 0.15u/1u follower (MFO) keeps the large
+       gates off vc; the comparator's gates are the same on vrate and vtref.
+     - Mirror bench, current into vc that passes no cascode channel:
+       0.09, 0.04 and 3.1 pA at typical, slow_cold and fast_hot (schematic,
+       before the cascodes were narrowed to 0.3u/0.15u; open at fast_hot,
+       budget 1 pA); channel_rate and rate_offset rows.
+   * - R11
+     - The 1:1 NMOS turn at the divided current is not saturated at
+       fast_hot.
+     - serious
+     - Turn on a raised source (sn, follower from vpulse) with its gates
+       driven by the follower MF3; PMOS divisions as plain diodes.
+     - Mirror bench: turn ratio 0.978, 0.962 and 1.013, error -0.95,
+       -1.40 and +0.75 pA at typical, slow_cold and fast_hot (schematic;
+       slow_cold 3.8% low against 2%, open). See design notes, section 4.2.
+   * - R12
+     - Output drains on the capacitor leak and load Gm.
+     - serious
+     - Narrow long output units (4u/280u PMOS, 6u/700u NMOS) cascoded by
+       MP1C, MP2C (0.3u/0.15u) and MN3C (0.15u/20u).
+     - Mirror bench (vc current, above); filter_tau on the extraction at
+       every corner.
+   * - R13
+     - The four-pair offset table could not be wired.
+     - serious
+     - NMOS pair into two PMOS divisions and one NMOS turn, four pairs;
+       the budget is written in the design notes (section 4.3): 0.434 mV at
+       a comparator-load weight of one, since gate leakage forced a 300 um2
+       load.
+     - rate_offset, 30 samples at typical (open; design notes, section 8).
+   * - R14
+     - The short reset switch leaks seven times its budget at fast_hot.
+     - serious
+     - T-switch with its middle node held at the ramp voltage; ramp current
+       from one bias unit divided 10:1 in parallel units.
+     - pulse bench leak_pa and leak_peak_pa at every corner: mean 0.05, 0.00
+       and 4.0 pA, peak 0.7, 0.003 and 61 pA (schematic; the peak at
+       fast_hot is over 20 pA, open); pulse_area at every corner and at
+       the crossings (design notes, section 9).
+   * - R15
+     - rate_hi feeds the window count unregistered.
+     - minor
+     - rate_hi_q register before the count; the search model takes the same
+       register.
+     - logic bench case rate_hi_across_edge (logic_bench row); pytest
+       window tests of the search model.
+   * - R16
+     - The turn's diode pole sits near the crossover.
+     - minor
+     - MF3 drives the turn's gates; CC3 (2 pF) on t2 makes t2 the buffer
+       loop's dominant pole.
+     - filter_stability at every corner (extracted filter).
+   * - R17
+     - The area estimate was low.
+     - minor
+     - The drawn filter core is 728.0 um x 165.2 um, 0.120 mm2 for one
+       filter with its capacitor, against the plan's 0.05 to 0.09 mm2 for
+       both filters and the comparator: the estimate is still low, by
+       more than a factor of two.
+     - rate_filter configuration (DRC, LVS, area); design notes, section 7.
+   * - R18
+     - The channel is too slow for the last-step bench in CI.
+     - serious
+     - Not met. The channel runs at about 1200 CPU seconds per simulated
+       second at typical on the schematic filter, and the extracted filter
+       adds about 90% (design notes, section 6).
+     - last_step row in CI at every corner; README (CI time and CPU).

@@ -9,12 +9,13 @@ CROSSING_JOBS    ?= 2
 
 .PHONY: crossings
 
-# One sample for the mismatch rows; a failed run is kept in the table
+# Two samples for the mismatch rows (signoff sim takes 0, or 2 or more); a
+# failed run is kept in the table
 crossings: netlists cosim cases layout
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/crossings.toml $$bench \
-	    --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 1 \
+	    --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 2 \
 	    -j $(CROSSING_JOBS) --out $(CROSSING_DIR)/$$bench \
 	    >$(CROSSING_DIR)/$$bench.log 2>&1 || echo "$$bench: signoff sim failed" >>$(CROSSING_DIR)/failures.txt; \
 	done

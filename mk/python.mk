@@ -3,7 +3,7 @@
 # ============================================================================
 
 RECORD    := $(PYTHON) -m godrate.recording
-CASE_DIR  := build/cases
+CASE_DIR  := tests/cases
 STUDY_DIR := build/study
 STUDY_RECORDINGS ?= 300
 

@@ -78,20 +78,25 @@ On a fresh machine, from the repository's root:
 
 | Purpose | Command |
 |---|---|
-| Run the whole channel on transistors at the typical corner | `make channel` |
-| Pass the tests | `python3 -m pytest -q tests` |
+| Build everything and run the whole channel on transistors at the typical corner | `make channel` |
+| Pass the tests (installs numpy and pytest first) | `make test` |
 
 `.ci/run` installs what the project uses (make and patch from Debian,
-numpy and pytest with pip), builds the netlists from the xschem cells, the
-Verilator library of the search logic and the recordings, runs the tests,
-runs `signoff run` on every configuration in signoff/ and prints
-signoff/pending.
+numpy and pytest with pip), checks that the tools above are present,
+builds the netlists
+from the xschem cells, the drawn filter's GDS with Magic, the Verilator
+library of the search logic and the recordings in tests/cases/, runs
+`make test`, runs `signoff run` on every configuration in signoff/ and
+prints signoff/pending. Longer runs are make targets: `make crossings` (the
+shortest benches at the range crossings, doc/design_notes.rst section 9),
+`make study` (the ideal-block search study) and `make layout-png`.
 
 ## 4 Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
-d_cosim, xschem, Verilator, Icarus Verilog, Yosys and `signoff`, the
-project's sign-off tool. Only a last line of `SIGNOFF PASS` from signoff is
+d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot),
+Verilator, Icarus Verilog, Yosys and `signoff`, the project's sign-off
+tool. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which holds every row, cell and fault not built or not met
 yet.
@@ -101,10 +106,13 @@ yet.
 | Folder | Content |
 |---|---|
 | cells/ | The six analog leaf cells, xschem schematics and symbols |
+| layout/ | The rate filter core's Magic script and the layout plot's generator |
 | spice/ | The channel, a SPICE subcircuit above the cells |
 | logic/ | The search logic in SystemVerilog, its cosim wrapper and benches |
 | benches/ | ngspice benches, one for each transistor row |
 | godrate/ | Recordings, measurements, search model and search study (Python) |
-| tests/ | pytest cases; faults planted by signoff |
+| tests/ | pytest cases, recordings written by the build (tests/cases/), faults planted by signoff |
+| crossings/ | Configuration and table script of the range-crossing runs |
+| mk/ | Makefile parts |
 | signoff/ | Locked limits, the channel and drawn-filter configurations, the pending list |
-| doc/ | Design notes, review record and search study |
+| doc/ | Design notes, review record, search study and search logic timing |
