@@ -25,6 +25,28 @@ def device_totals(path):
     return totals
 
 
+def dummy_devices(netlist):
+    """Instances of rate_filter whose drain, gate and source share one net.
+
+    The drawn filter's end dummies are such devices; they carry no current
+    and make no noise.
+    """
+    dummies = set()
+    inside = False
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "rate_filter"
+        elif fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and fields[0][0] in "Xx" and len(fields) >= 6:
+            if fields[1] == fields[2] == fields[3]:
+                dummies.add(fields[0].lower())
+    return dummies
+
+
 def main():
     settled_run(ROOT / "benches" / "noise.sp", ["output_uv"])
     totals = device_totals(Path(os.environ["SIGNOFF_DIR"]) / "noise_totals.txt")
@@ -35,7 +57,9 @@ def main():
                and name.endswith(("_nmos", "_pmos"))}
     if not devices:
         raise ValueError("no noise from the filter's MOS devices")
-    silent = [name for name, value in devices.items() if value <= 0]
+    dummies = dummy_devices(Path(os.environ["SIGNOFF_NETLIST"]))
+    silent = [name for name, value in devices.items()
+              if value <= 0 and name.split(".")[2] not in dummies]
     if silent:
         raise ValueError(f"filter MOS without noise: {', '.join(silent)}")
     if totals.get(TOTAL, 0) <= 0:
