@@ -14,23 +14,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from godrate.measure import filter_mean
 from godrate.waveform import read_wrdata, require
 
-ZERO_WINDOW = (0.3, 0.4)
+ZERO_WINDOW = (0.2, 0.3)
 
-# Rate, 1/s, and its settled window, s: a whole number of periods
+# Rate, 1/s, and its settled window, s: the last whole periods of its stretch
 WINDOWS = {
-    20:  (0.20, 0.30),
-    50:  (0.16, 0.20),
-    100: (0.16, 0.20),
-    150: (0.16, 0.20),
-    200: (0.16, 0.20),
+    20:  (0.50, 0.60),
+    50:  (0.76, 0.80),
+    100: (0.96, 1.00),
+    150: (1.16, 1.20),
+    200: (1.36, 1.40),
 }
 
-# No pulse may start before the spikes are gated on at 40 ms
-QUIET_START = 39e-3
+# No pulse may start before the first template is gated on at 0.3 s
+QUIET_START = 0.299
 
 
-def record(name):
-    return read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / f"linearity_{name}.txt")
+def record():
+    return read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "linearity.txt")
 
 
 def pulse_starts(time, pulse, level):
@@ -40,19 +40,18 @@ def pulse_starts(time, pulse, level):
 
 def main():
     level = 0.5 * float(os.environ["SIGNOFF_VDD"])
-    time, vrate = require(record(0), "time", "v(vrate)")
+    time, vrate, pulse = require(record(), "time", "v(vrate)", "v(pulse)")
     zero = filter_mean(time, vrate, *ZERO_WINDOW)
+    if np.max(pulse[time <= QUIET_START]) >= level:
+        raise ValueError("a pulse starts before the first spike")
+    starts = pulse_starts(time, pulse, level)
 
     rates = np.array(sorted(WINDOWS), dtype=float)
     output = []
     for rate in sorted(WINDOWS):
-        time, vrate, pulse = require(record(rate), "time", "v(vrate)", "v(pulse)")
         start, stop = WINDOWS[rate]
-        if np.max(pulse[time <= QUIET_START]) >= level:
-            raise ValueError(f"{rate}/s: a pulse starts before the first spike")
 
         # One pulse for every spike in the window
-        starts = pulse_starts(time, pulse, level)
         count = np.count_nonzero((starts >= start) & (starts < stop))
         if count != round(rate * (stop - start)):
             raise ValueError(f"{rate}/s: {count} pulses in the window, "

@@ -21,10 +21,10 @@ CASES := $(CASE_DIR)/periodic_100.spice \
 cases: $(CASES)
 
 $(CASE_DIR)/periodic_100.spice: godrate/recording.py
-	$(RECORD) periodic --rate 100 --duration 0.5 --out $@
+	$(RECORD) periodic --rate 100 --duration 1.5 --out $@
 
 $(LINEARITY_RATES:%=$(CASE_DIR)/periodic_%.spice): $(CASE_DIR)/periodic_%.spice: godrate/recording.py
-	$(RECORD) periodic --rate $* --duration 0.6 --out $@
+	$(RECORD) periodic --rate $* --duration 1.5 --out $@
 
 $(CASE_DIR)/last_step.spice: godrate/recording.py
 	$(RECORD) last_step --duration 2.5 --out $@
