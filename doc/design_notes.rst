@@ -326,87 +326,137 @@ crossings the same bench still fails at two of four (section 9).
 2. Unmet limits
 ===============
 
-Each limit below is not met by the first cut. Every one is open in
-signoff/pending with its figure.
-
-The table below lists the unmet limits known before the sign-off run, with
-the run that measured each and the attempts made so far. All figures are
-from schematics. Section 3 adds the figures of the CI run.
+The table below lists every limit that is not met, with its best figure,
+the run that made it and the attempts recorded. Section 3 gives the CI
+run's figures for every row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 60
+   :widths: 18 26 56
 
-   * - Row
+   * - Limit
      - Best figure
      - Cause, attempts and next step
-   * - rate_offset
-     - sigma 30.5 mV over 30 samples at typical, every sample measured
-       (`signoff sim signoff/godrate.toml rate_offset`, section 1.11)
-     - The 20:1 division is built from minimum-size units (0.15u/0.13u NMOS
-       in series, 0.5u/20u PMOS) for the leakage reason of section 1.2, and
-       the comparator pair is 1u/20u for the loading reason of section 1.8.
-       One attempt (the first cut). The offset closure needs large-area
-       division units that still run at a high current density, which is
-       open.
-   * - pulse_area at the corners
-     - 39.98 uVs at typical after the capacitor change; before it 49.1
-       (slow_cold) and 66.7 (fast_hot) with 42.5 at typical
-     - The ramp reset switch (stacked lv NMOS) leaks about 1 nA at fast_hot
-       against a 2 nA ramp, and the ten-device series division of ib_ramp
-       moves by -5% to +10% over the corners. Attempt 1: the ramp capacitor
-       was resized to 64.3u x 64.3u to centre typical. An hv switch would
-       leak 0.9 pA but the channel uses sg13_lv devices only; a reset switch
-       held off below its source, and a ramp current taken from one bias
-       unit and divided 10:1 in parallel PMOS units, are the next attempts.
-   * - last_step
-     - 2 codes at fast_hot (CI run of 2026-12-24)
-     - Follows the pulse area at fast_hot, and the centre code comes from
-       the ideal-block search, not the model. One attempt (the bench in CI
-       at every corner); the pulse area closure and the model come next.
-   * - detection comparator mean offset
-     - +5.2 mV at typical, +7.4 mV at fast_hot (detect_offset bench without
-       mismatch)
-     - Not a row (the row is sigma, 2.35 mV over 30 samples, met). The
-       first stage rests at 0.84 V while the first inverter trips at 0.50 V.
-       Raising the inverter's trip point is the fix, not yet made.
+   * - rate_offset (sigma at most 0.4 mV, 30 samples)
+     - 23 of 30 samples give a value, sigma 0.41 mV over those (CI run of
+       2026-12-24, extracted filter)
+     - Two recorded attempts (section 8.3): the first cut read 30.5 mV;
+       the rebuilt filter with the 2u/150u comparator load reads 0.41 mV
+       over the samples that measure. The written budget is 0.434 mV at a
+       comparator-load weight of one (section 4.3), and the filter's slow
+       inner tail (section 1.16) leaves seven samples unsettled in the
+       bench. A third attempt needs a larger comparator load whose gate
+       leakage stays balanced, and the tail found.
+   * - last_step (at most 1 code)
+     - no value at any corner (CI run of 2026-12-24)
+     - At typical and fast_hot each 1.39 s run outlasted the bench's 60
+       minutes (the typical runs had used 46 CPU minutes when they were
+       stopped); at slow_cold the run from preset 28 stopped on 'timestep
+       too small' at 0.15 ms, in the supply ramp, with the 1 ms maximum
+       step. The channel runs at about 3000 CPU seconds per simulated
+       second on the extracted filter (section 6.5). Earlier figures on the
+       first cut: 0, 0 and 2 codes. The centre code still comes from the
+       ideal-block search, since the model does not exist.
+   * - Channel speed (plan: 300 CPU s per simulated second)
+     - about 1200 on the schematic filter, about 3000 on the extracted one
+     - Section 6. The steps sit in the flip-flop's and the buffers'
+       switching; a lighter DAC decoder and fewer drawn units are the
+       levers left.
+   * - CI budget (240 core-minutes)
+     - 294 CPU minutes, 87 minutes of wall time (CI run of 2026-12-24)
+     - The last-step runs take 60 minutes of two cores at each corner
+       before they stop, and the channel and linearity benches about 25 to
+       30 CPU minutes each a corner.
+   * - Reset switch leakage (R14 budget 20 pA)
+     - mean 4.0 pA, peak 61 pA at fast_hot (pulse bench, schematic)
+     - The peak lasts while the ramp is below the follower's 20 mV floor.
+       Resetting the ramp to a small positive level is the next step.
+   * - Current into the capacitor node (R10 budget 1 pA at fast_hot)
+     - 3.1 pA at fast_hot with the earlier 1u/0.3u cascodes (mirror bench,
+       schematic)
+     - The mirror bench on the final netlist stopped at fast_hot (tran
+       aborted), and its typical and slow_cold runs were stopped unfinished
+       after 15 CPU minutes; no figure for the final cascodes.
+   * - Turn ratio (R11: within 2%)
+     - 0.962 at slow_cold (mirror bench, earlier cascodes)
+     - The output conductance of the 700 um device between its diode's and
+       its output's drain voltages; not re-measured on the final netlist.
+   * - output_noise (stretch, 100 uV)
+     - 130.0, 138.7 and 131.6 uV (CI run, extracted filter)
+     - A stretch row: printed, gates nothing.
 
 3. Figures of the CI run
 ========================
 
-The CI run on a clean clone (`.ci/run`, 2026-12-24, schematic netlists)
-gives the unmet figures below. The README's results table holds every row.
+The run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
+(commit 92b1f9b) ended with SIGNOFF OPEN for the channel and SIGNOFF PASS
+for the drawn filter, exit status 0, in 87 minutes of wall time and 294 CPU
+minutes. Every transistor row below simulates the extracted rate filter and
+replica, with the other cells from their schematics; the pulse bench sees
+the extracted filter only as its load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30 50
+   :widths: 26 18 18 18 20
 
    * - Row
-     - Figure
-     - Note
-   * - channel_rate
-     - 137.8/s at fast_hot
-     - Follows the pulse area at fast_hot; typical (92.5/s) and slow_cold
-       (101.4/s) are met.
-   * - pulse_area
-     - 46.23 uVs at slow_cold, 62.75 uVs at fast_hot
-     - See section 2; typical is 39.98 uVs. An earlier CI run the same day,
-       before the pulse bench gained its bridge, read 8.4 uVs at slow_cold
-       (section 1.10).
-   * - rate_offset
-     - sigma 30.5 mV over 30 samples
-     - Every sample gives a value (section 1.11); the offset closure is
-       open.
-   * - last_step
-     - 2 codes at fast_hot; 0 at slow_cold and typical
-     - The centre code (25 at fast_hot) comes from the ideal-block search
-       with the budgeted pulse area of +11%, while the channel's pulse
-       there is 57% long, so the step from 26 finds the rate high and
-       moves up. Each run took 872 to 1107 CPU seconds.
+     - typical
+     - slow_cold
+     - fast_hot
+     - Status
+   * - channel_rate, Hz
+     - 96.50
+     - 82.64
+     - 84.50
+     - met
+   * - supply_current, uA
+     - 1.891
+     -
+     -
+     - met
+   * - pulse_area, uVs
+     - 39.91
+     - 44.12
+     - 34.66
+     - met
+   * - filter_tau, ms (rate_filter configuration, layout)
+     - 20.11
+     - 24.39
+     - 17.55
+     - met
+   * - filter_stability, deg
+     - 85.36
+     - 85.85
+     - 84.59
+     - met
+   * - startup, ms
+     - 270.7
+     - 419.1
+     - 202.5
+     - met
+   * - linearity, %
+     - 0.311
+     - 0.521
+     - 0.192
+     - met
+   * - rate_offset, mV
+     - 23 of 30 samples, sigma 0.41 over those
+     -
+     -
+     - open
+   * - last_step, codes
+     - no value (60 min)
+     - no value (stopped)
+     - no value (60 min)
+     - open
 
-The linearity row reads 0.034, 0.178 and 0.020% at typical, slow_cold and
-fast_hot in the same run, met on the schematic; the specification judges it
-with the extracted filter, which is not drawn yet.
+The channel's rate rows, the pulse area at every corner and the linearity
+at every corner are met for the first time on this design; filter_tau,
+filter_stability and start-up stay met. The detection offset (2.35 mV over
+30 samples) and the DAC rows are unchanged from the first cut. The tail
+fault (tests/faults/tail_ratio_doubled.patch, schematic and layout script
+alike) was caught by filter_tau, and the layout fault
+(tests/faults/pair_diagonal_crossed.patch) by LVS.
 
 4. Rate path
 ============
@@ -1597,7 +1647,8 @@ The table below gives every 30-sample attempt at typical with its run.
      - Rebuilt filter (four matched pairs of 1120 to 4200 um2, section 4)
        with the 2u/150u comparator load (`signoff sim
        signoff/godrate.toml rate_offset --corner typical -j 3 --out
-       build/work/ro30b`, extracted filter).
+       build/work/ro30b`, extracted filter; the CI run of 2026-12-24 reads
+       the same 23 values).
 
 A first run of the same design with the bench's servo let go at 20 ms
 (build/work/ro30) gave values for 15 of 30 samples: the release kicked both

@@ -29,48 +29,62 @@ the rate filter, so the rate comparator compares like with like
 ## 2 Results
 
 The table below gives every row of the specification with its figure.
-Each figure comes from the CI run (`.ci/run`, which runs `signoff run` on
-signoff/godrate.toml and signoff/rate_filter.toml) on a clean clone on
-2026-12-24, and every figure is from the schematic: no layout is extracted
-yet and no model exists. Rows marked open stand in signoff/pending with
-their reasons.
+Each figure comes from a run of `.ci/run` on a clean clone with an empty
+HOME on 2026-12-24 (commit 92b1f9b, whose circuits and benches this
+revision keeps; `.ci/run` runs `signoff run` on
+signoff/godrate.toml and signoff/rate_filter.toml). Every figure is from
+transistors: the rate filter and its replica simulate the drawn filter's
+extraction (capacitance only), and the other cells their schematics. No
+model exists yet. Rows marked open stand in signoff/pending with their
+reasons; doc/design_notes.rst, sections 2 and 3, gives their analysis.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 92.5 | | | met |
-| channel_rate | 80 to 120 Hz | 92.5 | 101.4 | 137.8 | open |
-| supply_current | at most 6 uA | 1.686 | | | met |
-| pulse_area_typical | 39.6 to 40.4 uVs | 39.98 | | | met |
-| pulse_area | 34.4 to 45.5 uVs | 39.98 | 46.23 | 62.7 | open |
-| filter_tau | 12 to 30 ms | 20.8 | 28.8 | 13.8 | met (schematic; the drawn filter's row is open) |
-| filter_stability | at least 60 deg | 92.6 | 91.4 | 97.7 | met |
-| startup | at most 500 ms | 195 | 274 | 119 | met |
-| rate_offset | sigma at most 0.4 mV | 30.5 (30 samples) | | | open |
-| detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | met |
-| dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | met |
-| dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | met |
-| dac_monotonic | 0 reversals | 0 (30 samples) | | | met |
-| linearity | at most 4% | 0.034 | 0.178 | 0.020 | met on the schematic filter; the extracted filter is open |
-| last_step | at most 1 code | 0 | 0 | 2 | open (centre code from the ideal-block search) |
-| search_rate | 75 to 125 Hz | no model | | | open |
-| model_agreement | at most 5% | no model | | | open |
-| logic_bench | 0 failures | 0 | | | met |
-| logic_reset | 0 unknown outputs | 0 | | | met |
-| logic_slack, logic_route | slack at least 0, 0 violations | no flow | | | open |
-| output_noise (stretch) | at most 100 uV | 53.6 | 50.9 | 71.6 | met |
-| calibration (stretch) | 85 to 115 Hz | no model | | | not run |
+| Row | Limit | typical | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| channel_rate_typical | 90 to 110 Hz | 96.50 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 96.50 | 82.64 | 84.50 | extracted filter | met |
+| supply_current | at most 6 uA | 1.891 | | | extracted filter | met |
+| pulse_area_typical | 39.6 to 40.4 uVs | 39.91 | | | schematic, extracted filter as load | met |
+| pulse_area | 34.4 to 45.5 uVs | 39.91 | 44.12 | 34.66 | schematic, extracted filter as load | met |
+| filter_tau | 12 to 30 ms | 20.11 | 24.39 | 17.55 | extracted filter | met |
+| filter_stability | at least 60 deg | 85.36 | 85.85 | 84.59 | extracted filter | met |
+| startup | at most 500 ms | 270.7 | 419.1 | 202.5 | extracted filter | met |
+| linearity | at most 4% | 0.311 | 0.521 | 0.192 | extracted filter | met |
+| rate_offset | sigma at most 0.4 mV | 23 of 30 samples give a value; sigma 0.41 over those | | | extracted filter | open |
+| detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
+| dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
+| dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
+| dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
+| last_step | at most 1 code | no value (60 min) | no value (stopped) | no value (60 min) | extracted filter | open |
+| search_rate | 75 to 125 Hz | no model | | | | open |
+| model_agreement | at most 5% | no model | | | | open |
+| logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
+| logic_slack, logic_route | slack at least 0, 0 violations | no flow | | | | open |
+| output_noise (stretch) | at most 100 uV | 130.0 | 138.7 | 131.6 | extracted filter | missed (gates nothing) |
+| calibration (stretch) | 85 to 115 Hz | no model | | | | not run |
 
-Each detected spike costs the whole channel about 3000 time steps at the
-tight solver tolerances (35 CPU seconds at typical, about 3800 CPU seconds
-per simulated second at 100/s), measured in hand runs of a shortened
-channel deck. With the configuration's present tolerances (chgtol 1e-15,
-abstol 1e-14) it costs about half as much: the channel bench, 0.15 s quiet
-and 0.35 s at 100/s, took 8.0 CPU minutes at typical against 22, with the
-same rate and supply current. Each last-step run, 1.39 s of the whole
-channel with 0.78 s of spikes, took 872 to 1107 CPU seconds in the CI run.
-The CI run took 28 minutes of wall time and 164 CPU minutes on 8 cores;
-the six last-step runs are its longest jobs. doc/design_notes.rst,
-section 1.10, says where the time steps go.
+The drawn rate filter (signoff/rate_filter.toml, same run) has no DRC
+error, matches its schematic in LVS, covers 120,235 um2 (728.0 um x
+165.2 um) with 8,555 fF of wiring capacitance, and its planted layout fault
+is caught by LVS. The planted circuit fault of the channel configuration is
+caught by filter_tau. Both configurations end as signoff's last line says:
+SIGNOFF OPEN for godrate (every failure is in signoff/pending) and SIGNOFF
+PASS for rate_filter. Only SIGNOFF PASS is signed off.
+
+The whole channel is slow to simulate. On the schematic filter it runs at
+about 1200 CPU seconds per simulated second while it detects 100/s at
+typical; on the extracted filter, whose drawn units and dummies come out as
+73 devices against 23, about 3000 (the channel bench, 0.5 s, took about 25
+CPU minutes a corner). What changed against the first cut: the ib_ramp
+series stack left the bias cell, the pulse former gained a T-switch and a
+follower, the configuration sets trtol 1, and the channel, start-up and
+last-step decks take a 1 ms maximum step (13% less CPU, rate_hz 96.50
+against 96.72 at 100 us); the DAC decoder (138 devices) is unchanged. Each
+last-step run needs more than the bench's 60 minutes, so the last_step row
+gives no value. The CI run above took 87 minutes of wall time and 294 CPU
+minutes (user time of `.ci/run` under /usr/bin/time, 8 cores), over the
+240 core-minute budget; doc/design_notes.rst, section 6, gives the
+measurements.
 
 ## 3 Commands
 
