@@ -41,7 +41,7 @@ C {lab_pin.sym} 2100 30 0 1 {name=l17 lab=dn}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=vtarget}
 C {lab_pin.sym} 2100 -30 0 1 {name=l19 lab=cs}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 lab=cs}
-T {0.45 % wider: trips 0.146 mV below vtarget} 2170 -40 0 0 0.2 0.2 {}
+T {0.45 % wider: a 0.146 mV trim by design; the bench trips measure -0.03 to -0.06 mV} 2170 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MND l=150u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=dn}
