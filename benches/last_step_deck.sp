@@ -9,8 +9,11 @@ last_step: one refinement step on transistors from preset ${preset}
 .include logic_cosim.spice
 .include spikes.spice
 
-* Supply and references ramp up in 200 us; the slow nodes start near their
-* settled values, since the channel's operating point does not converge.
+* Supply and references ramp up in 200 us from zero, and the transient
+* starts there without an operating point (uic): at slow_cold from preset 28
+* Newton's operating point failed and its transient fallback stopped on
+* 'timestep too small' at 0.15 ms. The slow nodes start near their settled
+* values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
 rm   vm0 vmid 1k
@@ -63,7 +66,7 @@ bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 .control
 set num_threads=1
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(done)
-tran 100u ${stop} 0 1m
+tran 100u ${stop} 0 1m uic
 meas tran before5 find v(code5) at=${before}
 meas tran before4 find v(code4) at=${before}
 meas tran before3 find v(code3) at=${before}

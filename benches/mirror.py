@@ -11,9 +11,19 @@ from pathlib import Path
 from filter_loop_post import CELL, logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
+# Probe the schematic filter: the extraction in $SIGNOFF_NETLIST, which
+# serves the bias cell here, has no schematic instance names
+SCHEMATIC = ROOT / "build" / "netlist" / f"{CELL}.spice"
+SOURCE = ROOT / "cells" / f"{CELL}.sch"
 PROBE_CELL = "rate_filter_probe"
-FIGURES = ("div1_ratio", "div2_ratio", "turn_ratio", "turn_error_pa", "turn_in_pa",
-           "leak_mfo_pa", "leak_mp1c_pa", "leak_mn3c_pa", "vc_leak_pa", "drift_uv")
+FIGURES = ("div1_ratio", "div2_ratio", "div1_error_pa", "div2_error_pa",
+           "turn_ratio", "turn_error_pa", "turn_in_pa",
+           "leak_mfo_pa", "leak_mp1c_pa", "leak_mn3c_pa", "vc_leak_pa",
+           "offset_mv", "vc_v")
+# The last sweep point is read only if it is the settled state: the bias
+# sweep ended at ibias, and vrate follows vpulse (a transient-op fallback
+# leaves vrate at 0.28 V at fast_hot and near 0 V at slow_cold)
+OFFSET_LIMIT_MV = 10
 
 # Terminal ammeters: (instance, terminal 0 drain 1 gate 2 source, name). Each
 # reads the current that flows from the node into the device, except those in
@@ -60,7 +70,13 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    (run_dir / f"{PROBE_CELL}.spice").write_text(probe_copy(netlist.read_text()))
+    if not netlist.is_file():
+        raise OSError(f"no {netlist}")
+    if not SCHEMATIC.is_file():
+        raise OSError(f"no {SCHEMATIC}: run make netlists")
+    if SOURCE.stat().st_mtime > SCHEMATIC.stat().st_mtime:
+        raise RuntimeError(f"{SCHEMATIC} is older than {SOURCE}: run make netlists")
+    (run_dir / f"{PROBE_CELL}.spice").write_text(probe_copy(SCHEMATIC.read_text()))
 
     title, _, rest = (ROOT / "benches" / "mirror.sp").read_text().partition("\n")
     deck = run_dir / "mirror.sp"
@@ -71,7 +87,7 @@ def main():
     log = result.stdout + result.stderr
     (run_dir / "mirror.log").write_text(log)
     failures = [line.strip() for line in log.splitlines()
-                if re.search(r"\berror\b|\bnan\b|aborted", line, re.IGNORECASE)]
+                if re.search(r"\berror\b|\bnan\b|aborted|transient op", line, re.IGNORECASE)]
     if result.returncode != 0 or failures:
         raise RuntimeError(f"mirror.sp: {'; '.join(failures[:3]) or result.returncode}")
 
@@ -83,6 +99,10 @@ def main():
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise RuntimeError(f"mirror.sp: no {', '.join(missing)} in the log")
+    if float(found.get("bias_k", "nan")) != 0:
+        raise RuntimeError(f"mirror.sp: the bias sweep ended at vk = {found.get('bias_k')}, not 0")
+    if not abs(float(found["offset_mv"])) < OFFSET_LIMIT_MV:
+        raise RuntimeError(f"mirror.sp: vrate - vpulse = {found['offset_mv']} mV: not the settled state")
     for name in FIGURES:
         print(f"{name} = {found[name]}")
     return 0

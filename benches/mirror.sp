@@ -3,9 +3,14 @@ mirror: rate filter mirror ratios and capacitor-node leakage, settled
 * mirror.sp  Rate filter mirror ratios and capacitor-node leakage
 * ============================================================================
 
-* Supply and references
+* Supply and references. The bias reference is swept down from ten times
+* ibias: at abstol 1e-14 Newton finds no operating point at ibias from
+* scratch at slow_cold or fast_hot, and ngspice's transient fallback leaves
+* vc unsettled; at ten times the bias it converges, and each sweep point
+* starts from the last.
 vdd  vdd 0 {vdd}
-ib   0 ibias {ibias}
+vk   k 0 0
+bib  0 ibias i={ibias} * pow(10, v(k) / 100)
 
 * Bias cell; the outputs that no block here uses sink into vdd
 xbias vdd 0 ibias vdd vdd vdd ib_ota vdd vdd bias
@@ -14,13 +19,10 @@ xbias vdd 0 ibias vdd vdd vdd ib_ota vdd vdd bias
 vin  vs0 0 {vtarget}
 rin  vs0 vpulse 360k
 
-* Filter with an ammeter on each mirror terminal (rate_filter_probe, written
-* by mirror.py)
+* Schematic filter with an ammeter on each mirror terminal
+* (rate_filter_probe, which mirror.py writes from the schematic netlist
+* build/netlist/rate_filter.spice)
 xfilt vdd 0 vpulse ib_ota vrate rate_filter_probe
-
-* Start from the held nodes without an operating point, which Newton does
-* not find at slow_cold; 1 s is 50 time constants.
-.ic v(xfilt.vc)={vtarget + 0.2} v(vrate)={vtarget}
 
 * Take gmin down from 1e-12 S for this bench alone: at the default, each
 * probe node carries about 1 pA to ground, as large as the leakage it reads.
@@ -28,12 +30,16 @@ xfilt vdd 0 vpulse ib_ota vrate rate_filter_probe
 
 .control
 set num_threads=1
-tran 1m 1 0 1m uic
-let n = length(time) - 1
+dc vk 100 0 -1
+let n = length(v(k)) - 1
+let bias_k = v(k)[n]
 
-* Path 1 division, path 2 division, turn
+* Path 1 division, path 2 division, turn: ratio (20 x output over input for
+* a division) and error (output less the ideal share of the input)
 let div1_ratio = 20 * v.xfilt.vp_mp1c#branch[n] / v.xfilt.vp_m1#branch[n]
 let div2_ratio = 20 * v.xfilt.vp_mp2c#branch[n] / v.xfilt.vp_m2#branch[n]
+let div1_error_pa = 1e12 * (v.xfilt.vp_mp1c#branch[n] - v.xfilt.vp_m1#branch[n] / 20)
+let div2_error_pa = 1e12 * (v.xfilt.vp_mp2c#branch[n] - v.xfilt.vp_m2#branch[n] / 20)
 let turn_ratio = v.xfilt.vp_mn3c#branch[n] / v.xfilt.vp_mp2c#branch[n]
 let turn_error_pa = 1e12 * (v.xfilt.vp_mn3c#branch[n] - v.xfilt.vp_mp2c#branch[n])
 let turn_in_pa = 1e12 * v.xfilt.vp_mp2c#branch[n]
@@ -43,8 +49,13 @@ let leak_mfo_pa = 1e12 * v.xfilt.vp_mfo#branch[n]
 let leak_mp1c_pa = 1e12 * (v.xfilt.vp_mp1c#branch[n] - v.xfilt.vs_mp1c#branch[n])
 let leak_mn3c_pa = 1e12 * (v.xfilt.vp_mn3c#branch[n] - v.xfilt.vs_mn3c#branch[n])
 let vc_leak_pa = abs(leak_mfo_pa) + abs(leak_mp1c_pa) + abs(leak_mn3c_pa)
-let drift_uv = 1e6 * (v(vrate)[n] - v(vrate)[n - 50])
-print div1_ratio div2_ratio turn_ratio turn_error_pa turn_in_pa
-print leak_mfo_pa leak_mp1c_pa leak_mn3c_pa vc_leak_pa drift_uv
+
+* The point read: the loop's static offset (a settled filter follows its
+* input within millivolts; an unsettled fallback state does not) and vc
+let offset_mv = 1e3 * (v(vrate)[n] - v(vpulse)[n])
+let vc_v = v(xfilt.vc)[n]
+print bias_k div1_ratio div2_ratio div1_error_pa div2_error_pa
+print turn_ratio turn_error_pa turn_in_pa
+print leak_mfo_pa leak_mp1c_pa leak_mn3c_pa vc_leak_pa offset_mv vc_v
 .endc
 .end

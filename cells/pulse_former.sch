@@ -46,17 +46,38 @@ C {sg13g2_pr/rppd.sym} 1560 200 0 0 {name=RS9 w=0.5u l=777u model=rppd body=vss 
 C {lab_pin.sym} 1560 170 0 1 {name=l19 lab=vhi}
 C {lab_pin.sym} 1560 230 0 1 {name=l20 lab=vmid}
 T {vhi = vmid + 40 mV} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=RD0 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2080 170 0 1 {name=l21 lab=vref}
-C {lab_pin.sym} 2080 230 0 1 {name=l22 lab=r2}
-T {vref/3 divider, 3 x 3M} 2020 110 0 0 0.3 0.3 {layer=4}
-T {3M units, 100 nA from vref} 2170 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD1 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2600 170 0 1 {name=l23 lab=r2}
-C {lab_pin.sym} 2600 230 0 1 {name=l24 lab=vr3}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD2 w=0.5u l=5.8m model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vr3}
-C {lab_pin.sym} 0 430 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/rppd.sym} 2080 200 0 0 {name=RD0 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 170 0 1 {name=l140 lab=vref}
+C {lab_pin.sym} 2080 230 0 1 {name=l141 lab=d8}
+T {trip and reset-level divider, 9 x 1M} 2020 110 0 0 0.3 0.3 {layer=4}
+T {1M units, 100 nA from vref; equal units set both taps by ratio} 2170 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD1 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 170 0 1 {name=l142 lab=d8}
+C {lab_pin.sym} 2600 230 0 1 {name=l143 lab=d7}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD2 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 1 {name=l144 lab=d7}
+C {lab_pin.sym} 0 430 0 1 {name=l145 lab=d6}
+C {sg13g2_pr/rppd.sym} 520 400 0 0 {name=RD3 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 370 0 1 {name=l146 lab=d6}
+C {lab_pin.sym} 520 430 0 1 {name=l147 lab=d5}
+C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=RD4 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 370 0 1 {name=l148 lab=d5}
+C {lab_pin.sym} 1040 430 0 1 {name=l149 lab=vtr}
+T {vtr = 4/9 vref, the ramp's trip} 1130 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 400 0 0 {name=RD5 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 370 0 1 {name=l150 lab=vtr}
+C {lab_pin.sym} 1560 430 0 1 {name=l151 lab=d3}
+C {sg13g2_pr/rppd.sym} 2080 400 0 0 {name=RD6 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 370 0 1 {name=l152 lab=d3}
+C {lab_pin.sym} 2080 430 0 1 {name=l153 lab=d2}
+C {sg13g2_pr/rppd.sym} 2600 400 0 0 {name=RD7 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 370 0 1 {name=l154 lab=d2}
+C {lab_pin.sym} 2600 430 0 1 {name=l155 lab=vrs}
+C {sg13g2_pr/rppd.sym} 3120 400 0 0 {name=RD8 w=0.5u l=1.9333m model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 370 0 1 {name=l156 lab=vrs}
+C {lab_pin.sym} 3120 430 0 1 {name=l157 lab=vss}
+T {vrs = 1/9 vref = 100 mV: reset level above the
+follower's 25 mV floor; the swing vtr - vrs stays vref/3} 3210 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRD l=20u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l28 lab=ib_ramp}
@@ -70,23 +91,23 @@ C {lab_pin.sym} 500 600 0 0 {name=l32 lab=ib_ramp}
 C {lab_pin.sym} 540 630 0 1 {name=l33 lab=ramp}
 C {lab_pin.sym} 540 600 0 1 {name=l34 lab=vdd}
 T {1 unit: 2 nA into the ramp} 610 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=66.84u l=66.84u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=67.13u l=67.13u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l35 lab=ramp}
 C {lab_pin.sym} 1040 630 0 1 {name=l36 lab=vss}
-T {6.7 pF: 2 nA reaches vref/3 in 1.0 ms at typical} 1130 560 0 0 0.2 0.2 {}
+T {6.77 pF: 2 nA rises from vrs to vtr in 1.0 ms at typical} 1130 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=ramp}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=pulse_b}
 C {lab_pin.sym} 20 830 0 1 {name=l39 lab=rs}
 C {lab_pin.sym} 20 800 0 1 {name=l40 lab=vss}
-T {ramp reset T-switch} -60 710 0 0 0.3 0.3 {layer=4}
-T {minimum length: long lv NMOS leak more} 90 760 0 0 0.2 0.2 {}
+T {ramp reset T-switch, to vrs} -60 710 0 0 0.3 0.3 {layer=4}
+T {minimum length: long lv NMOS leak more; Vgs -0.1 V while off} 90 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MRS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l41 lab=rs}
 C {lab_pin.sym} 500 800 0 0 {name=l42 lab=pulse_b}
-C {lab_pin.sym} 540 830 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 540 830 0 1 {name=l43 lab=vrs}
 C {lab_pin.sym} 540 800 0 1 {name=l44 lab=vss}
-T {its leakage comes from the follower} 610 760 0 0 0.2 0.2 {}
+T {source at vrs; its leakage comes from the follower} 610 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 800 0 0 {name=MFT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1020 800 0 0 {name=l46 lab=ib}
@@ -132,7 +153,7 @@ C {lab_pin.sym} 540 1200 0 1 {name=l72 lab=vdd}
 T {tail 20 nA} 610 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=l73 lab=cs}
-C {lab_pin.sym} 1020 1200 0 0 {name=l74 lab=vr3}
+C {lab_pin.sym} 1020 1200 0 0 {name=l74 lab=vtr}
 C {lab_pin.sym} 1060 1230 0 1 {name=l75 lab=o1}
 C {lab_pin.sym} 1060 1200 0 1 {name=l76 lab=cs}
 T {small pair, 10 mV offset is 3 % of the ramp} 1130 1160 0 0 0.2 0.2 {}

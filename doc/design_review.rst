@@ -131,19 +131,20 @@ so and stays open in signoff/pending.
      - serious
      - Replica filter on vtarget; a 0.15u/1u follower (MFO) keeps the large
        gates off vc; the comparator's gates are the same on vrate and vtref.
-     - Mirror bench, current into vc that passes no cascode channel:
-       0.09, 0.04 and 3.1 pA at typical, slow_cold and fast_hot (schematic,
-       before the cascodes were narrowed to 0.3u/0.15u; open at fast_hot,
-       budget 1 pA); channel_rate and rate_offset rows.
+     - Mirror bench (DC sweep, schematic filter), current into vc that
+       passes no cascode channel: 0.044, 0.026 and 1.12 pA at typical,
+       slow_cold and fast_hot (open at fast_hot, budget 1 pA); channel_rate
+       and rate_offset rows.
    * - R11
      - The 1:1 NMOS turn at the divided current is not saturated at
        fast_hot.
      - serious
      - Turn on a raised source (sn, follower from vpulse) with its gates
        driven by the follower MF3; PMOS divisions as plain diodes.
-     - Mirror bench: turn ratio 0.978, 0.962 and 1.013, error -0.95,
-       -1.40 and +0.75 pA at typical, slow_cold and fast_hot (schematic;
-       slow_cold 3.8% low against 2%, open). See design notes, section 4.2.
+     - Mirror bench: turn ratio 0.978, 0.962 and 1.013, error -0.94,
+       -1.35 and +0.76 pA at typical, slow_cold and fast_hot (schematic;
+       slow_cold 3.8% low against 2%, open); division ratios 0.932 to 0.962
+       (open). See design notes, section 4.2.
    * - R12
      - Output drains on the capacitor leak and load Gm.
      - serious
@@ -156,18 +157,19 @@ so and stays open in signoff/pending.
      - serious
      - NMOS pair into two PMOS divisions and one NMOS turn, four pairs;
        the budget is written in the design notes (section 4.3): 0.434 mV at
-       a comparator-load weight of one, since gate leakage forced a 300 um2
-       load.
+       a comparator-load weight of one, 0.33 mV at the load's measured
+       weight of 0.52, with the 300 um2 load that gate leakage forced.
      - rate_offset, 30 samples at typical (open; design notes, section 8).
    * - R14
      - The short reset switch leaks seven times its budget at fast_hot.
      - serious
-     - T-switch with its middle node held at the ramp voltage; ramp current
-       from one bias unit divided 10:1 in parallel units.
-     - pulse bench leak_pa and leak_peak_pa at every corner: mean 0.05, 0.00
-       and 4.0 pA, peak 0.7, 0.003 and 61 pA (schematic; the peak at
-       fast_hot is over 20 pA, open); pulse_area at every corner and at
-       the crossings (design notes, section 9).
+     - T-switch with its middle node held at the ramp voltage, resetting
+       the ramp to vref/9 above the follower's floor; ramp current from one
+       bias unit divided 10:1 in parallel units.
+     - pulse bench leak_pa and leak_peak_pa at every corner: peak 0.005,
+       0.001 and 0.271 pA, 0.275 pA at the ff_hot_low crossing (signoff
+       sim, schematic; design notes, section 5.2.4); pulse_area at every
+       corner.
    * - R15
      - rate_hi feeds the window count unregistered.
      - minor
