@@ -392,9 +392,9 @@ run's figures for every row.
        the specification states it.
    * - Channel speed (plan: 300 CPU s per simulated second)
      - about 1200 on the schematic filter, about 3000 on the extracted one
-     - Section 6. The steps sit in the flip-flop's and the buffers'
-       switching; a lighter DAC decoder and fewer drawn units are the
-       levers left.
+     - Section 6. The threshold DAC takes about half of the channel's
+       cost, mostly in its 65 rppd resistors (section 6.6); a DAC with few
+       resistors is the next step, not built.
    * - CI budget (240 core-minutes)
      - 294 CPU minutes, 87 minutes of wall time (CI run of 2026-12-24)
      - The last-step runs take 60 minutes of two cores at each corner
@@ -1523,6 +1523,63 @@ in place of 100 us, which saves 13% in the deck above and most of the
 quiet stretches' cost. The linearity bench keeps 100 us: its slow_cold run
 is the one that stops on 'timestep too small' at a pulse end when the
 integration changes (section 5.2.3).
+
+6.6 Cost by block
+-----------------
+
+To find where the remaining cost sits, the 35 ms deck of section 6.5
+(extracted filter, 1 ms maximum step, typical, the pulse former before
+section 5.2.4) was run by hand with one part of a copy of its netlist
+replaced at a time. These are diagnostic runs, not designs. The Newton
+iteration counts are exact; the CPU seconds of the last three rows were
+taken while the CI run shared the machine and are high. The table below
+gives the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist copy
+     - CPU s
+     - Newton iterations
+     - Accepted / rejected points
+   * - As simulated
+     - 134.9
+     - 43722
+     - 5967 / 2449
+   * - KLU in place of Sparse 1.3
+     - over 2200 (stopped)
+     -
+     -
+   * - Filter dummies (44 devices with all four terminals on one net)
+       removed
+     - 101.6
+     - 38560
+     - 5952 / 2442
+   * - Threshold DAC replaced by a 48 mV source from vmid
+     - 65.4
+     - 27506
+     - 4878 / 1928
+   * - DAC's 65 rppd resistors replaced by ideal 40 kOhm resistors
+     - 99.2
+     - 31108
+     - 5911 / 2419
+   * - 2 pF on vth
+     - 144.6
+     - 43642
+     - 6076 / 2489
+
+The threshold DAC takes about half of the channel's cost, and most of that
+is its rppd string: the kit's resistors are r3_cmc devices, and the 65 of
+them add 29% to the Newton iterations at the same time points. Device
+evaluation takes 88% of the run (ngspice's load time), so the matrix
+solver is not the lever, and KLU is much slower here. A capacitor on vth
+changes nothing. The lever for the 300 CPU-second target is therefore a
+threshold DAC with few resistors, for example a binary-weighted current
+DAC into one resistor from vmid, whose current cells are sized for the
+DAC rows; with that DAC the 35 ms deck would take about half its time,
+still some 1500 CPU seconds per simulated second on the extracted filter.
+It was not built. The nine-unit divider of the pulse former (section
+5.2.4) adds six rppd devices to the three it had.
 
 
 7. Drawn rate filter
