@@ -379,13 +379,11 @@ run's figures for every row.
        measured weight (section 4.3). The filter's slow tail under
        mismatch (section 1.16) bounds the row; it was not found.
    * - last_step (at most 1 code)
-     - 2 codes at slow_cold (signoff sim, build/work/ls_sc, extracted
-       filter); no value at typical and fast_hot in the CI run of
-       2026-12-24
-     - At typical and fast_hot each 1.39 s run outlasted the bench's 60
-       minutes in the CI run (the typical runs had used 46 CPU minutes when
-       they were stopped); the bench now has 90 minutes. The slow_cold stop
-       in the supply ramp is mended (section 1.18). The channel runs at
+     - 0, 2 and 0 codes at typical, slow_cold and fast_hot (CI run of
+       2026-12-24, commit 7e6cdea, extracted filter)
+     - Each 1.39 s run takes 37 to 48 CPU minutes, and the bench now has
+       90 minutes; the slow_cold stop in the supply ramp is mended
+       (section 1.18). The channel runs at
        about 3000 CPU seconds per simulated second on the extracted filter
        (section 6.5). The centre code still comes from the ideal-block
        search, since the model does not exist, so the row is not judged as
@@ -396,10 +394,10 @@ run's figures for every row.
        cost, mostly in its 65 rppd resistors (section 6.6); a DAC with few
        resistors is the next step, not built.
    * - CI budget (240 core-minutes)
-     - 294 CPU minutes, 87 minutes of wall time (CI run of 2026-12-24)
-     - The last-step runs take 60 minutes of two cores at each corner
-       before they stop, and the channel and linearity benches about 25 to
-       30 CPU minutes each a corner.
+     - 456 CPU minutes, 73 minutes of wall time (CI run of 2026-12-24,
+       commit 7e6cdea)
+     - The six last-step runs take about 250 CPU minutes, and the channel
+       and linearity benches about 25 to 30 CPU minutes each a corner.
    * - Current into the capacitor node (R10 budget 1 pA at fast_hot)
      - 1.12 pA at fast_hot (mirror bench, DC sweep, schematic filter)
      - MP1C's drain junction and gate-drain overlap give 0.81 pA of it
@@ -422,11 +420,11 @@ run's figures for every row.
 ========================
 
 The run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
-(commit 92b1f9b) ended with SIGNOFF OPEN for the channel and SIGNOFF PASS
-for the drawn filter, exit status 0, in 87 minutes of wall time and 294 CPU
+(commit 7e6cdea) ended with SIGNOFF OPEN for the channel and SIGNOFF PASS
+for the drawn filter, exit status 0, in 73 minutes of wall time and 456 CPU
 minutes. Every transistor row below simulates the extracted rate filter and
 replica, with the other cells from their schematics; the pulse bench sees
-the extracted filter only as its load.
+the extracted filter only as its load. The table below gives each row.
 
 .. list-table::
    :header-rows: 1
@@ -438,19 +436,19 @@ the extracted filter only as its load.
      - fast_hot
      - Status
    * - channel_rate, Hz
-     - 96.50
-     - 82.64
-     - 84.50
+     - 96.81
+     - 82.59
+     - 85.17
      - met
    * - supply_current, uA
-     - 1.891
+     - 1.890
      -
      -
      - met
    * - pulse_area, uVs
-     - 39.91
-     - 44.12
-     - 34.66
+     - 40.00
+     - 44.14
+     - 34.91
      - met
    * - filter_tau, ms (rate_filter configuration, layout)
      - 20.11
@@ -464,31 +462,39 @@ the extracted filter only as its load.
      - met
    * - startup, ms
      - 270.7
-     - 419.1
+     - 419.0
      - 202.5
      - met
    * - linearity, %
-     - 0.311
-     - 0.521
-     - 0.192
+     - 0.307
+     - 0.518
+     - 0.183
      - met
    * - rate_offset, mV
      - 23 of 30 samples, sigma 0.41 over those
      -
      -
      - open
-   * - last_step, codes
-     - no value (60 min)
-     - no value (stopped)
-     - no value (60 min)
+   * - last_step, codes (centre from the ideal-block search)
+     - 0
+     - 2
+     - 0
      - open
+   * - output_noise, uV (stretch)
+     - 130.0
+     - 138.7
+     - 131.6
+     - missed, gates nothing
 
-The channel's rate rows, the pulse area at every corner and the linearity
-at every corner are met for the first time on this design; filter_tau,
-filter_stability and start-up stay met. The detection offset (2.35 mV over
-30 samples) and the DAC rows are unchanged from the first cut. The tail
-fault (tests/faults/tail_ratio_doubled.patch, schematic and layout script
-alike) was caught by filter_tau, and the layout fault
+Every transistor row now prints its figure at every corner. The last-step
+runs end at code 25 from presets 24 and 26 at typical and fast_hot, and at
+25 and 27 from presets 26 and 28 at slow_cold, where the ideal-block search
+puts the centre at 27; each run took 2217 to 2854 CPU seconds. The pulse
+bench's reset leakage peaks at 0.005, 0.001 and 0.271 pA. The detection
+offset (2.35 mV over 30 samples) and the DAC rows (INL 0.051, DNL 0.014
+LSB, no reversal) are unchanged. The tail fault
+(tests/faults/tail_ratio_doubled.patch, schematic and layout script alike)
+was caught by filter_tau, and the layout fault
 (tests/faults/pair_diagonal_crossed.patch) by LVS.
 
 4. Rate path

@@ -196,5 +196,8 @@ so and stays open in signoff/pending.
      - serious
      - Not met. The channel runs at about 1200 CPU seconds per simulated
        second at typical on the schematic filter, and the extracted filter
-       adds about 90% (design notes, section 6).
-     - last_step row in CI at every corner; README (CI time and CPU).
+       adds about 90%; the threshold DAC's resistor string takes about half
+       (design notes, sections 6.5 and 6.6). The last-step bench has 90
+       minutes, and each run takes 37 to 48 CPU minutes.
+     - last_step row in CI at every corner (0, 2 and 0 codes, CI run of
+       2026-12-24); README (CI time and CPU: 73 minutes, 456 CPU minutes).

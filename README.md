@@ -30,7 +30,7 @@ the rate filter, so the rate comparator compares like with like
 
 The table below gives every row of the specification with its figure.
 Each figure comes from a run of `.ci/run` on a clean clone with an empty
-HOME on 2026-12-24 (commit 92b1f9b, whose circuits and benches this
+HOME on 2026-12-24 (commit 7e6cdea, whose circuits and benches this
 revision keeps; `.ci/run` runs `signoff run` on
 signoff/godrate.toml and signoff/rate_filter.toml). Every figure is from
 transistors: the rate filter and its replica simulate the drawn filter's
@@ -40,21 +40,21 @@ reasons; doc/design_notes.rst, sections 2 and 3, gives their analysis.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 96.50 | | | extracted filter | met |
-| channel_rate | 80 to 120 Hz | 96.50 | 82.64 | 84.50 | extracted filter | met |
-| supply_current | at most 6 uA | 1.891 | | | extracted filter | met |
-| pulse_area_typical | 39.6 to 40.4 uVs | 39.91 | | | schematic, extracted filter as load | met |
-| pulse_area | 34.4 to 45.5 uVs | 39.91 | 44.12 | 34.66 | schematic, extracted filter as load | met |
+| channel_rate_typical | 90 to 110 Hz | 96.81 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 96.81 | 82.59 | 85.17 | extracted filter | met |
+| supply_current | at most 6 uA | 1.890 | | | extracted filter | met |
+| pulse_area_typical | 39.6 to 40.4 uVs | 40.00 | | | schematic, extracted filter as load | met |
+| pulse_area | 34.4 to 45.5 uVs | 40.00 | 44.14 | 34.91 | schematic, extracted filter as load | met |
 | filter_tau | 12 to 30 ms | 20.11 | 24.39 | 17.55 | extracted filter | met |
 | filter_stability | at least 60 deg | 85.36 | 85.85 | 84.59 | extracted filter | met |
 | startup | at most 500 ms | 270.7 | 419.1 | 202.5 | extracted filter | met |
-| linearity | at most 4% | 0.311 | 0.521 | 0.192 | extracted filter | met |
+| linearity | at most 4% | 0.307 | 0.518 | 0.183 | extracted filter | met |
 | rate_offset | sigma at most 0.4 mV | 23 of 30 samples give a value; sigma 0.41 over those | | | extracted filter | open |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
 | dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
 | dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
-| last_step | at most 1 code | no value (60 min) | no value (stopped) | no value (60 min) | extracted filter | open |
+| last_step | at most 1 code | 0 | 2 | 0 | extracted filter; centre code from the ideal-block search | open |
 | search_rate | 75 to 125 Hz | no model | | | | open |
 | model_agreement | at most 5% | no model | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
@@ -79,12 +79,14 @@ CPU minutes a corner). What changed against the first cut: the ib_ramp
 series stack left the bias cell, the pulse former gained a T-switch and a
 follower, the configuration sets trtol 1, and the channel, start-up and
 last-step decks take a 1 ms maximum step (13% less CPU, rate_hz 96.50
-against 96.72 at 100 us); the DAC decoder (138 devices) is unchanged. Each
-last-step run needs more than the bench's 60 minutes, so the last_step row
-gives no value. The CI run above took 87 minutes of wall time and 294 CPU
-minutes (user time of `.ci/run` under /usr/bin/time, 8 cores), over the
-240 core-minute budget; doc/design_notes.rst, section 6, gives the
-measurements.
+against 96.72 at 100 us); the DAC decoder (138 devices) is unchanged.
+Hand runs with parts of the netlist replaced show that the threshold DAC,
+mostly its 65 rppd resistors, takes about half of the channel's cost
+(doc/design_notes.rst, section 6.6). Each last-step run takes 37 to 48 CPU
+minutes, and the bench has 90 minutes. The CI run above took 73 minutes of
+wall time and 456 CPU minutes (user time of `.ci/run` under
+/usr/bin/time, 8 cores), over the 240 core-minute budget: the six
+last-step runs take about 250 of them.
 
 ## 3 Commands
 
