@@ -12,8 +12,7 @@ ib   0 ibias {ibias}
 * Bias cell; the outputs that no block here uses sink into vdd
 xbias vdd 0 ibias vdd vdd vdd ib_ota vdd ib_rc bias
 
-* Step input through 360 kOhm, the pulse string's tap impedance, after
-* 300 ms of settling from vmid
+* Step input through 360 kOhm, the pulse string's tap impedance, at 300 ms
 vin  vs0 0 pwl(0 {vmid} 300m {vmid} 300.001m {vmid + 8m})
 rin  vs0 vpulse 360k
 
@@ -24,6 +23,13 @@ xrc   vdd 0 vrate vtarget ib_rc rate_hi rate_comparator
 * Hold vrate and the capacitor node for the operating point, which Newton
 * does not find otherwise
 .ic v(vrate)={vmid} v(xfilt.vc)={vmid + 0.2}
+
+* Filter pre-charge: a bench servo drives the capacitor node until vrate
+* sits on its input, and lets go between 100 and 120 ms, 130 ms before the
+* pre-step window (250 to 300 ms). From the .ic alone a filter with a slow
+* tail was still moving by millivolts at the step.
+vhold hold 0 pwl(0 0 250u 0 300u 1 100m 1 120m 0)
+bsf 0 xfilt.vc i = 1u * v(hold) * tanh((v(vs0) - v(vrate)) / 50m)
 
 .control
 set num_threads=1

@@ -9,26 +9,28 @@ from pathlib import Path
 # Put the project root on the path; python3 puts only benches/ there
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
-
-from godrate.measure import time_constant
+from godrate.measure import filter_mean, time_constant
 from godrate.waveform import read_wrdata, require
 
 STEP_TIME = 300e-3
-SETTLE_CHECK = 50e-3
-SETTLE_SHARE = 0.005
-STEP = 8e-3
+# Pre-step window: its two halves must agree within DRIFT_LIMIT, or the
+# initial value of the step is not a settled level
+WINDOW = (250e-3, 300e-3)
+DRIFT_LIMIT = 40e-6
 
 
 def main():
     record = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "filter_step.txt")
     time, vrate = require(record, "time", "v(vrate)")
 
-    # the start must be settled, or the initial value is wrong
-    drift = np.interp(STEP_TIME, time, vrate) - np.interp(STEP_TIME - SETTLE_CHECK, time, vrate)
-    if abs(drift) > SETTLE_SHARE * STEP:
-        raise ValueError(f"vrate drifts {drift * 1e6:.1f} uV in the "
-                         f"{SETTLE_CHECK * 1e3:g} ms before the step")
+    start, stop = WINDOW
+    middle = (start + stop) / 2
+    drift = filter_mean(time, vrate, middle, stop) - filter_mean(time, vrate, start, middle)
+    print(f"pre_drift_uv = {drift * 1e6:.4g}")
+    if not abs(drift) <= DRIFT_LIMIT:
+        raise ValueError(f"no tau: vrate is not settled before the step, the halves of "
+                         f"{start * 1e3:g} to {stop * 1e3:g} ms differ by {drift * 1e6:.1f} uV "
+                         f"against {DRIFT_LIMIT * 1e6:g}")
 
     tau = time_constant(time, vrate, STEP_TIME)
     print(f"tau_ms = {tau * 1e3:.4g}")

@@ -19,7 +19,9 @@ PROBE_CELL = "rate_filter_probe"
 FIGURES = ("div1_ratio", "div2_ratio", "div1_error_pa", "div2_error_pa",
            "turn_ratio", "turn_error_pa", "turn_in_pa",
            "leak_mfo_pa", "leak_mp1c_pa", "leak_mn3c_pa", "vc_leak_pa",
-           "offset_mv", "vc_v")
+           "offset_mv", "vc_v", "tail_na", "vds_mp1o_mv", "vds_mp2o_mv", "vds_mp1c_mv",
+           "vds_mtl_mv", "vds_ms3_mv", "vds_mss_mv", "vds_mn3d_mv", "vds_mn3o_mv",
+           "nt_mv")
 # The last sweep point is read only if it is the settled state: the bias
 # sweep ended at ibias, and vrate follows vpulse (a transient-op fallback
 # leaves vrate at 0.28 V at fast_hot and near 0 V at slow_cold)
@@ -32,7 +34,7 @@ PROBES = (("XM1", 0, "vp_m1"), ("XM2", 0, "vp_m2"),
           ("XMP1C", 0, "vp_mp1c"), ("XMP1C", 2, "vs_mp1c"),
           ("XMP2C", 0, "vp_mp2c"),
           ("XMN3C", 0, "vp_mn3c"), ("XMN3C", 2, "vs_mn3c"),
-          ("XMFO", 1, "vp_mfo"))
+          ("XMFO", 1, "vp_mfo"), ("XMTL0", 0, "vp_mtl"))
 SIGN = {"vp_mp1c": -1, "vp_mp2c": -1, "vs_mn3c": -1}
 
 

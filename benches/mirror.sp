@@ -57,5 +57,20 @@ let vc_v = v(xfilt.vc)[n]
 print bias_k div1_ratio div2_ratio div1_error_pa div2_error_pa
 print turn_ratio turn_error_pa turn_in_pa
 print leak_mfo_pa leak_mp1c_pa leak_mn3c_pa vc_leak_pa offset_mv vc_v
+
+* Tail current (top device of the MTL stack), and the drain voltages of the
+* division outputs and cascode, the nt sinks and the turn
+let tail_na = 1e9 * v.xfilt.vp_mtl#branch[n]
+let vds_mp1o_mv = 1e3 * (v(vdd)[n] - v(xfilt.x1)[n])
+let vds_mp2o_mv = 1e3 * (v(vdd)[n] - v(xfilt.x2)[n])
+let vds_mp1c_mv = 1e3 * (v(xfilt.x1)[n] - v(xfilt.vc)[n])
+let vds_mtl_mv = 1e3 * v(xfilt.cs)[n]
+let vds_ms3_mv = 1e3 * v(xfilt.g3)[n]
+let vds_mss_mv = 1e3 * v(xfilt.sn)[n]
+let vds_mn3d_mv = 1e3 * (v(xfilt.t2)[n] - v(xfilt.sn)[n])
+let vds_mn3o_mv = 1e3 * (v(xfilt.y3)[n] - v(xfilt.sn)[n])
+let nt_mv = 1e3 * v(xfilt.nt)[n]
+print tail_na vds_mp1o_mv vds_mp2o_mv vds_mp1c_mv nt_mv
+print vds_mtl_mv vds_ms3_mv vds_mss_mv vds_mn3d_mv vds_mn3o_mv
 .endc
 .end

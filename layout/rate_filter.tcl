@@ -31,15 +31,32 @@ proc dev {name type w l nf d g s} {
     dict set devs $name [list $type $w $l $nf $d $g $s]
 }
 
+# Series stack of ten short NMOS, drawn left to right from the drain; the
+# joints between neighbours are Metal2 bars, not tracks
+set joints [list]
+proc stack {name w d g s} {
+    global joints
+    set units [list]
+    for {set k 0} {$k < 10} {incr k} {
+        set top [expr {$k == 0 ? $d : "[string tolower $name]_$k"}]
+        set bot [expr {$k == 9 ? $s : "[string tolower $name]_[expr {$k + 1}]"}]
+        dev $name$k n $w 0.13 1 $top $g $bot
+        if {$k > 0} {lappend joints $top}
+        lappend units $name$k
+    }
+    return $units
+}
+
 # Tail: ib diode MPB (10 units of 1u/20u) and MPT (9 units), interleaved;
 # short NMOS mirror and sinks off nt
 for {set i 0} {$i < 10} {incr i} {dev MPB$i p 1 20 1 ib ib vdd}
 for {set i 0} {$i < 9}  {incr i} {dev MPT$i p 1 20 1 nt ib vdd}
-dev MNT n 0.15 0.13 1 nt nt vss
-dev MTL n 0.15 0.13 1 cs nt vss
-for {set i 0} {$i < 4}  {incr i} {dev MS3$i n 0.15 0.13 1 g3 nt vss}
-dev MSS n 0.15 0.13 1 sn    nt vss
-dev MSO n 0.15 0.13 1 vrate nt vss
+set sinks [concat \
+    [stack MNT 1.5 nt    nt vss] \
+    [stack MTL 1.8 cs    nt vss] \
+    [stack MS3 6   g3    nt vss] \
+    [stack MSS 1.5 sn    nt vss] \
+    [stack MSO 1.5 vrate nt vss]]
 
 # Input pair (two 5u/420u units each) and bump devices (two 2u/84u each)
 dev M1a  n 5 420 1 d1  vpulse cs
@@ -60,8 +77,9 @@ foreach k {1 2} {
     dev MP${k}Da p 10 70  1 $dn $dn vdd
     dev MP${k}O  p 4  280 1 $xn $dn vdd
     dev MP${k}Db p 10 70  1 $dn $dn vdd
-    dev MP${k}C  p 0.3 0.15 1 $cn $dn $xn
+    dev MP${k}C  p 0.15 1 1 $cn vcp $xn
 }
+dev MPCB p 0.15 30 1 vcp vcp vdd
 
 # Turn: two 3u/700u units each, its cascode, buffer and source follower
 dev MN3Da n 3 700 1 t2 g3 sn
@@ -69,8 +87,8 @@ dev MN3Oa n 3 700 1 y3 g3 sn
 dev MN3Ob n 3 700 1 y3 g3 sn
 dev MN3Db n 3 700 1 t2 g3 sn
 dev MN3C  n 0.15 20 1 vc t2 y3
-dev MF3   n 0.15 0.13 1 vdd t2 g3
-dev MSF   n 1 420 1 vdd vpulse sn
+set buffer [stack MF3 1.5 vdd t2 g3]
+dev MSF   n 1 420 1 vcp vpulse sn
 
 # Output follower
 dev MFO n 0.15 1 1 vdd vc vrate
@@ -98,10 +116,10 @@ set rows [list \
     {n {DNP2 MB2a M2a DNP3}} \
     {n {DNP4 M2b MB2b DNP5}} \
     {n {DNP6 M1b MB1b DNP7}} \
-    {n {MSF MNT MTL MS30 MS31 MS32 MS33 MSS MSO MN3C MF3 MFO}} \
+    [list n [concat MSF $sinks MN3C $buffer MFO]] \
     {p {DPD0 MP1Da MP1O MP1Db DPD1 MP1C}} \
     {p {DPD2 MP2Da MP2O MP2Db DPD3 MP2C}} \
-    {p {DPM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 MPB5 MPT5 MPB6 MPT6 MPB7 MPT7 MPB8 MPT8 MPB9 DPM1}} \
+    {p {DPM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 MPB5 MPT5 MPB6 MPT6 MPB7 MPT7 MPB8 MPT8 MPB9 DPM1 MPCB}} \
 ]
 
 set ports {vdd vss vpulse ib vrate}
@@ -217,12 +235,12 @@ units microns
 # from above never share a height.
 
 proc ordered_nets {names idxs} {
-    global devs
+    global devs joints
     set out [list]
     foreach n $names {
         foreach i $idxs {
             set net [lindex [dict get $devs $n] $i]
-            if {[lsearch $out $net] < 0} {lappend out $net}
+            if {$net ni $joints && [lsearch $out $net] < 0} {lappend out $net}
         }
     }
     return $out
@@ -281,6 +299,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $rows $r] rtype names
     lassign [lindex $row_y $r] ytap ygp yc yrt
     set x 0.0
+    set joint_x [dict create]
     foreach n $names {
         lassign [dict get $devs $n] type w l nf d g s
         if {$w < 0.45 && $nf > 1} {error "$n: a finger under 0.45 um is drawn alone"}
@@ -295,8 +314,12 @@ for {set r 0} {$r < $nrows} {incr r} {
         for {set k 0} {$k <= $nf} {incr k} {
             set xs [snap [expr {$xc + ($k - $nf / 2.0) * $pitch}]]
             set net [expr {$k % 2 ? $s : $d}]
-            lappend stubs [list "[expr {$r + 1}] ds $net" $xs $yc]
             vbox metal2 $xs $yc 0.2 $strip_m2_h
+            if {$net in $joints} {
+                dict lappend joint_x $net $xs
+                continue
+            }
+            lappend stubs [list "[expr {$r + 1}] ds $net" $xs $yc]
             vbox via2 $xs $yc $via_w $via_w
             # a narrow finger's contact Metal1 is under its minimum area
             if {$w < 0.45} {
@@ -315,6 +338,11 @@ for {set r 0} {$r < $nrows} {incr r} {
         via_stack $xg $ygp 1 3
         lappend stubs [list "$r g $g" $xg $ygp]
         set x [expr {$x + $x1 - $x0 + $dev_gap}]
+    }
+    # stack joints: a Metal2 bar between the two neighbouring strips
+    dict for {net xs} $joint_x {
+        if {[llength $xs] != 2} {error "joint $net: [llength $xs] strips"}
+        rect metal2 [lindex $xs 0] [expr {$yc - 0.15}] [lindex $xs 1] [expr {$yc + 0.15}]
     }
     set rowx [expr {$x - $dev_gap}]
     set xmax [expr {max($xmax, $rowx)}]
