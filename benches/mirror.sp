@@ -3,11 +3,14 @@ mirror: rate filter mirror ratios and capacitor-node leakage, settled
 * mirror.sp  Rate filter mirror ratios and capacitor-node leakage
 * ============================================================================
 
-* Supply and references. The bias reference is swept down from ten times
+* Supply and references. The bias reference is swept down from 32 times
 * ibias: at abstol 1e-14 Newton finds no operating point at ibias from
 * scratch at slow_cold or fast_hot, and ngspice's transient fallback leaves
-* vc unsettled; at ten times the bias it converges, and each sweep point
-* starts from the last.
+* vc unsettled; at 32 times the bias it converges, and each sweep point
+* starts from the last, 0.005 decade on, with up to 500 Newton iterations.
+* From ten times, 4 of 30 mismatch samples at slow_cold fell back to a
+* transient operating point at the start; at the default limit of 50, 1 or 2
+* of 30 at fast_hot fell back near ibias.
 vdd  vdd 0 {vdd}
 vk   k 0 0
 bib  0 ibias i={ibias} * pow(10, v(k) / 100)
@@ -26,11 +29,11 @@ xfilt vdd 0 vpulse ib_ota vrate rate_filter_probe
 
 * Take gmin down from 1e-12 S for this bench alone: at the default, each
 * probe node carries about 1 pA to ground, as large as the leakage it reads.
-.option gmin=1e-16
+.option gmin=1e-16 itl2=500
 
 .control
 set num_threads=1
-dc vk 100 0 -1
+dc vk 150 0 -0.5
 let n = length(v(k)) - 1
 let bias_k = v(k)[n]
 
