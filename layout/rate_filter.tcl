@@ -5,7 +5,7 @@
 # Batch Magic script (make layout). Writes the GDS named by $env(OUT).
 # Devices come from sg13g2::sg13_lv_*mos and sg13g2::cap_cmim; the script
 # places them in rows and wires them on fixed layers:
-#   Metal1/2  inside the generated devices; gate and tap stubs
+#   Metal1/2  inside the generated devices; gate and tap stubs; stack joints
 #   Metal3    vertical stubs: drain and source up, gate down
 #   Metal4    horizontal tracks, one a net in each zone between rows
 #   Metal5    vertical risers that join a net's tracks; capacitor bottom
@@ -48,7 +48,7 @@ proc stack {name w d g s} {
 }
 
 # Tail: ib diode MPB (10 units of 1u/20u) and MPT (9 units), interleaved;
-# short NMOS mirror and sinks off nt
+# the NMOS mirror and the sinks off nt as stacks
 for {set i 0} {$i < 10} {incr i} {dev MPB$i p 1 20 1 ib ib vdd}
 for {set i 0} {$i < 9}  {incr i} {dev MPT$i p 1 20 1 nt ib vdd}
 set sinks [concat \
@@ -69,7 +69,7 @@ dev MB1b n 2 84  1 xb  vpulse cs
 dev MB2b n 2 84  1 vdd vrate  xb
 
 # Divisions: diode in two 10u/70u units around its 4u/280u output unit,
-# narrow cascodes
+# narrow cascodes on the MPCB diode's gate
 foreach k {1 2} {
     set dn d$k
     set xn x$k
@@ -81,7 +81,7 @@ foreach k {1 2} {
 }
 dev MPCB p 0.15 30 1 vcp vcp vdd
 
-# Turn: two 3u/700u units each, its cascode, buffer and source follower
+# Turn: two 3u/700u units each, its cascode, buffer stack and source follower
 dev MN3Da n 3 700 1 t2 g3 sn
 dev MN3Oa n 3 700 1 y3 g3 sn
 dev MN3Ob n 3 700 1 y3 g3 sn
