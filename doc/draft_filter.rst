@@ -421,7 +421,10 @@ same command then runs every row on the clean design for reference
 (``--only =spec``, the whole channel at three corners). That part stopped
 after 11.7 minutes with no verdict and no report, and its channel run at
 typical had already failed (section 9.1), so the fault check itself gave no
-verdict line.
+verdict line. The regenerated patch, applied to a copy of the final tree,
+gives filter_tau = 9.423 ms at typical (``signoff sim
+signoff/rate_filter.toml filter_step --corner typical --samples 0`` in that
+copy), outside 12 to 30 ms.
 
 9. Open items
 =============
@@ -460,3 +463,12 @@ The NMOS turn returns 0.960 of its input at slow_cold (error -1.94 pA,
 nominal); over 30 samples the error is -2.51 to -1.50 pA, so some samples
 miss 2 pA. The turn's input is larger now (48.0 pA against 35.4 pA) because
 the divisions lose less to gate current.
+
+9.3 Turn cascode at fast_hot
+----------------------------
+
+At fast_hot MN3C keeps 13 mV of drain voltage and the loop's DC gain falls
+to 31.3 dB (section 6.1). Wider MF3 stages would lower t2 with its cascode
+gate: by the weak-inversion slope, stages of 6u/0.13u would take about
+50 mV off Vgs(MF3) at fast_hot and give MN3C some 60 mV, leaving MN3D and
+MN3O above 160 mV. This was not tried.
