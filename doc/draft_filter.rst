@@ -468,7 +468,33 @@ the divisions lose less to gate current.
 ----------------------------
 
 At fast_hot MN3C keeps 13 mV of drain voltage and the loop's DC gain falls
-to 31.3 dB (section 6.1). Wider MF3 stages would lower t2 with its cascode
-gate: by the weak-inversion slope, stages of 6u/0.13u would take about
-50 mV off Vgs(MF3) at fast_hot and give MN3C some 60 mV, leaving MN3D and
-MN3O above 160 mV. This was not tried.
+to 31.3 dB (section 6.1). Wider MF3 stages lower t2 and give MN3C more
+room, but the turn then loses accuracy at fast_hot (mirror bench,
+schematic, nominal):
+
+.. list-table:: MF3 stage width at fast_hot
+   :header-rows: 1
+
+   * - MF3 stage
+     - MN3C drain
+     - MN3D drain
+     - Turn ratio
+     - Filter offset
+   * - 1.5u/0.13u (kept)
+     - 13 mV
+     - 238 mV
+     - 1.011
+     - -0.27 mV
+   * - 3u/0.13u
+     - 28 mV
+     - 201 mV
+     - 1.060
+     - -2.20 mV
+   * - 6u/0.13u
+     - 49 mV
+     - 163 mV
+     - 1.174
+     - -6.37 mV
+
+The kept stage gives the best turn ratio and offset; the turn's cascode at
+fast_hot stays open.
