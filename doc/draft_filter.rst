@@ -84,8 +84,9 @@ so the stack keeps the mirror's voltages and averages ten threshold draws
 The first stack drawing gave each of the 54 joints between stages a Metal4
 track of its own, which pushed the PMOS rows up by 37 um. The joints are now
 Metal2 bars between the two neighbouring strips, with no track; the cell
-keeps its outline (728.4 um by 165.2 um, rate_filter.area_um2 = 1.204e5
-against 1.202e5 before).
+keeps its outline within 1 um (729.0 um by 165.2 um against 728.0 um by
+165.2 um; rate_filter.area_um2 = 1.204e5 in ``signoff run
+signoff/rate_filter.toml --only drc,lvs``).
 
 2.2 Division outputs with 68 mV at slow_cold
 --------------------------------------------
@@ -385,7 +386,8 @@ drain voltage there (78 mV before) and no longer cascodes the turn; the
 loop gain error is 3% at fast_hot, and at the rate path's balance point,
 where vrate meets vtref, it carries no offset.
 
-The filter has 77 devices in the schematic (24 before). One filter_step run
+The filter has 78 MOS devices in the schematic (23 before) and 125 in the
+extraction, dummies included (73 before). One filter_step run
 at typical takes 22.9 s of CPU on the extracted filter against 16.8 s
 before (``/usr/bin/time`` around ``signoff sim signoff/rate_filter.toml
 filter_step --corner typical --samples 0``, this branch and a copy of the
