@@ -37,6 +37,8 @@ lpinc pinc xfilt.vc 1e15
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let pin_current = i(vpin)
 print pin_current
@@ -56,10 +58,7 @@ let ti = i(vinj) / (1 - i(vinj))
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
-meas ac crossover_hz when loop_db = 0
-meas ac crossover_deg find loop_deg at = crossover_hz
-meas ac dc_gain_db find loop_db at = 1m
-let phase_margin_deg = 180 + crossover_deg
-print crossover_hz dc_gain_db phase_margin_deg
+* filter_loop_post.py reads the crossing, which must be the only one
+wrdata filter_loop_gain.txt loop_db loop_deg
 .endc
 .end

@@ -19,6 +19,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loop_gain import margin, read_loop  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "rate_filter"
 OPEN_CELL = "rate_filter_open"
@@ -50,37 +54,57 @@ def logical_lines(text):
     return lines
 
 
-def open_loop_copy(netlist_text):
-    """rate_filter with every MOS gate on its output moved to a new port."""
+def cell_copy(netlist_text, cell, new_cell, gates, expose=()):
+    """A copy of one subckt with its MOS gates on some nets moved to ports.
+
+    gates maps a net to the new port that takes every MOS gate on it;
+    expose lists inner nets that the copy puts on ports as they are. The
+    copy's ports are the cell's own, then the exposed and moved nets (an
+    inner net whose gates move is exposed too), then the new gate ports,
+    each in the order given. Returns the copy and, for each moved net, the
+    devices whose gates moved.
+    """
     lines = logical_lines(netlist_text)
     start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{CELL}\s", line, re.IGNORECASE)), None)
+                  if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)), None)
     if start is None:
-        raise ValueError(f"no .subckt {CELL} in the netlist")
+        raise ValueError(f"no .subckt {cell} in the netlist")
     stop = next((index for index in range(start, len(lines))
                  if re.match(r"\.ends\b", lines[index], re.IGNORECASE)), None)
     if stop is None:
-        raise ValueError(f"no .ends after .subckt {CELL}")
+        raise ValueError(f"no .ends after .subckt {cell}")
 
-    header = lines[start].split()
-    if OUTPUT_PORT not in header[2:]:
-        raise ValueError(f"{CELL} has no port {OUTPUT_PORT}")
-    body = [f".subckt {OPEN_CELL} {' '.join(header[2:])} {GATE_PORT}"]
+    ports = lines[start].split()[2:]
+    nets = {field for line in lines[start + 1:stop] for field in line.split()[1:]}
+    added = []
+    for net in [*expose, *gates]:
+        if net not in ports and net not in added:
+            if net not in nets:
+                raise ValueError(f"{cell} has no net {net}")
+            added.append(net)
+    body = [f".subckt {new_cell} {' '.join(ports + added + list(gates.values()))}"]
 
     # instance X d g s b model, or M d g s b model
-    moved = []
+    moved = {net: [] for net in gates}
     for line in lines[start + 1:stop]:
         fields = line.split()
         if (len(fields) >= 6 and fields[0][0] in "XxMm"
-                and fields[5].lower() in MOS_MODELS and fields[2] == OUTPUT_PORT):
-            fields[2] = GATE_PORT
-            moved.append(fields[0])
+                and fields[5].lower() in MOS_MODELS and fields[2] in gates):
+            moved[fields[2]].append(fields[0])
+            fields[2] = gates[fields[2]]
             line = " ".join(fields)
         body.append(line)
     body.append(".ends")
-    if not moved:
-        raise ValueError(f"no MOS gate of {CELL} sits on {OUTPUT_PORT}")
+    empty = [net for net, devices in moved.items() if not devices]
+    if empty:
+        raise ValueError(f"no MOS gate of {cell} sits on {', '.join(empty)}")
     return "\n".join(body) + "\n", moved
+
+
+def open_loop_copy(netlist_text):
+    """rate_filter with every MOS gate on its output moved to a new port."""
+    copy, moved = cell_copy(netlist_text, CELL, OPEN_CELL, {OUTPUT_PORT: GATE_PORT})
+    return copy, moved[OUTPUT_PORT]
 
 
 def split_deck(text):
@@ -139,6 +163,26 @@ def run_ngspice(deck, run_dir):
     return log
 
 
+def pinned_run(deck, run_dir):
+    """Run the pinned deck; its printed values, if it kept the settled point."""
+    log = run_ngspice(deck, run_dir)
+    fallback = [line for line in log.splitlines()
+                if any(text in line.lower() for text in FALLBACKS)]
+    if fallback:
+        raise RuntimeError(f"{deck.name}: operating point lost ({fallback[0].strip()})")
+
+    # the pin must carry no more than the settling error
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([\w()#]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    pin = found.get("pin_current")
+    if pin is None or not abs(float(pin)) < PIN_LIMIT:
+        raise RuntimeError(f"{deck.name}: pin current {pin} A, limit {PIN_LIMIT:g} A")
+    return found
+
+
 def settled_run(deck_path, figures, includes=()):
     """Settle the deck's circuit, then run the deck from that point."""
     run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -164,33 +208,44 @@ def settled_run(deck_path, figures, includes=()):
     # the deck itself, pinned at the settled point, with every named node
     # of the settling run's last point as a nodeset
     pinned = re.sub(r"^\.ic\b.*$", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
-    pinned += "\n" + settled_nodes(run_dir / "settle.nodes")
     if not re.search(r"^vpin\b", pinned, re.MULTILINE | re.IGNORECASE):
         raise ValueError(f"{deck_path}: no vpin element")
-    deck = run_dir / Path(deck_path).name
-    deck.write_text("\n".join([title, *preamble, f".param vrate_settled={vrate:.12g}",
-                               f".param vc_settled={vc:.12g}",
-                               pinned, control, ".end", ""]))
-    log = run_ngspice(deck, run_dir)
-    fallback = [line for line in log.splitlines()
-                if any(text in line.lower() for text in FALLBACKS)]
-    if fallback:
-        raise RuntimeError(f"{deck.name}: operating point lost ({fallback[0].strip()})")
+    nodesets = settled_nodes(run_dir / "settle.nodes")
 
-    # the pin must carry no more than the settling error
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*([\w()#]+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    pin = found.get("pin_current")
-    if pin is None or not abs(float(pin)) < PIN_LIMIT:
-        raise RuntimeError(f"{deck.name}: pin current {pin} A, limit {PIN_LIMIT:g} A")
+    # Newton from the settled node voltages first, then without them: the
+    # turn loop's deck, started from them, fell through gmin and source
+    # stepping to a transient point 8 mV off the pin, and found the pinned
+    # point with none. The pin current shows which point is the settled one.
+    deck = run_dir / Path(deck_path).name
+    failures = []
+    for start in (nodesets, ""):
+        deck.write_text("\n".join([title, *preamble, f".param vrate_settled={vrate:.12g}",
+                                   f".param vc_settled={vc:.12g}",
+                                   pinned + "\n" + start, control, ".end", ""]))
+        try:
+            found = pinned_run(deck, run_dir)
+            break
+        except RuntimeError as failure:
+            failures.append(str(failure))
+    else:
+        raise RuntimeError("; ".join(failures))
+    if failures:
+        print(f"started without nodesets after: {failures[0]}")
+
     missing = [name for name in figures if name not in found]
     if missing:
         raise RuntimeError(f"{deck.name}: no {', '.join(missing)} in the log")
     for name in figures:
         print(f"{name} = {found[name]}")
+    return run_dir
+
+
+def print_margin(path):
+    """The loop's figures, if it crosses 0 dB exactly once."""
+    crossover, phase_margin, dc_gain = margin(*read_loop(path))
+    print(f"crossover_hz = {crossover:.6g}")
+    print(f"dc_gain_db = {dc_gain:.6g}")
+    print(f"phase_margin_deg = {phase_margin:.6g}")
 
 
 def main():
@@ -199,9 +254,9 @@ def main():
     copy, moved = open_loop_copy(netlist.read_text())
     (run_dir / f"{OPEN_CELL}.spice").write_text(copy)
     print(f"gates on {GATE_PORT}: {' '.join(moved)}")
-    settled_run(ROOT / "benches" / "filter_loop.sp",
-                ["crossover_hz", "dc_gain_db", "phase_margin_deg"],
-                includes=[f"{OPEN_CELL}.spice"])
+    run_dir = settled_run(ROOT / "benches" / "filter_loop.sp", [],
+                          includes=[f"{OPEN_CELL}.spice"])
+    print_margin(run_dir / "filter_loop_gain.txt")
     return 0
 
 

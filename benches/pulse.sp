@@ -5,7 +5,10 @@ pulse: pulse former area from one detected spike
 
 .include $ROOT/tests/cases/periodic_100.spice
 
-* Supply and references ramp up in 200 us
+* Supply and references ramp up in 200 us from zero, and the transient
+* starts there without an operating point (uic), as the last-step deck does:
+* no Newton or transient-fallback state, and the kit flip-flop decides while
+* its supply rises. The first spike comes 4.8 ms after the ramp.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
 rm   vm0 vmid 1k
@@ -34,10 +37,10 @@ xflt vdd 0 vpulse ib_ota vrate rate_filter
 * No event-driven instance: the pulse must come out right on the analog
 * solver alone, with the configuration's trtol of 1.
 
-* Ramp discharged, filter output at mid-level
-* Start each capacitor node near the follower's gate voltage, about
-* 0.18 V above its output at typical (0.29 V at slow_cold, 0.06 V at
-* fast_hot); the filter settles the rest before the first reading.
+* Capacitor nodes: the ramp discharged, the filter output at mid-level and
+* its capacitor node near the follower's gate voltage, about 0.18 V above
+* its output at typical (0.29 V at slow_cold, 0.06 V at fast_hot); the
+* filter settles the rest before the first reading.
 .ic v(xpf.ramp)=0 v(vrate)=0.5 v(xflt.vc)=0.68
 
 .control
@@ -46,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 * Reset leakage: drain current of the T-switch device on the ramp
 save v(vpulse) v(vmid) v(pulse) v(vdd) @n.xpf.xmrs0.nsg13_lv_nmos[ide]
-tran 1u 8.5m
+tran 1u 8.5m uic
 let leak = @n.xpf.xmrs0.nsg13_lv_nmos[ide]
 wrdata pulse_wave.txt v(vpulse) v(vmid) v(pulse) v(vdd) leak
 .endc

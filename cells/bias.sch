@@ -63,19 +63,19 @@ C {lab_pin.sym} 540 170 0 1 {name=l29 lab=ib_rc}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 540 230 0 1 {name=l31 lab=xr}
 C {lab_pin.sym} 540 200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MCA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MCA l=4u w=25u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l33 lab=ib_ramp}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1060 230 0 1 {name=l35 lab=xa}
 C {lab_pin.sym} 1060 200 0 1 {name=l36 lab=vss}
-T {ib_ramp: 1 unit, 20 nA, divided 10:1 in the pulse former} 980 110 0 0 0.3 0.3 {layer=4}
-T {cascode, 1 unit} 1130 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=MDA0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ib_ramp: 25 units, 500 nA, divided 250:1 in the pulse former} 980 110 0 0 0.3 0.3 {layer=4}
+T {cascode, 25 units} 1130 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=MDA l=4u w=25u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 1 {name=l37 lab=xa}
 C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=nd}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1580 200 0 1 {name=l40 lab=vss}
-T {1 unit} 1650 160 0 0 0.2 0.2 {}
+T {25 units: 1.1% area sigma; stacked units drift 9% over corners} 1650 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MCO l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l77 lab=ib_ota}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=ibias}

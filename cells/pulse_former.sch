@@ -78,23 +78,69 @@ C {lab_pin.sym} 3120 370 0 1 {name=l156 lab=vrs}
 C {lab_pin.sym} 3120 430 0 1 {name=l157 lab=vss}
 T {vrs = 1/9 vref = 100 mV: reset level above the
 follower's 25 mV floor; the swing vtr - vrs stays vref/3} 3210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRD l=20u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l28 lab=ib_ramp}
-C {lab_pin.sym} 20 630 0 1 {name=l29 lab=ib_ramp}
-C {lab_pin.sym} 20 600 0 1 {name=l30 lab=vdd}
-T {ramp: 2 nA by a 10:1 unit ratio} -60 510 0 0 0.3 0.3 {layer=4}
-T {10 units of 1u/20u take the 20 nA bias unit} 90 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MRO l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 500 600 0 0 {name=l32 lab=ib_ramp}
-C {lab_pin.sym} 540 630 0 1 {name=l33 lab=ramp}
-C {lab_pin.sym} 540 600 0 1 {name=l34 lab=vdd}
-T {1 unit: 2 nA into the ramp} 610 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=67.13u l=67.13u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRD l=20u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l201 lab=ib_ramp}
+C {lab_pin.sym} 20 630 0 1 {name=l202 lab=ib_ramp}
+C {lab_pin.sym} 20 600 0 1 {name=l203 lab=vdd}
+T {ramp: 2 nA, 1/250 of ib_ramp} -60 510 0 0 0.3 0.3 {layer=4}
+T {diode, 25 units of 1u/20u at 20 nA each} 90 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=MRO0 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 500 600 0 0 {name=l205 lab=ib_ramp}
+C {lab_pin.sym} 540 630 0 1 {name=l206 lab=ro0}
+C {lab_pin.sym} 540 600 0 1 {name=l207 lab=vdd}
+T {output: 10 units in series, a tenth of a unit: 2 nA} 610 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MRO1 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 570 0 1 {name=l208 lab=ro0}
+C {lab_pin.sym} 1540 600 0 0 {name=l209 lab=ib_ramp}
+C {lab_pin.sym} 1580 630 0 1 {name=l210 lab=ro1}
+C {lab_pin.sym} 1580 600 0 1 {name=l211 lab=vdd}
+T {10 draws, 0.3% of area; stack ratio within 0.6% over corners} 1650 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 600 0 0 {name=MRO2 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 1 {name=l212 lab=ro1}
+C {lab_pin.sym} 2060 600 0 0 {name=l213 lab=ib_ramp}
+C {lab_pin.sym} 2100 630 0 1 {name=l214 lab=ro2}
+C {lab_pin.sym} 2100 600 0 1 {name=l215 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=MRO3 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 1 {name=l216 lab=ro2}
+C {lab_pin.sym} 2580 600 0 0 {name=l217 lab=ib_ramp}
+C {lab_pin.sym} 2620 630 0 1 {name=l218 lab=ro3}
+C {lab_pin.sym} 2620 600 0 1 {name=l219 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 600 0 0 {name=MRO4 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 570 0 1 {name=l220 lab=ro3}
+C {lab_pin.sym} 3100 600 0 0 {name=l221 lab=ib_ramp}
+C {lab_pin.sym} 3140 630 0 1 {name=l222 lab=ro4}
+C {lab_pin.sym} 3140 600 0 1 {name=l223 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 800 0 0 {name=MRO5 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 770 0 1 {name=l224 lab=ro4}
+C {lab_pin.sym} 3100 800 0 0 {name=l225 lab=ib_ramp}
+C {lab_pin.sym} 3140 830 0 1 {name=l226 lab=ro5}
+C {lab_pin.sym} 3140 800 0 1 {name=l227 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1000 0 0 {name=MRO6 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 970 0 1 {name=l228 lab=ro5}
+C {lab_pin.sym} 3100 1000 0 0 {name=l229 lab=ib_ramp}
+C {lab_pin.sym} 3140 1030 0 1 {name=l230 lab=ro6}
+C {lab_pin.sym} 3140 1000 0 1 {name=l231 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1200 0 0 {name=MRO7 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1170 0 1 {name=l232 lab=ro6}
+C {lab_pin.sym} 3100 1200 0 0 {name=l233 lab=ib_ramp}
+C {lab_pin.sym} 3140 1230 0 1 {name=l234 lab=ro7}
+C {lab_pin.sym} 3140 1200 0 1 {name=l235 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1400 0 0 {name=MRO8 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1370 0 1 {name=l236 lab=ro7}
+C {lab_pin.sym} 3100 1400 0 0 {name=l237 lab=ib_ramp}
+C {lab_pin.sym} 3140 1430 0 1 {name=l238 lab=ro8}
+C {lab_pin.sym} 3140 1400 0 1 {name=l239 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 1600 0 0 {name=MRO9 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 1570 0 1 {name=l240 lab=ro8}
+C {lab_pin.sym} 3100 1600 0 0 {name=l241 lab=ib_ramp}
+C {lab_pin.sym} 3140 1630 0 1 {name=l242 lab=ramp}
+C {lab_pin.sym} 3140 1600 0 1 {name=l243 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 600 0 0 {name=CR0 model=cap_cmim w=66.90u l=66.90u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l35 lab=ramp}
 C {lab_pin.sym} 1040 630 0 1 {name=l36 lab=vss}
-T {6.77 pF: 2 nA rises from vrs to vtr in 1.0 ms at typical} 1130 560 0 0 0.2 0.2 {}
+T {6.72 pF: 40.2 uVs at typical, centred between the corner limits} 1130 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l37 lab=ramp}
 C {lab_pin.sym} -20 800 0 0 {name=l38 lab=pulse_b}
@@ -151,35 +197,37 @@ C {lab_pin.sym} 500 1200 0 0 {name=l70 lab=ib}
 C {lab_pin.sym} 540 1230 0 1 {name=l71 lab=cs}
 C {lab_pin.sym} 540 1200 0 1 {name=l72 lab=vdd}
 T {tail 20 nA} 610 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MA l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=l73 lab=cs}
 C {lab_pin.sym} 1020 1200 0 0 {name=l74 lab=vtr}
 C {lab_pin.sym} 1060 1230 0 1 {name=l75 lab=o1}
 C {lab_pin.sym} 1060 1200 0 1 {name=l76 lab=cs}
-T {small pair, 10 mV offset is 3 % of the ramp} 1130 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32 um2 pair: 0.55 mV offset, 0.18% of the swing} 1130 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1200 0 0 {name=MB l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 1 {name=l77 lab=cs}
 C {lab_pin.sym} 1540 1200 0 0 {name=l78 lab=ramp}
 C {lab_pin.sym} 1580 1230 0 1 {name=l79 lab=dn}
 C {lab_pin.sym} 1580 1200 0 1 {name=l80 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MND l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MA} 1650 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MND l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1170 0 1 {name=l81 lab=dn}
 C {lab_pin.sym} 2060 1200 0 0 {name=l82 lab=dn}
 C {lab_pin.sym} 2100 1230 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2100 1200 0 1 {name=l84 lab=vss}
-T {W/L 0.1 at 10 nA} 2170 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MNO l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.1 at 10 nA; 40 um2 for 0.9 mV offset} 2170 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=MNO l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1170 0 1 {name=l85 lab=o1}
 C {lab_pin.sym} 2580 1200 0 0 {name=l86 lab=dn}
 C {lab_pin.sym} 2620 1230 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2620 1200 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MND} 2690 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MN2 l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l89 lab=o2}
 C {lab_pin.sym} -20 1400 0 0 {name=l90 lab=o1}
 C {lab_pin.sym} 20 1430 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l92 lab=vss}
 T {second stage and clear buffer} -60 1310 0 0 0.3 0.3 {layer=4}
-T {second stage} 90 1360 0 0 0.2 0.2 {}
+T {second stage: twice MND's W/L at 20 nA} 90 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MP2 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 500 1400 0 0 {name=l94 lab=ib}
