@@ -11,7 +11,9 @@
 # can pin vrate through the choke lpin for the operating point alone. The
 # capacitor node xfilt.vc is pinned the same way (vpinc, lpinc, vc_settled),
 # since with vrate alone held Newton still does not converge; every other
-# named node starts from its settled voltage (settled_nodes).
+# named node starts from its settled voltage (settled_nodes), or, where
+# Newton from there fails, none. The deck writes the loop gain, and the
+# figures come from loop_gain.py only if the loop crosses 0 dB once.
 
 import os
 import re
