@@ -63,7 +63,7 @@ The commands were::
 
 for the first cut (the netlists of commit 51564ec), and the same with
 ``--out build/work/v2_typ`` and ``--out build/work/sens_v2`` for the final
-devices (section 2.6).
+devices (section 2.5).
 
 2.3 Sensitivity of the first cut
 --------------------------------
@@ -125,9 +125,9 @@ the comparator's second stage).
 
 Nine tenths of the spread is the one bias unit: a 1u/4u NMOS at 20 nA sits
 in weak inversion, where its 1.95 mV of threshold sigma is 5.4% of its
-current. The review's three candidates divide as follows: the ramp
-current's mirrors 98.6%, the ramp comparator 1.3%, the clear path (the
-inverters and the flip-flop's reset) below 0.01%.
+current. By block, the ramp current's mirrors take 98.6% of the
+variance, the ramp comparator 1.3%, the reset follower 0.07% and the clear
+path (the inverters and the flip-flop's reset) below 0.01%.
 
 2.4 Failures met and fixes
 --------------------------
@@ -346,8 +346,9 @@ slow_cold, against 1.5% and 3.0% before. The reset leakage is unchanged,
 The table below gives the pulse bench over 30 mismatch samples at each
 corner (*signoff sim*, ``signoff sim signoff/godrate.toml pulse --corner
 CORNER --samples 30 -j 2 --out build/work/mc_typ``, ``mc_sc`` and
-``mc_fh``), against the first cut's figures of the review run (drawn filter
-as load).
+``mc_fh``), against the first cut's figures (typical: ``--out
+build/work/base_mc`` at commit 51564ec; slow_cold and fast_hot: design
+review, finding R29), all with the drawn filter as load.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +387,56 @@ The reset leakage over the samples peaks at 0.032 pA at typical, 0.001 pA
 at slow_cold and 3.44 pA at fast_hot (sample mean magnitudes up to
 0.54 pA), against the 20 pA budget.
 
-2.8 Cost
+2.8 Range crossings
+-------------------
+
+The table below gives the pulse bench at the four range crossings of the
+crossings configuration (*signoff sim*, ``signoff sim
+crossings/crossings.toml pulse --corner
+ss_cold_high,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/work/pulse_cross``).
+Since the configuration holds a 30-sample row of the bench, signoff sim ran
+30 samples at each crossing as well (``--samples 0`` leaves them out); the
+run was stopped during the ff_wcs samples, so that crossing has no sample
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Area, uVs, nominal (limit 34.4 to 45.5)
+     - leak_peak_pa, nominal
+     - Area over 30 samples, uVs
+     - Sigma
+     - Samples outside
+   * - ss_cold_high (ss, 0 C, 1.32 V, wcs)
+     - 44.111
+     - 0.001
+     - 42.36 to 45.66
+     - 1.86%
+     - 2
+   * - ff_hot_low (ff, 70 C, 1.08 V, bcs)
+     - 35.473
+     - 0.275
+     - 34.03 to 36.50
+     - 1.52%
+     - 2
+   * - ss_bcs (ss, 0 C, 1.08 V, bcs)
+     - 36.337
+     - 0.001
+     - 34.79 to 37.62
+     - 1.85%
+     - 0
+   * - ff_wcs (ff, 70 C, 1.32 V, wcs)
+     - 42.927
+     - 0.271
+     - not run to its end
+     - not run
+     - not run
+
+The nominal areas hold pulse_area at every crossing, 44.083 and 35.039 uVs
+at the first two before (design notes, section 5.3.1, hand runs).
+
+2.9 Cost
 --------
 
 The ramp branch draws 503 nA from the supply at typical in place of 20 nA
@@ -571,3 +621,33 @@ typical). Without the node voltages, Newton found the pinned point with
 then none, and takes the first run that neither falls back to a transient
 point nor carries more than 1 pA in the pin; it prints which start served.
 filter_loop is served by its first start, as before.
+
+5. Project rows
+===============
+
+The configuration gains three project rows, each met in the runs above
+(schematic pulse former and bias cell, extracted filter). The table below
+lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst figure, run
+   * - pulse_area_samples
+     - pulse.area_uvs, 30 samples at typical
+     - every sample 34.4 to 45.5 uVs
+     - 38.73 to 41.53 uVs (``build/work/mc_typ``)
+   * - turn_buffer_stability
+     - turn_loop.phase_margin_deg
+     - at least 60 deg
+     - 83.94 deg at fast_hot (``build/work/turn_corners``)
+   * - reset_follower_stability
+     - follower_loop.phase_margin_deg
+     - at least 60 deg
+     - 72.74 deg at slow_cold (``build/work/fol_typ``)
+
+filter_stability keeps its figures at every corner and now also requires
+a single crossing of 0 dB.
