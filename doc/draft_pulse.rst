@@ -514,7 +514,11 @@ build/work/turn_corners``, extracted filter).
      - 37.35
 
 The loop crosses 0 dB once at every corner and falls to -90 to -94 dB at
-10 MHz. At typical and fast_hot the pinned deck was served by its second
+10 MHz. On the filter's schematic the bench finds MN3D and MN3O by the same
+net and reads 83.75 deg at 84.11 Hz at typical (``signoff sim
+signoff/godrate.toml turn_loop --corner typical --schematic --out
+build/work/turn_sch``); the extraction's wiring on t2 lowers the
+crossover. At typical and fast_hot the pinned deck was served by its second
 start, without node voltages (section 4.4); at slow_cold by its first.
 
 4.2 Reset follower
