@@ -7,8 +7,11 @@ channel: whole channel at its preset code, periodic 100/s spikes
 .include $ROOT/benches/include/logic_cosim.spice
 .include $ROOT/tests/cases/periodic_100.spice
 
-* Supply and references ramp up in 200 us; the slow nodes start near their
-* settled values, since the channel's operating point does not converge.
+* Supply and references ramp up in 200 us from zero, and the transient
+* starts there without an operating point (uic): Newton's point of this
+* deck fails, and ngspice's transient fallback can leave a latch undecided.
+* With every source at zero, every node at zero is the consistent state, and
+* the capacitor nodes take their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
 rm   vm0 vmid 1k
@@ -19,9 +22,9 @@ rt   vt0 vtarget 1k
 ib   0 ibx pwl(0 0 200u {ibias})
 vib  ibx ibias 0
 
-* Input: quiet until 150 ms for the zero-rate level, then 100/s spikes
+* Input: quiet until 350 ms for the zero-rate level, then 100/s spikes
 xrec rec vm0 periodic_100
-vgate gate 0 pwl(0 0 149.9m 0 150m 1)
+vgate gate 0 pwl(0 0 349.9m 0 350m 1)
 bspk vs0 vm0 v = v(rec, vm0) * v(gate)
 rs   vs0 vin 20k
 
@@ -47,28 +50,47 @@ xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + v(xch.xpf.ramp)=0
 
 * Filter pre-charge: a bench servo drives each capacitor node until vrate
-* sits on vmid and vtref on vtarget, then lets go at 40 ms. Without it the
-* divided currents slew the 23 pF node at about 2 mV/ms, and a start a few
-* tenths of a volt off at one corner is not settled by the zero-rate reading.
-vhold hold 0 pwl(0 0 250u 0 300u 1 40m 1 41m 0)
+* sits on vmid and vtref on vtarget, and lets go at 100 ms. The mirror gates
+* take tens of milliseconds to settle from the supply ramp: let go at 40 ms,
+* the servo kicked vrate by 12.7 mV at slow_cold and the zero-rate level read
+* 0.85 mV high.
+vhold hold 0 pwl(0 0 250u 0 300u 1 99m 1 100m 0)
 bsf 0 xch.xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
 bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
+* Levels: zero rate over 0.25 to 0.35 s, 100/s over 0.5 to 0.7 s. Each half
+* of a window holds whole spike periods, and the two halves must agree
+* within 40 uV (1/s), or the rate is not printed.
 .control
 set num_threads=1
 save v(vrate) v(vth) i(vdd) i(vm) i(vr) i(vt) i(vib)
-tran 100u 0.5 0 1m
-meas tran zero_v avg v(vrate) from=0.13 to=0.15
-meas tran mean_v avg v(vrate) from=0.3 to=0.5
-meas tran vth_v avg v(vth) from=0.3 to=0.5
-meas tran idd avg i(vdd) from=0.3 to=0.5
-meas tran imid avg i(vm) from=0.3 to=0.5
-meas tran iref avg i(vr) from=0.3 to=0.5
-meas tran itgt avg i(vt) from=0.3 to=0.5
-meas tran ibias_a avg i(vib) from=0.3 to=0.5
-let rate_hz = (mean_v - zero_v) / 40e-6
+tran 100u 0.7 0 1m uic
+meas tran zero_a avg v(vrate) from=0.25 to=0.30
+meas tran zero_b avg v(vrate) from=0.30 to=0.35
+meas tran mean_a avg v(vrate) from=0.5 to=0.6
+meas tran mean_b avg v(vrate) from=0.6 to=0.7
+meas tran vth_v avg v(vth) from=0.5 to=0.7
+meas tran idd avg i(vdd) from=0.5 to=0.7
+meas tran imid avg i(vm) from=0.5 to=0.7
+meas tran iref avg i(vr) from=0.5 to=0.7
+meas tran itgt avg i(vt) from=0.5 to=0.7
+meas tran ibias_a avg i(vib) from=0.5 to=0.7
+let zero_v = (zero_a + zero_b) / 2
+let mean_v = (mean_a + mean_b) / 2
+let zero_drift_uv = (zero_b - zero_a) * 1e6
+let mean_drift_uv = (mean_b - mean_a) * 1e6
 let supply_ua = (-idd - imid - iref - itgt + ibias_a) * 1e6
 let vmid_na = -imid * 1e9
-print rate_hz supply_ua vmid_na zero_v
+print zero_drift_uv mean_drift_uv supply_ua vmid_na
+if abs(zero_drift_uv) <= 40
+  if abs(mean_drift_uv) <= 40
+    let rate_hz = (mean_v - zero_v) / 40e-6
+    print rate_hz zero_v mean_v
+  else
+    echo rate_hz not printed: the 100/s level drifts beyond 40 uV
+  end
+else
+  echo rate_hz not printed: the zero-rate level drifts beyond 40 uV
+end
 .endc
 .end

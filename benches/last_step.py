@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from godrate import recording as rec
 from godrate import study
+from godrate.measure import DRIFT_BOUND, logged_code, logged_value, settled
 from godrate.search import CODE_MAX
 
 SEARCH_TEMPLATE = ROOT / "tests/cases/last_step_search.spice"
@@ -35,6 +36,11 @@ AFTER = 1.3895
 # Spikes start this long before the first sample: six time constants at the
 # filter's 30 ms upper limit, from its quiet level
 SETTLING = 0.150
+
+# Quiet window for the filters' drift, s: from 300 ms after the servo lets
+# go at 100 ms to the first spike at 605 ms
+QUIET_FROM = 0.400
+QUIET_TO = 0.600
 
 
 # ----------------------------------------------------------------------------
@@ -129,39 +135,27 @@ def write_deck(folder, preset):
         bits, preset=preset, root=ROOT,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         spikes_on=f"{SAMPLES_FROM - SETTLING:g}", stop=STOP, before=BEFORE,
-        after=AFTER)
+        after=AFTER, quiet_from=f"{QUIET_FROM:g}", quiet_to=f"{QUIET_TO:g}",
+        quiet_mid=f"{0.5 * (QUIET_FROM + QUIET_TO):g}")
     (folder / "run.sp").write_text(deck)
 
 
-def measured(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"measurement {name} missing from the run")
-    return float(found[0])
-
-
-def code_at(log, prefix, vdd):
-    code = 0
-    for bit in range(6):
-        level = measured(log, f"{prefix}{bit}")
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise RuntimeError(f"code bit {bit} at {level:.3g} V, neither 0 nor 1")
-        code |= int(level > 0.5 * vdd) << bit
-    return code
-
-
 def read_run(folder, preset, vdd):
+    """End code of one run, and its filters' drift over the quiet window."""
     log = (folder / "run.log").read_text()
     if re.search(r"^error|timestep too small|simulation interrupted", log,
                  re.M | re.I):
         raise RuntimeError(f"{folder.name}: ngspice stopped; see {folder}/run.log")
-    start = code_at(log, "before", vdd)
+    drift = max(abs(logged_value(log, "drift_rate_uv")),
+                abs(logged_value(log, "drift_tref_uv"))) * 1e-6
+    start = logged_code(log, "before", vdd)
     if start != preset:
         raise RuntimeError(f"{folder.name}: code {start} before the decision, "
                            f"preset {preset}")
-    if measured(log, "busy_before") < 0.5 * vdd or measured(log, "done_after") < 0.5 * vdd:
+    if (logged_value(log, "busy_before") < 0.5 * vdd
+            or logged_value(log, "done_after") < 0.5 * vdd):
         raise RuntimeError(f"{folder.name}: the step did not run to its end")
-    return code_at(log, "after", vdd)
+    return logged_code(log, "after", vdd), drift
 
 
 def run_both(folders):
@@ -208,10 +202,18 @@ def main():
     cpu = run_both(folders)
 
     errors = []
+    drifts = []
     for folder, preset in zip(folders, presets):
-        end = read_run(folder, preset, vdd)
+        end, drift = read_run(folder, preset, vdd)
         errors.append(abs(end - centre))
-        print(f"preset {preset}: end code {end}, {cpu[folder]:.0f} CPU s")
+        drifts.append(drift)
+        print(f"preset {preset}: end code {end}, quiet drift {drift * 1e6:.1f} uV, "
+              f"{cpu[folder]:.0f} CPU s")
+    print(f"drift_uv = {max(drifts) * 1e6:.2f}")
+    if not all(settled(drift) for drift in drifts):
+        raise RuntimeError(f"a filter drifts beyond {DRIFT_BOUND * 1e6:.0f} uV "
+                           f"over {QUIET_FROM:g} to {QUIET_TO:g} s; the step "
+                           f"started from an unsettled level")
     print(f"error_codes = {max(errors)}")
     return 0
 

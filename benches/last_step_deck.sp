@@ -55,18 +55,30 @@ xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + v(xch.xpf.ramp)=0
 
 * Filter pre-charge: a bench servo drives each capacitor node until vrate
-* sits on vmid and vtref on vtarget, then lets go at 40 ms. Without it the
+* sits on vmid and vtref on vtarget, and lets go at 100 ms. Without it the
 * divided currents slew the 23 pF node at about 2 mV/ms, and a start a few
 * tenths of a volt off at one corner is not settled by the first reading.
-vhold hold 0 pwl(0 0 250u 0 300u 1 40m 1 41m 0)
+* The mirror gates take tens of milliseconds to settle from the supply ramp,
+* so a release at 40 ms kicked vrate by 12.7 mV at slow_cold.
+vhold hold 0 pwl(0 0 250u 0 300u 1 99m 1 100m 0)
 bsf 0 xch.xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
 bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
-* Code bits just before and just after the step decides
+* Quiet levels over ${quiet_from} to ${quiet_to} s, before the first spike:
+* the drift of each filter between the window's halves, and the code bits
+* just before and just after the step decides
 .control
 set num_threads=1
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(busy) v(done)
+save v(vrate) v(vtref)
 tran 100u ${stop} 0 1m uic
+meas tran rate_a avg v(vrate) from=${quiet_from} to=${quiet_mid}
+meas tran rate_b avg v(vrate) from=${quiet_mid} to=${quiet_to}
+meas tran tref_a avg v(vtref) from=${quiet_from} to=${quiet_mid}
+meas tran tref_b avg v(vtref) from=${quiet_mid} to=${quiet_to}
+let drift_rate_uv = (rate_b - rate_a) * 1e6
+let drift_tref_uv = (tref_b - tref_a) * 1e6
+print drift_rate_uv drift_tref_uv
 meas tran before5 find v(code5) at=${before}
 meas tran before4 find v(code4) at=${before}
 meas tran before3 find v(code3) at=${before}

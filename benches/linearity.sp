@@ -9,8 +9,12 @@ linearity: filter mean against periodic spike rate, 20 to 200/s
 .include $ROOT/tests/cases/periodic_150.spice
 .include $ROOT/tests/cases/periodic_200.spice
 
-* Supply and references ramp up in 200 us. With the supply on at time zero
-* the operating point fails on the pulse former's T-switch node.
+* Supply and references ramp up in 200 us from zero, and the transient
+* starts there without an operating point (uic): with the supply on at time
+* zero Newton's point fails on the pulse former's T-switch node, and the
+* transient fallback can leave a latch undecided. With every source at zero,
+* every node at zero is the consistent state, and the capacitor nodes take
+* their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
 rm   vm0 vmid 1k
@@ -62,27 +66,23 @@ xcw3 vin    0 cparasitic c=20f
 xcw4 ib_ota 0 cparasitic c=10f
 xcw5 ib_otr 0 cparasitic c=10f
 
-* Start with the ramp above its trip point, so the pulse former's own clear
-* holds the flip-flop reset through the supply ramp and no pulse fires
-* before the first spike. A bench servo drives each capacitor node until
-* vrate sits on vmid and vtref on vtarget, and lets go between 80 and
-* 100 ms: the divided currents slew the 23 pF node at about 2 mV/ms, too
-* slow to start from a guess at every corner.
-.ic v(xfilt.vc)={vmid + 0.18} v(xrepl.vc)={vtarget + 0.18} v(xpf.ramp)={vref}
+* Filter pre-charge: a bench servo drives each capacitor node until vrate
+* sits on vmid and vtref on vtarget, and lets go between 80 and 100 ms. The
+* divided currents slew the 23 pF node at about 2 mV/ms, too slow to start
+* from a guess at every corner.
+.ic v(xfilt.vc)={vmid + 0.18} v(xrepl.vc)={vtarget + 0.18} v(xpf.ramp)=0
 vhold hold 0 pwl(0 0 250u 0 300u 1 80m 1 100m 0)
 bsf 0 xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
 bsr 0 xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
+* The post script reads every level and its drift from linearity.txt
 .control
 set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-save v(vrate) v(vtref) v(pulse)
-tran 100u 1.4 0 100u
-meas tran zero_v avg v(vrate) from=0.2 to=0.3
-meas tran zero_t avg v(vtref) from=0.2 to=0.3
-meas tran mean_200 avg v(vrate) from=1.36 to=1.4
+save v(vrate) v(pulse)
+tran 100u 1.4 0 100u uic
 wrdata linearity.txt v(vrate) v(pulse)
 .endc
 .end

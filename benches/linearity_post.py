@@ -11,12 +11,15 @@ import numpy as np
 # Put the project root on the path; python3 puts only benches/ there
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from godrate.measure import filter_mean
+from godrate.measure import (DRIFT_BOUND, level_crossings, linearity_error,
+                             settled, window_drift)
 from godrate.waveform import read_wrdata, require
 
+# Zero-rate window, s: 100 ms after the servo lets go
 ZERO_WINDOW = (0.2, 0.3)
 
-# Rate, 1/s, and its settled window, s: the last whole periods of its stretch
+# Rate, 1/s, and its settled window, s: the last whole periods of its
+# stretch, an even number, so that each half holds whole periods
 WINDOWS = {
     20:  (0.50, 0.60),
     50:  (0.76, 0.80),
@@ -33,19 +36,18 @@ def record():
     return read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "linearity.txt")
 
 
-def pulse_starts(time, pulse, level):
-    rising = np.nonzero((pulse[:-1] < level) & (pulse[1:] >= level))[0]
-    return time[rising + 1]
-
-
 def main():
     level = 0.5 * float(os.environ["SIGNOFF_VDD"])
     time, vrate, pulse = require(record(), "time", "v(vrate)", "v(pulse)")
-    zero = filter_mean(time, vrate, *ZERO_WINDOW)
     if np.max(pulse[time <= QUIET_START]) >= level:
         raise ValueError("a pulse starts before the first spike")
-    starts = pulse_starts(time, pulse, level)
+    starts, _ = level_crossings(time, pulse, level)
 
+    # Levels and their drift, each printed before any is judged
+    zero, drift = window_drift(time, vrate, *ZERO_WINDOW)
+    print(f"zero level {zero * 1e3:.4f} mV, drift {drift * 1e6:+.1f} uV")
+    print(f"drift_zero_uv = {drift * 1e6:.2f}")
+    unsettled = [] if settled(drift) else ["zero"]
     rates = np.array(sorted(WINDOWS), dtype=float)
     output = []
     for rate in sorted(WINDOWS):
@@ -56,22 +58,23 @@ def main():
         if count != round(rate * (stop - start)):
             raise ValueError(f"{rate}/s: {count} pulses in the window, "
                              f"{round(rate * (stop - start))} spikes")
-        output.append(filter_mean(time, vrate, start, stop) - zero)
-    output = np.array(output)
-    if output[-1] <= 0:
-        raise ValueError("no filter output above the zero-rate level at 200/s")
+        mean, drift = window_drift(time, vrate, start, stop)
+        print(f"rate {rate}/s level {mean * 1e3:.4f} mV, drift {drift * 1e6:+.1f} uV")
+        print(f"drift_{rate}_uv = {drift * 1e6:.2f}")
+        if not settled(drift):
+            unsettled.append(f"{rate}/s")
+        output.append(mean - zero)
+    if unsettled:
+        raise ValueError(f"levels drift beyond {DRIFT_BOUND * 1e6:.0f} uV "
+                         f"between window halves: {', '.join(unsettled)}")
 
-    # Least-squares line over the five rates
-    slope, offset = np.polyfit(rates, output, 1)
-    deviation = output - (offset + slope * rates)
-    error_pct = 100.0 * np.max(np.abs(deviation)) / output[-1]
-
-    for rate, value, off in zip(rates, output, deviation):
+    result = linearity_error(rates, output)
+    for rate, value, off in zip(rates, output, result["deviation"]):
         print(f"rate {rate:.0f}/s: {value * 1e3:.4f} mV above zero, "
               f"{off * 1e6:+.1f} uV from the line")
     print(f"zero_mv = {zero * 1e3:.4f}")
-    print(f"slope_uvs = {slope * 1e6:.4f}")
-    print(f"error_pct = {error_pct:.4g}")
+    print(f"slope_uvs = {result['slope'] * 1e6:.4f}")
+    print(f"error_pct = {result['error_pct']:.4g}")
     return 0
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from godrate.measure import pulse_area
+from godrate.measure import pulse_area, single_pulse
 from godrate.waveform import read_wrdata, require
 
 # Window: 0.5 ms before the 5 ms spike to 3.5 ms after it
@@ -21,19 +21,6 @@ T_STOP = 8.5e-3
 LEAK_GUARD = 5e-6
 
 
-def pulse_edges(t, pulse, half):
-    """Rising and falling crossings of half supply, interpolated."""
-    over = pulse - half
-    rise = np.nonzero((over[:-1] < 0) & (over[1:] >= 0))[0]
-    fall = np.nonzero((over[:-1] >= 0) & (over[1:] < 0))[0]
-
-    def at(index):
-        fraction = over[index] / (over[index] - over[index + 1])
-        return t[index] + fraction * (t[index + 1] - t[index])
-
-    return at(rise), at(fall)
-
-
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     t, vpulse, vmid, pulse, vdd, leak = require(
@@ -41,20 +28,13 @@ def main():
         "time", "v(vpulse)", "v(vmid)", "v(pulse)", "v(vdd)", "leak")
 
     # One whole pulse inside the window
-    rise, fall = pulse_edges(t, pulse, 0.5 * vdd[-1])
-    rise = rise[(rise > T_START) & (rise < T_STOP)]
-    fall = fall[(fall > T_START) & (fall < T_STOP)]
-    if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
-        raise ValueError(f"window holds {len(rise)} rising and {len(fall)} "
-                         f"falling pulse edges, not one pulse")
-    if np.interp(T_START, t, pulse) > 0.5 * vdd[-1]:
-        raise ValueError("pulse is high at the start of the window")
+    rise, fall = single_pulse(t, pulse, 0.5 * vdd[-1], T_START, T_STOP)
 
     area = pulse_area(t, vpulse - vmid, 0.0, T_START, T_STOP)
-    inside = (t > rise[0] + LEAK_GUARD) & (t < fall[0] - LEAK_GUARD)
+    inside = (t > rise + LEAK_GUARD) & (t < fall - LEAK_GUARD)
     if inside.sum() < 10:
         raise ValueError("too few time points inside the pulse for the leakage")
-    print(f"width_ms = {(fall[0] - rise[0]) * 1e3:.5f}")
+    print(f"width_ms = {(fall - rise) * 1e3:.5f}")
     print(f"area_uvs = {area * 1e6:.4f}")
 
     # Mean magnitude over the pulse moves the area; the peak comes in the

@@ -3,10 +3,15 @@ rate_offset: rate path trip point against vtarget, slow triangle input
 * rate_offset.sp  Rate path input-referred offset from a slow triangle
 * ============================================================================
 
-* Centre of the triangle, an offset from vtarget, set by the coarse run
+* Centre of the triangle, an offset from vtarget, and its start: both set
+* from the settled levels of the coarse run
 .param xc = 0
+.param ts = 0.36
 
-* Supply and references ramp up in 200 us
+* Supply and references ramp up in 200 us from zero, and the transient
+* starts there without an operating point (uic), so that no node is left
+* where ngspice's transient fallback puts it; the capacitor nodes take
+* their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vt   vt0 0 pwl(0 0 200u {vtarget})
 rt   vt0 vtarget 1k
@@ -16,10 +21,10 @@ ib   0 ibias pwl(0 0 200u {ibias})
 xbias vdd 0 ibias vdd vdd vdd ib_ota ib_otr ib_rc bias
 
 * Input through 360 kOhm, the pulse string's tap impedance: xc - 3 mV to
-* 250 ms, up to xc + 3 mV at 400 ms, back down at 550 ms. At 40 mV/s the
+* ts, up to xc + 3 mV over 150 ms, back down over 150 ms. At 40 mV/s the
 * filter lags by about 0.8 mV; the lag changes sign with the slope, so the
 * mean of the two trip inputs holds the offset alone.
-vin  vs0 vt0 pwl(0 {xc - 3m} 250m {xc - 3m} 400m {xc + 3m} 550m {xc - 3m})
+vin  vs0 vt0 pwl(0 {xc - 3m} {ts} {xc - 3m} {ts + 0.15} {xc + 3m} {ts + 0.3} {xc - 3m})
 rin  vs0 vpulse 360k
 
 * Rate path: filter, replica on vtarget, comparator
@@ -28,50 +33,119 @@ xrepl vdd 0 vtarget ib_otr vtref rate_filter
 xrc   vdd 0 vrate vtref ib_rc rate_hi rate_comparator
 
 * Filter pre-charge: a bench servo drives each capacitor node until vrate
-* sits on its input and vtref on vtarget, and lets go between 100 and
-* 120 ms. The divided currents alone slew the 23 pF node at about 2 mV/ms,
+* sits on its input and vtref on vtarget, and lets go between 150 and
+* 160 ms. The divided currents alone slew the 23 pF node at about 2 mV/ms,
 * and the mirror gates take tens of milliseconds to settle from the supply
 * ramp: a release at 20 ms kicked both outputs by 11 mV.
 .ic v(xfilt.vc)={vtarget + 0.18} v(xrepl.vc)={vtarget + 0.18}
-vhold hold 0 pwl(0 0 250u 0 300u 1 100m 1 120m 0)
+vhold hold 0 pwl(0 0 250u 0 300u 1 150m 1 160m 0)
 bsf 0 xfilt.vc i = 1u * v(hold) * tanh((v(vs0) - v(vrate)) / 50m)
 bsr 0 xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
+* Drift check: a 100 ms window is settled where the means of its halves
+* agree within 40 uV for vrate and for vtref alike. The first window starts
+* 100 ms after the servo lets go, and the coarse run steps it by 50 ms.
 .control
 set num_threads=1
 
 * Vectors declared before the first run live in the const plot and outlive
 * the run that sets them
+let bound_uv = 40
+let wstart = 0.26
+let wmid = 0
+let wend = 0
+let wfrom = 0
+let tpeak = 0
+let tstop = 0
+let tstart = 0
 let xcoarse = 0
 let coarse_mv = 0
+let drift_rate_uv = 0
+let drift_tref_uv = 0
 
-* Coarse run: both filters settle to 200 ms with the input 3 mV below
-* vtarget; the triangle is then centred where vrate meets vtref, filter
-* offsets included
+* Coarse run: the input sits 3 mV below vtarget; the first settled window
+* gives the input at which vrate meets vtref, filter offsets included, and
+* the triangle starts where it ends
 alterparam xc = 0
 reset
 save v(vrate) v(vtref) v(vs0) v(vt0)
-tran 1m 200m 0 1m
-meas tran coarse avg v(vrate) from=190m to=200m
-meas tran coarse_t avg v(vtref) from=190m to=200m
-meas tran coarse_in avg v(vs0) from=190m to=200m
-meas tran coarse_vt avg v(vt0) from=190m to=200m
-let xcoarse = coarse_t - coarse + coarse_in - coarse_vt
-alterparam xc = $&xcoarse
+tran 1m 0.56 0 1m uic
+repeat 5
+  if tstart = 0
+    let wmid = wstart + 0.05
+    let wend = wstart + 0.1
+    meas tran rate_a avg v(vrate) from=$&wstart to=$&wmid
+    meas tran rate_b avg v(vrate) from=$&wmid to=$&wend
+    meas tran tref_a avg v(vtref) from=$&wstart to=$&wmid
+    meas tran tref_b avg v(vtref) from=$&wmid to=$&wend
+    let drift_rate_uv = (rate_b - rate_a) * 1e6
+    let drift_tref_uv = (tref_b - tref_a) * 1e6
+    echo coarse window from $&wstart s: vrate drift $&drift_rate_uv uV, vtref drift $&drift_tref_uv uV
+    if abs(drift_rate_uv) <= bound_uv
+      if abs(drift_tref_uv) <= bound_uv
+        meas tran coarse_in avg v(vs0) from=$&wstart to=$&wend
+        meas tran coarse_vt avg v(vt0) from=$&wstart to=$&wend
+        let xcoarse = (tref_a + tref_b) / 2 - (rate_a + rate_b) / 2 + coarse_in - coarse_vt
+        let tstart = wend
+      end
+    end
+    let wstart = wstart + 0.05
+  end
+end
+let coarse_drift_rate_uv = drift_rate_uv
+let coarse_drift_tref_uv = drift_tref_uv
+print coarse_drift_rate_uv
+print coarse_drift_tref_uv
 
-* Fine run: the comparator trips once on the way up and once down
-reset
-save v(vs0) v(vt0) v(rate_hi) v(vdd)
-tran 100u 550m 0 100u
-meas tran vsup avg v(vdd) from=200m to=250m
-let half = vsup / 2
-meas tran t_up when v(rate_hi) = half rise=1 from=250m
-meas tran t_dn when v(rate_hi) = half fall=1 from=400m
-meas tran x_up find v(vs0) at=t_up
-meas tran x_dn find v(vs0) at=t_dn
-meas tran vtg find v(vt0) at=t_up
-let offset_mv = 1e3 * ((x_up + x_dn) / 2 - vtg)
-let coarse_mv = 1e3 * xcoarse
-print coarse_mv offset_mv
+if tstart = 0
+  echo offset_mv not printed: no coarse window settled by 0.56 s
+else
+* Fine run: the same start about the coarse centre; the filters must pass
+* the check again over the 100 ms before the triangle, and the comparator
+* then trips once on the way up and once down
+  alterparam xc = $&xcoarse
+  alterparam ts = $&tstart
+  let wfrom = tstart - 0.1
+  let wmid = tstart - 0.05
+  let tpeak = tstart + 0.15
+  let tstop = tstart + 0.3
+  reset
+  save v(vrate) v(vtref) v(vs0) v(vt0) v(rate_hi) v(vdd)
+  tran 100u $&tstop 0 100u uic
+  meas tran rate_a avg v(vrate) from=$&wfrom to=$&wmid
+  meas tran rate_b avg v(vrate) from=$&wmid to=$&tstart
+  meas tran tref_a avg v(vtref) from=$&wfrom to=$&wmid
+  meas tran tref_b avg v(vtref) from=$&wmid to=$&tstart
+  let drift_rate_uv = (rate_b - rate_a) * 1e6
+  let drift_tref_uv = (tref_b - tref_a) * 1e6
+  let triangle_s = tstart
+  let coarse_mv = 1e3 * xcoarse
+  print triangle_s
+  print coarse_mv
+  print drift_rate_uv
+  print drift_tref_uv
+  meas tran vsup avg v(vdd) from=$&wfrom to=$&tstart
+  let half = vsup / 2
+  meas tran hi_before max v(rate_hi) from=$&wfrom to=$&tstart
+  meas tran t_up when v(rate_hi) = half rise=1 from=$&tstart
+  meas tran t_dn when v(rate_hi) = half fall=1 from=$&tpeak
+  meas tran x_up find v(vs0) at=t_up
+  meas tran x_dn find v(vs0) at=t_dn
+  meas tran vtg find v(vt0) at=t_up
+  if abs(drift_rate_uv) > bound_uv
+    echo offset_mv not printed: vrate drifts beyond 40 uV before the triangle
+  else
+    if abs(drift_tref_uv) > bound_uv
+      echo offset_mv not printed: vtref drifts beyond 40 uV before the triangle
+    else
+      if hi_before > half
+        echo offset_mv not printed: rate_hi high before the triangle
+      else
+        let offset_mv = 1e3 * ((x_up + x_dn) / 2 - vtg)
+        print offset_mv
+      end
+    end
+  end
+end
 .endc
 .end

@@ -6,8 +6,10 @@ startup: whole channel from a supply ramp, filter output settling
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/include/logic_cosim.spice
 
-* Supply and references ramp from 0 in 100 us. No node has an initial
-* condition, since the start-up itself is under test.
+* Supply and references ramp from 0 in 100 us, and the transient starts
+* there without an operating point (uic): every node starts at zero with
+* the sources, and none has an initial condition, since the start-up itself
+* is under test.
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vm   vm0 0 pwl(0 0 100u {vmid})
 rm   vm0 vmid 1k
@@ -36,22 +38,33 @@ xlogic vdd 0 clk rstn 0 0 0 p5 p4 p3 p2 p1 p0 rate_hi code5 code4 code3 code2
 xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + rate_hi det pulse vpulse vrate vth vtref channel
 
-* Settling time: the last time vrate leaves a 0.5 mV band around its mean
-* over 0.65 to 0.7 s. A record that ends outside the band prints nothing.
+* Settling time: the last time vrate - vtref, the rate comparator's input,
+* leaves a 0.5 mV band around its final value, the mean over 1.3 to 1.5 s.
+* The two halves of that window must agree within 40 uV, and the record must
+* end inside the band, or nothing is printed.
 .control
 set num_threads=1
-save v(vrate)
-tran 100u 0.7 0 1m
-meas tran final_v avg v(vrate) from=0.65 to=0.7
+save v(vrate) v(vtref)
+tran 100u 1.5 0 1m uic
+let diff = v(vrate) - v(vtref)
+meas tran final_a avg diff from=1.3 to=1.4
+meas tran final_b avg diff from=1.4 to=1.5
+let final_v = (final_a + final_b) / 2
+let drift_uv = (final_b - final_a) * 1e6
+print drift_uv
 let band = 0.5m
-let dev = abs(v(vrate) - final_v)
+let dev = abs(diff - final_v)
 meas tran settle_s when dev=0.5m fall=last
 let end_dev = dev[length(dev) - 1]
-if end_dev < band
-  let settle_ms = settle_s * 1e3
-  print settle_ms final_v
+if abs(drift_uv) > 40
+  echo settle_ms not printed: the final value drifts beyond 40 uV
 else
-  echo error: vrate ends outside the 0.5 mV band
+  if end_dev < band
+    let settle_ms = settle_s * 1e3
+    print settle_ms final_v
+  else
+    echo settle_ms not printed: vrate - vtref ends outside the 0.5 mV band
+  end
 end
 .endc
 .end

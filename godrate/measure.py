@@ -1,11 +1,21 @@
 # ============================================================================
-# measure.py  Crossing rate, filter mean, tau, pulse area, DAC
+# measure.py  Rates, settled levels, pulses, linearity, codes, DAC
 # ============================================================================
+
+import re
 
 import numpy as np
 
 DAC_CODES = 64
 SETTLED_TIME_CONSTANTS = 5.0
+
+# Largest difference of a window's two half means, V: 1/s of rate at 40 uVs
+DRIFT_BOUND = 40e-6
+
+# A code bit between these shares of the supply is neither 0 nor 1
+BIT_LOW = 0.1
+BIT_HIGH = 0.9
+CODE_BITS = 6
 
 
 # ----------------------------------------------------------------------------
@@ -112,6 +122,29 @@ def pulse_area(t, v, vmid, t_start, t_stop):
 
 
 # ----------------------------------------------------------------------------
+# Settled level
+# ----------------------------------------------------------------------------
+
+def window_drift(t, v, t_start, t_stop):
+    """Mean over the window and its drift: second half's mean less the first's."""
+    t, v = _trace(t, v)
+    _window(t, t_start, t_stop)
+    middle = 0.5 * (t_start + t_stop)
+    _window(t, t_start, middle)
+    _window(t, middle, t_stop)
+    first = _integral(t, v, t_start, middle) / (middle - t_start)
+    second = _integral(t, v, middle, t_stop) / (t_stop - middle)
+    return 0.5 * (first + second), second - first
+
+
+def settled(drift, bound=DRIFT_BOUND):
+    """True where a window's drift is within bound; a non-finite drift is not."""
+    if not bound > 0:
+        raise ValueError(f"drift bound {bound} must be positive")
+    return bool(np.isfinite(drift) and abs(drift) <= bound)
+
+
+# ----------------------------------------------------------------------------
 # Time constant
 # ----------------------------------------------------------------------------
 
@@ -180,3 +213,126 @@ def dac_linearity(levels):
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "reversals": int(np.count_nonzero(np.diff(levels) >= 0)),
     }
+
+
+# ----------------------------------------------------------------------------
+# Pulse edges
+# ----------------------------------------------------------------------------
+
+def level_crossings(t, v, level):
+    """Rising and falling crossings of level, interpolated.
+
+    A rise goes from below level to at or above it, a fall from at or above
+    it to below.
+    """
+    t, v = _trace(t, v)
+    if not np.isfinite(level):
+        raise ValueError("non-finite level")
+    over = v - level
+    rise = np.nonzero((over[:-1] < 0) & (over[1:] >= 0))[0]
+    fall = np.nonzero((over[:-1] >= 0) & (over[1:] < 0))[0]
+
+    def at(index):
+        fraction = over[index] / (over[index] - over[index + 1])
+        return t[index] + fraction * (t[index + 1] - t[index])
+
+    return at(rise), at(fall)
+
+
+def single_pulse(t, v, level, t_start, t_stop):
+    """Rise and fall of the one high pulse inside the window.
+
+    The signal must be low at the window's start, and the window must hold
+    exactly one rise and one fall, the fall after the rise.
+    """
+    t, v = _trace(t, v)
+    _window(t, t_start, t_stop)
+    if np.interp(t_start, t, v) >= level:
+        raise ValueError("pulse is high at the start of the window")
+    rise, fall = level_crossings(t, v, level)
+    rise = rise[(rise > t_start) & (rise < t_stop)]
+    fall = fall[(fall > t_start) & (fall < t_stop)]
+    if len(rise) != 1 or len(fall) != 1 or not fall[0] > rise[0]:
+        raise ValueError(f"window holds {len(rise)} rising and {len(fall)} "
+                         f"falling pulse edges, not one pulse")
+    return float(rise[0]), float(fall[0])
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+def linearity_error(rates, outputs):
+    """Largest deviation of outputs from their least-squares line over rates.
+
+    The line has a slope and an offset, so a zero-rate level error alone
+    reads 0. The error is in percent of the output at the highest rate, which
+    must be positive. Rates may come in any order; at least three distinct
+    rates are needed, since any two lie on a line. Returns error_pct, slope,
+    offset and the deviations in the order given.
+    """
+    rates = np.asarray(rates, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if rates.ndim != 1 or outputs.shape != rates.shape:
+        raise ValueError(f"rates of shape {rates.shape} and outputs of shape "
+                         f"{outputs.shape} do not pair")
+    if not (np.all(np.isfinite(rates)) and np.all(np.isfinite(outputs))):
+        raise ValueError("non-finite rate or output")
+    if len(np.unique(rates)) != len(rates):
+        raise ValueError("repeated rate")
+    if len(rates) < 3:
+        raise ValueError(f"need at least three rates, got {len(rates)}")
+    top = outputs[np.argmax(rates)]
+    if not top > 0:
+        raise ValueError("no output above the zero-rate level at the highest rate")
+
+    slope, offset = np.polyfit(rates, outputs, 1)
+    deviation = outputs - (offset + slope * rates)
+    return {
+        "error_pct": float(100.0 * np.max(np.abs(deviation)) / top),
+        "slope": float(slope),
+        "offset": float(offset),
+        "deviation": deviation,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Logged figures and codes
+# ----------------------------------------------------------------------------
+
+def logged_value(log, name):
+    """The one value that an ngspice log prints as 'name = number'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{name} is printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]!r} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} = {found[0]} is not finite")
+    return value
+
+
+def code_from_bits(levels, vdd):
+    """Code from its bit voltages, least significant bit first.
+
+    A bit between 10% and 90% of the supply is undecided and fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODE_BITS,):
+        raise ValueError(f"need {CODE_BITS} bit levels, got shape {levels.shape}")
+    if not (np.isfinite(vdd) and vdd > 0) or not np.all(np.isfinite(levels)):
+        raise ValueError("non-finite bit level or supply")
+    code = 0
+    for bit, level in enumerate(levels):
+        if BIT_LOW * vdd < level < BIT_HIGH * vdd:
+            raise ValueError(f"code bit {bit} at {level:.3g} V, neither 0 nor 1")
+        code |= int(level > 0.5 * vdd) << bit
+    return code
+
+
+def logged_code(log, prefix, vdd):
+    """Code from the bit levels that a log prints as prefix0 to prefix5."""
+    return code_from_bits([logged_value(log, f"{prefix}{bit}")
+                           for bit in range(CODE_BITS)], vdd)

@@ -5,8 +5,11 @@
 import numpy as np
 import pytest
 
-from godrate.measure import (crossing_rate, dac_linearity, filter_mean,
-                             pulse_area, time_constant)
+from godrate.measure import (DRIFT_BOUND, code_from_bits, crossing_rate,
+                             dac_linearity, filter_mean, level_crossings,
+                             linearity_error, logged_code, logged_value,
+                             pulse_area, settled, single_pulse, time_constant,
+                             window_drift)
 
 STEP = 10e-6
 
@@ -132,6 +135,49 @@ def test_pulse_area_rejects_bad_input():
 
 
 # ----------------------------------------------------------------------------
+# Settled level
+# ----------------------------------------------------------------------------
+
+def test_drift_of_a_ramp_is_half_its_rise():
+    t = np.linspace(0.0, 1.0, 1001)
+    mean, drift = window_drift(t, 0.5 + 100e-6 * t, 0.2, 0.6)
+    assert mean == pytest.approx(0.5 + 40e-6, abs=1e-12)
+    assert drift == pytest.approx(20e-6, abs=1e-12)
+    mean, drift = window_drift(t, 0.5 - 100e-6 * t, 0.2, 0.6)
+    assert drift == pytest.approx(-20e-6, abs=1e-12)
+
+
+def test_ripple_of_whole_periods_does_not_drift():
+    # 2 mV of ripple at 100/s, five periods in each half
+    t = np.arange(0.0, 0.3, 10e-6)
+    v = 0.504 + 1e-3 * np.sin(2 * np.pi * 100 * t)
+    mean, drift = window_drift(t, v, 0.1, 0.2)
+    assert mean == pytest.approx(0.504, abs=1e-7)
+    assert abs(drift) < 1e-7
+
+
+def test_settled_bound():
+    assert settled(39e-6)
+    assert settled(-39e-6)
+    assert not settled(41e-6)
+    assert not settled(-41e-6)
+    assert not settled(np.nan)
+    assert DRIFT_BOUND == pytest.approx(40e-6)
+    with pytest.raises(ValueError):
+        settled(1e-6, bound=0.0)
+
+
+def test_drift_rejects_bad_input():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(ValueError):
+        window_drift(t, t, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        window_drift(t, t, 0.50, 0.55)
+    with pytest.raises(ValueError):
+        window_drift(t, t[:-1], 0.0, 1.0)
+
+
+# ----------------------------------------------------------------------------
 # Time constant
 # ----------------------------------------------------------------------------
 
@@ -225,3 +271,171 @@ def test_dac_rejects_bad_input(case):
     }[case]
     with pytest.raises(ValueError):
         dac_linearity(levels)
+
+
+# ----------------------------------------------------------------------------
+# Pulse edges
+# ----------------------------------------------------------------------------
+
+def square(t, rise, fall, high=1.2):
+    return np.where((t >= rise) & (t < fall), high, 0.0)
+
+
+def test_pulse_edges_interpolate_to_half_supply():
+    # a 1.2 V ramp over 10 us on each edge crosses 0.6 V at its middle
+    t = np.array([0.0, 1e-3, 1.01e-3, 2e-3, 2.01e-3, 3e-3])
+    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    rise, fall = single_pulse(t, v, 0.6, 0.0, 3e-3)
+    assert rise == pytest.approx(1.005e-3, abs=1e-12)
+    assert fall == pytest.approx(2.005e-3, abs=1e-12)
+    assert fall - rise == pytest.approx(1e-3, abs=1e-12)
+
+
+def test_crossings_keep_their_direction():
+    t = np.arange(0.0, 5e-3, 1e-6)
+    rise, fall = level_crossings(t, square(t, 1e-3, 2e-3), 0.6)
+    assert rise == pytest.approx([1e-3], abs=2e-6)
+    assert fall == pytest.approx([2e-3], abs=2e-6)
+
+
+@pytest.mark.parametrize("case", ["inverted", "two", "none", "high_at_start",
+                                  "unended"])
+def test_single_pulse_rejects_wrong_edges(case):
+    t = np.arange(0.0, 5e-3, 1e-6)
+    v = {
+        "inverted": 1.2 - square(t, 1e-3, 2e-3),
+        "two": square(t, 1e-3, 1.5e-3) + square(t, 2e-3, 2.5e-3),
+        "none": np.zeros_like(t),
+        "high_at_start": square(t, 0.0, 2e-3),
+        "unended": square(t, 1e-3, 1.0),
+    }[case]
+    with pytest.raises(ValueError):
+        single_pulse(t, v, 0.6, 0.5e-3, 4.5e-3)
+
+
+def test_single_pulse_rejects_garbled_trace():
+    t = np.arange(0.0, 5e-3, 1e-6)
+    v = square(t, 1e-3, 2e-3)
+    with pytest.raises(ValueError):
+        single_pulse(t, v[:-1], 0.6, 0.5e-3, 4.5e-3)
+    with pytest.raises(ValueError):
+        single_pulse(t, np.where(t > 3e-3, np.nan, v), 0.6, 0.5e-3, 4.5e-3)
+    with pytest.raises(ValueError):
+        single_pulse(t, v, 0.6, 0.5e-3, 6e-3)
+
+
+# ----------------------------------------------------------------------------
+# Linearity
+# ----------------------------------------------------------------------------
+
+RATES = np.array([20.0, 50.0, 100.0, 150.0, 200.0])
+SLOPE = 40e-6
+
+
+def test_perfect_line_reads_zero_whatever_its_offset():
+    for offset in (0.0, 0.3e-3, -0.3e-3):
+        result = linearity_error(RATES, offset + SLOPE * RATES)
+        assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+        assert result["slope"] == pytest.approx(SLOPE, rel=1e-9)
+        assert result["offset"] == pytest.approx(offset, abs=1e-12)
+
+
+def test_one_point_off_reads_its_leverage_share():
+    # the 100/s point 0.1 mV high keeps 1 - h of it as its own deviation,
+    # h = 1/5 + (100 - 104)^2 / 21320, against 8 mV at 200/s
+    outputs = SLOPE * RATES
+    outputs[2] += 0.1e-3
+    result = linearity_error(RATES, outputs)
+    share = 1.0 - (0.2 + 16.0 / 21320.0)
+    assert result["error_pct"] == pytest.approx(100 * 0.1e-3 * share / 8e-3, rel=1e-9)
+    assert result["deviation"][2] == pytest.approx(0.1e-3 * share, rel=1e-9)
+    outputs[2] -= 0.2e-3
+    assert linearity_error(RATES, outputs)["deviation"][2] == pytest.approx(
+        -0.1e-3 * share, rel=1e-9)
+
+
+def test_rates_in_either_order_read_alike():
+    outputs = 0.2e-3 + SLOPE * RATES + np.array([10, -20, 5, 30, -10]) * 1e-6
+    forward = linearity_error(RATES, outputs)
+    order = np.array([4, 1, 3, 0, 2])
+    shuffled = linearity_error(RATES[order], outputs[order])
+    assert shuffled["error_pct"] == pytest.approx(forward["error_pct"], rel=1e-12)
+    assert shuffled["slope"] == pytest.approx(forward["slope"], rel=1e-12)
+    assert shuffled["deviation"] == pytest.approx(forward["deviation"][order], abs=1e-15)
+
+
+def test_error_takes_share_of_highest_rate_output():
+    # doubling every output leaves the share alone; halving the top one does not
+    outputs = SLOPE * RATES
+    outputs[1] += 0.05e-3
+    once = linearity_error(RATES, outputs)["error_pct"]
+    assert linearity_error(RATES, 2 * outputs)["error_pct"] == pytest.approx(once)
+    assert once == pytest.approx(100 * 0.05e-3 * (1 - (0.2 + 54.0**2 / 21320)) / 8e-3,
+                                 rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["one", "two", "length", "nan", "repeated",
+                                  "negative", "matrix"])
+def test_linearity_rejects_bad_input(case):
+    outputs = SLOPE * RATES
+    rates, values = {
+        "one": (RATES[:1], outputs[:1]),
+        "two": (RATES[:2], outputs[:2]),
+        "length": (RATES, outputs[:-1]),
+        "nan": (RATES, np.where(RATES == 50, np.nan, outputs)),
+        "repeated": (np.array([20.0, 50.0, 50.0, 200.0]), outputs[:4]),
+        "negative": (RATES, -outputs),
+        "matrix": (RATES.reshape(1, 5), outputs.reshape(1, 5)),
+    }[case]
+    with pytest.raises(ValueError):
+        linearity_error(rates, values)
+
+
+# ----------------------------------------------------------------------------
+# Logged figures and codes
+# ----------------------------------------------------------------------------
+
+LOG = """No. of Data Rows : 13912
+before5             =  0.000000e+00
+before4             =  1.200000e+00
+before3             =  1.200000e+00
+before2             =  0.000000e+00
+before1             =  1.200000e+00
+before0             =  1.199000e+00
+busy_before         =  1.200000e+00
+"""
+
+
+def test_logged_value_reads_the_named_figure():
+    assert logged_value(LOG, "busy_before") == pytest.approx(1.2)
+    assert logged_value(LOG, "before0") == pytest.approx(1.199)
+
+
+@pytest.mark.parametrize("text", [LOG.replace("busy_before", "busy_after"),
+                                  LOG + "busy_before = 1.2\n",
+                                  LOG.replace("1.200000e+00\n", "nan\n"),
+                                  LOG.replace("busy_before         =  1.200000e+00",
+                                              "busy_before         =  1.2O")])
+def test_logged_value_rejects_missing_repeated_or_garbled(text):
+    with pytest.raises(ValueError):
+        logged_value(text, "busy_before")
+
+
+def test_code_reads_least_significant_bit_first():
+    assert logged_code(LOG, "before", 1.2) == 0b011011
+    assert code_from_bits([1.2, 0, 0, 0, 0, 0], 1.2) == 1
+    assert code_from_bits([0, 0, 0, 0, 0, 1.2], 1.2) == 32
+    assert code_from_bits([0.05, 1.15, 0.0, 1.2, 0.1, 1.1], 1.2) == 0b101010
+
+
+@pytest.mark.parametrize("levels", [[0.6, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0.2, 0],
+                                    [0, 0, 0, 0, 1.0, 0], [0, 0, 0, 0, 0],
+                                    [0, 0, 0, 0, 0, 0, 0], [0, 0, np.nan, 0, 0, 0]])
+def test_code_rejects_undecided_missing_or_garbled_bits(levels):
+    with pytest.raises(ValueError):
+        code_from_bits(levels, 1.2)
+
+
+def test_code_rejects_missing_bit_in_log():
+    with pytest.raises(ValueError):
+        logged_code(LOG.replace("before3 ", "beforeX "), "before", 1.2)
