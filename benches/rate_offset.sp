@@ -44,7 +44,7 @@ bsr 0 xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
 * Drift check: a 100 ms window is settled where the means of its halves
 * agree within 40 uV for vrate and for vtref alike. The first window starts
-* 100 ms after the servo lets go, and the coarse run steps it by 50 ms.
+* 100 ms after the servo lets go, and each try steps it by 50 ms.
 .control
 set num_threads=1
 
@@ -54,18 +54,22 @@ let bound_uv = 40
 let wstart = 0.26
 let wmid = 0
 let wend = 0
-let wfrom = 0
+let tstart = 0
 let tpeak = 0
 let tstop = 0
-let tstart = 0
+let tries = 0
+let measured = 0
+let pass = 0
 let xcoarse = 0
 let coarse_mv = 0
 let drift_rate_uv = 0
 let drift_tref_uv = 0
+let x_mean = 0
+let vt_mean = 0
 
 * Coarse run: the input sits 3 mV below vtarget; the first settled window
-* gives the input at which vrate meets vtref, filter offsets included, and
-* the triangle starts where it ends
+* of five gives the input at which vrate meets vtref, filter offsets
+* included
 alterparam xc = 0
 reset
 save v(vrate) v(vtref) v(vs0) v(vt0)
@@ -92,58 +96,76 @@ repeat 5
     let wstart = wstart + 0.05
   end
 end
-let coarse_drift_rate_uv = drift_rate_uv
-let coarse_drift_tref_uv = drift_tref_uv
-print coarse_drift_rate_uv
-print coarse_drift_tref_uv
+let coarse_mv = 1e3 * xcoarse
+print coarse_mv
 
-if tstart = 0
-  echo offset_mv not printed: no coarse window settled by 0.56 s
-else
-* Fine run: the same start about the coarse centre; the filters must pass
-* the check again over the 100 ms before the triangle, and the comparator
-* then trips once on the way up and once down
-  alterparam xc = $&xcoarse
-  alterparam ts = $&tstart
-  let wfrom = tstart - 0.1
-  let wmid = tstart - 0.05
-  let tpeak = tstart + 0.15
-  let tstop = tstart + 0.3
-  reset
-  save v(vrate) v(vtref) v(vs0) v(vt0) v(rate_hi) v(vdd)
-  tran 100u $&tstop 0 100u uic
-  meas tran rate_a avg v(vrate) from=$&wfrom to=$&wmid
-  meas tran rate_b avg v(vrate) from=$&wmid to=$&tstart
-  meas tran tref_a avg v(vtref) from=$&wfrom to=$&wmid
-  meas tran tref_b avg v(vtref) from=$&wmid to=$&tstart
-  let drift_rate_uv = (rate_b - rate_a) * 1e6
-  let drift_tref_uv = (tref_b - tref_a) * 1e6
-  let triangle_s = tstart
-  let coarse_mv = 1e3 * xcoarse
-  print triangle_s
-  print coarse_mv
-  print drift_rate_uv
-  print drift_tref_uv
-  meas tran vsup avg v(vdd) from=$&wfrom to=$&tstart
-  let half = vsup / 2
-  meas tran hi_before max v(rate_hi) from=$&wfrom to=$&tstart
-  meas tran t_up when v(rate_hi) = half rise=1 from=$&tstart
-  meas tran t_dn when v(rate_hi) = half fall=1 from=$&tpeak
-  meas tran x_up find v(vs0) at=t_up
-  meas tran x_dn find v(vs0) at=t_dn
-  meas tran vtg find v(vt0) at=t_up
-  if abs(drift_rate_uv) > bound_uv
-    echo offset_mv not printed: vrate drifts beyond 40 uV before the triangle
-  else
-    if abs(drift_tref_uv) > bound_uv
-      echo offset_mv not printed: vtref drifts beyond 40 uV before the triangle
-    else
-      if hi_before > half
-        echo offset_mv not printed: rate_hi high before the triangle
-      else
-        let offset_mv = 1e3 * ((x_up + x_dn) / 2 - vtg)
-        print offset_mv
+* Fine runs: the same start about the coarse centre. The filters settle
+* from another input here, so each try checks both again over the 100 ms
+* before the triangle, and the next try starts the triangle 50 ms later;
+* once both pass, the comparator trips once on the way up and once down.
+* Three tries at most.
+alterparam xc = $&xcoarse
+repeat 3
+  if tstart > 0
+    if measured = 0
+      let tries = tries + 1
+      let wstart = tstart - 0.1
+      let wmid = tstart - 0.05
+      let tpeak = tstart + 0.15
+      let tstop = tstart + 0.3
+      alterparam ts = $&tstart
+      reset
+      save v(vrate) v(vtref) v(vs0) v(vt0) v(rate_hi) v(vdd)
+      tran 100u $&tstop 0 100u uic
+      meas tran rate_a avg v(vrate) from=$&wstart to=$&wmid
+      meas tran rate_b avg v(vrate) from=$&wmid to=$&tstart
+      meas tran tref_a avg v(vtref) from=$&wstart to=$&wmid
+      meas tran tref_b avg v(vtref) from=$&wmid to=$&tstart
+      let drift_rate_uv = (rate_b - rate_a) * 1e6
+      let drift_tref_uv = (tref_b - tref_a) * 1e6
+      echo fine try $&tries, triangle from $&tstart s: vrate drift $&drift_rate_uv uV, vtref drift $&drift_tref_uv uV
+      let pass = 0
+      if abs(drift_rate_uv) <= bound_uv
+        if abs(drift_tref_uv) <= bound_uv
+          let pass = 1
+        end
       end
+      if pass = 0
+        let tstart = tstart + 0.05
+      else
+        let measured = 1
+        meas tran vsup avg v(vdd) from=$&wstart to=$&tstart
+        let half = vsup / 2
+        meas tran hi_before max v(rate_hi) from=$&wstart to=$&tstart
+        meas tran t_up when v(rate_hi) = half rise=1 from=$&tstart
+        meas tran t_dn when v(rate_hi) = half fall=1 from=$&tpeak
+        meas tran x_up find v(vs0) at=t_up
+        meas tran x_dn find v(vs0) at=t_dn
+        meas tran vtg find v(vt0) at=t_up
+        let x_mean = (x_up + x_dn) / 2
+        let vt_mean = vtg
+        if hi_before > half
+          let measured = 2
+        end
+      end
+    end
+  end
+end
+print drift_rate_uv
+print drift_tref_uv
+if measured = 1
+  let triangle_s = tstart
+  let offset_mv = 1e3 * (x_mean - vt_mean)
+  print triangle_s
+  print offset_mv
+else
+  if tstart = 0
+    echo offset_mv not printed: no coarse window settled by 0.56 s
+  else
+    if measured = 2
+      echo offset_mv not printed: rate_hi high before the triangle
+    else
+      echo offset_mv not printed: no fine try settled before its triangle
     end
   end
 end
