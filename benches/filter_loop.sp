@@ -35,6 +35,11 @@ lpinc pinc xfilt.vc 1e15
 * the filter with its vrate gates on port vfb, and sets vrate_settled.
 .ic v(vrate)={vtarget} v(vfb)={vtarget} v(xfilt.vc)={vtarget + 0.2}
 
+* Allow Newton 1000 iterations from the settled nodes: with the stacked
+* tail at fast_hot the default 100 ran out, and gmin and source stepping
+* then failed
+.option itl1=1000
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -34,6 +34,11 @@ lpinc pinc xfilt.vc 1e15
 * sets vrate_settled and vc_settled.
 .ic v(vrate)={vtarget} v(xfilt.vc)={vtarget + 0.2}
 
+* Allow Newton 1000 iterations from the settled nodes: with the stacked
+* tail at fast_hot the default 100 ran out, and gmin and source stepping
+* then failed
+.option itl1=1000
+
 .control
 set num_threads=1
 set wr_singlescale
