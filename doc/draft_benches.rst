@@ -255,6 +255,12 @@ cells from their schematics, one ngspice thread a run.
      - settle_ms 199.4 and 147.0; final -4.012 and -4.009 mV, drift -2.4
        and +2.1 uV
      - 5.4 min
+   * - last_step
+     - typical
+     - ls_typ
+     - error_codes 0: centre code 25, presets 24 and 26 both end at 25;
+       quiet drift 2.2 and 1.9 uV
+     - 31.7 and 31.7 min
    * - rate_offset, 30 samples
      - typical
      - ro30_typ
@@ -321,9 +327,7 @@ and the last-step timing before the full runs:
 
 The following were not run, and wait for the rerun on the rebuilt filter:
 
-* the last-step bench in full at any corner (two runs of 37 to 48 CPU
-  minutes each a corner); only its quiet stretch was probed, and its code
-  reading was checked against a written log;
+* the last-step bench at slow_cold and fast_hot;
 * the linearity bench at fast_hot;
 * the rate_offset bench over 30 samples with the retrying fine run, and
   over 30 samples at slow_cold (``make rate-offset-slow-cold``);
