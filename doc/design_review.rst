@@ -15,8 +15,10 @@ circuit was simulated for the review itself. The findings below keep the
 review's numbers R1 to R9. Findings B1 and B2 come from a second reading of
 the plan, and H2 and H3 are hazards of the plan that the first cut measured.
 Findings R10 to R18 come from the review of the revised plan after the first
-cut; their rows give the runs that cover them, each named with its source
-(schematic or extracted filter).
+cut, and R19 to R29 from the review of the revision that drew the rate
+filter; their rows give the runs that cover them, each named with its source
+(schematic or extracted filter). R25 to R27 concern the drawn filter's trim
+and the CI budget and are not listed yet.
 
 2. Findings
 ===========
@@ -201,3 +203,78 @@ so and stays open in signoff/pending.
        minutes, and each run takes 37 to 48 CPU minutes.
      - last_step row in CI at every corner (0, 2 and 0 codes, CI run of
        2026-12-24); README (CI time and CPU: 73 minutes, 456 CPU minutes).
+
+   * - R19
+     - The filter's tail comes from two minimum-size devices: over 30
+       samples it spans 0.08 to 14.3 nA, slow filters settle in 0.3 s and
+       sit 3 to 12 mV off.
+     - serious
+     - The tail diode, the tail sink, every other sink on nt and the turn's
+       gate buffer are stacks of ten short NMOS in series (1.5u to 6u over
+       0.13u a stage, about 2.8 mV of threshold sigma); tail 2.21, 2.10 and
+       2.55 nA at the corners and 1.80 to 2.59 nA over 30 samples at
+       typical (mirror bench, schematic; design notes, section 10).
+     - filter_tau_samples (rate_filter configuration): filter_step over 30
+       samples at typical, 15.28 to 22.59 ms on the extracted filter, every
+       sample settled before its step; rate_offset, every sample gives a
+       value (section 8.3, attempt 4).
+   * - R20
+     - Levels are read before the filter has settled: the servo lets go at
+       40 ms and the zero level is read at 130 to 150 ms.
+     - serious
+     - Every bench that reads a filter level lets its servo go at least
+       100 ms before its window, reads each level as the mean of two halves
+       of whole spike periods, prints the drift beside it and no value when
+       the halves differ by more than 40 uV (design notes, section 12).
+     - channel_rate at every corner and rate_offset, each with its drift
+       printed.
+   * - R21
+     - Start-up is judged against its own late mean, on vrate alone.
+     - moderate
+     - The start-up bench runs to 1.5 s and judges vrate less vtref against
+       a final value over 1.3 to 1.5 s that passes the drift check.
+     - startup at every corner.
+   * - R22
+     - The filter's inner loops have no stability shown, and the outer loop
+       bench reads only the first 0 dB crossing.
+     - serious
+     - Loop benches broken at g3 (turn gate buffer) and at the reset
+       follower's feedback gate, Middlebrook injection; every loop bench
+       prints no value unless its loop starts above 0 dB and crosses it
+       once (design notes, section 11.4).
+     - turn_buffer_stability and reset_follower_stability (project rows,
+       at least 60 deg) and filter_stability, at every corner.
+   * - R23
+     - The division cascodes leave the outputs 68 mV at slow_cold, where a
+       10 mV cascode error moves the offset by 0.5 mV.
+     - moderate
+     - The cascodes (0.15u/1u) take their gate from a diode of their own
+       (MPCB, 0.15u/30u) on MSF's current: 175 mV on the division outputs
+       at slow_cold, 164 mV in the worst of 30 samples; the current into
+       vc at fast_hot fell from 1.12 to 0.56 pA (mirror bench, schematic).
+     - rate_offset over 30 samples at slow_cold (make
+       rate-offset-slow-cold, recorded in the design notes, section 8.3).
+   * - R24
+     - The offset budget misses the systematic error times the Gm mismatch
+       of filter and replica, and the cascodes.
+     - moderate
+     - Both terms are written into the budget (design notes, section 4.3).
+     - rate_offset (open; section 8.3 records the fourth attempt).
+   * - R28
+     - Measurement code in bench scripts has no known answers.
+     - moderate
+     - The linearity error, the pulse edge pairing, the last-step code
+       reading and the window drift check are functions of
+       godrate/measure.py; the loop crossing reader is benches/loop_gain.py.
+     - pytest: tests/test_measure.py and tests/test_loop_gain.py.
+   * - R29
+     - The pulse width spreads 7% over mismatch at typical, from one
+       1u/4u bias unit and one 1u/20u PMOS unit.
+     - serious
+     - ib_ramp is 25 parallel bias units (500 nA), divided 250:1 in the
+       pulse former by a 25-finger diode and a ten-finger series output;
+       ramp comparator at four times the area: sigma 1.71% at typical,
+       1.87% at slow_cold and 1.51% at fast_hot over 30 samples (design
+       notes, section 11.2).
+     - pulse_area_samples (project row): 30 samples at typical, every
+       sample within 34.4 to 45.5 uVs.

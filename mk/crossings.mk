@@ -3,7 +3,7 @@
 # ============================================================================
 
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := pulse filter_step filter_loop detect_offset dac rate_offset
+CROSSING_BENCHES := pulse filter_step filter_loop turn_loop follower_loop detect_offset dac rate_offset
 CROSSING_DIR     := build/crossings
 CROSSING_JOBS    ?= 2
 
