@@ -2155,7 +2155,10 @@ the slow ones (section 10.2.1). With the tail and every sink on nt as
 stacks of ten short devices the tail spans 1.80 to 2.59 nA, every filter
 settles within the bench's windows, every sample gives a value, and the
 sigma over 30 samples is 0.331 mV against 0.4 mV and a written budget of
-0.343 mV. The row is met at typical. RATE_OFFSET_SLOW_COLD_LINE
+0.343 mV. The row is met at typical. The same bench over 30 samples at slow_cold,
+where the division cascodes had carried offset (R23), gives a value from
+every sample and a sigma of 0.324 mV (``make rate-offset-slow-cold
+RATE_OFFSET_JOBS=4``, extracted filter).
 
 
 9. Range crossings
@@ -2172,16 +2175,17 @@ includes the channel configuration and adds the corners): ss_cold_high (ss,
 build/crossings/table.txt with crossings/table.py. The benches with
 mismatch rows run two fixed-seed samples (signoff sim takes no fewer), and
 the table's sigma of two samples is no estimate of the row's statistic.
-The run below was made on the committed cells with the extracted filter.
-filter_loop was run again after the bench's changes of section 1.17
-(`signoff sim crossings/crossings.toml filter_loop --corner
-ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0`); its line gives that
-run, and the first run's failures beneath the table.
+The run below was made on the committed cells with the extracted filter
+(``make crossings CROSSING_JOBS=2``).
 
 9.2 Results
 -----------
 
-The table below gives each bench's figure at each crossing, failures too.
+The table below gives each bench's figure at each crossing, failures too,
+from ``make crossings`` on the design of sections 10 to 12 (extracted
+filter, schematics of the other cells; 2026-12-25). The loop benches
+turn_loop and follower_loop joined the run with that design. The mismatch
+rows give the two samples' own figures.
 
 .. list-table::
    :header-rows: 1
@@ -2194,35 +2198,53 @@ The table below gives each bench's figure at each crossing, failures too.
      - ff_wcs
      - Status
    * - pulse area_uvs (34.4 to 45.5)
-     - 43.98
-     - 34.88
-     - 36.14
-     - 42.30
+     - 44.11
+     - 35.49
+     - 36.34
+     - 42.95
+     - met
+   * - pulse area_uvs, 2 samples
+     - 45.02, 44.76
+     - 36.05, 35.85
+     - 37.02, 36.90
+     - 43.62, 43.36
      - met
    * - pulse leak_peak_pa (budget 20)
-     - 0.003
-     - 60.9
-     - 0.003
-     - 61.9
-     - over at ff with the earlier cell; 0.275 at ff_hot_low after the
-       reset level moved to vrs (section 5.2.4)
+     - 0.001
+     - 0.275
+     - 0.001
+     - 0.271
+     - met
    * - filter_step tau_ms (12 to 30)
-     - 23.90
-     - 17.91
-     - 19.98
-     - 21.43
+     - 17.43
+     - 20.04
+     - 14.41
+     - 23.82
      - met
    * - filter_loop phase_margin_deg (60)
-     - no value (DC solution failed)
-     - 84.49
-     - 85.48
-     - no value (AC operating point failed)
-     - open
-   * - detect_offset offset_mv, 2 samples
-     - 3.19, 7.80
-     - 5.10, 9.74
-     - 1.87, 6.47
-     - 6.09, 10.73
+     - 85.42
+     - 85.75
+     - 84.98
+     - 86.50
+     - met; one ff_wcs sample's settling run stopped
+   * - turn_loop phase_margin_deg (60)
+     - 84.88
+     - no value: the settling run stopped at its first point ('timestep
+       too small' at vmid)
+     - 84.43
+     - 85.61
+     - open at ff_hot_low
+   * - follower_loop phase_margin_deg (60)
+     - 72.70
+     - 74.06
+     - 72.74
+     - 74.02
+     - met
+   * - detect_offset offset_mv, sigma of 2 samples
+     - 3.26
+     - 3.28
+     - 3.25
+     - 3.28
      - runs
    * - dac inl_lsb, worst of 2 (0.5)
      - 0.028
@@ -2231,25 +2253,30 @@ The table below gives each bench's figure at each crossing, failures too.
      - 0.050
      - met
    * - rate_offset offset_mv, 2 samples
-     - -4.01, -0.33
-     - -1.02, +0.66
-     - -4.38, -0.59
-     - -1.15, +0.65
-     - runs
+     - -0.37, -0.09
+     - -1.79, +0.35
+     - -0.35, -0.08
+     - -1.87, +0.42
+     - runs; larger at ff
 
-In the first run, with the pin limit at 0.1 pA and no nodeset, the loop
-bench gave 84.98 degrees at ff_wcs alone (settling run's source stepping
-at ss_cold_high, a pin current of 0.15 pA at ff_hot_low, DC solution
-failed at ss_bcs).
+The pulse bench's run also judges pulse_area_typical at the crossings,
+where it does not apply (its limit is the typical pulse's), so the bench's
+signoff sim exits non-zero there. The rate_offset figures at the ff
+crossings are four to five times those at ss: sample 1 reads -1.8 mV at
+both. The row holds typical only; at ff the turn cascode MN3C keeps about
+13 mV (section 10.9.3), which is the first suspect, not yet shown. Both
+open items stand in signoff/pending under project keys.
 
-Every bench runs at every crossing except the loop bench, whose pinned
-operating point is the fragile part, not the filter: the same filter's
-step response settles at every crossing. The reset-switch leakage peak at
-ff is the same as at fast_hot (section 5.3.1) and is listed in
-signoff/pending. No crossing is added as a corner: the pulse area, the
-filter's time constant and the DAC hold at every crossing, and the open
-figures stand in signoff/pending.
+The loop benches' settling run starts from an operating point with the
+supplies at their full value. At ff_hot_low that point failed for the turn
+loop, the transient fallback stopped at its first time point, and the
+bench gave no value; the same happened to one ff_wcs sample of the outer
+loop. The allowance of 1000 Newton iterations (which brought the turn
+loop's pinned point at fast_hot and the outer loop at ss_cold_high and
+ff_wcs to a value) does not reach the settling run's start.
 
+No crossing is added as a corner: the pulse area, the filter's time
+constant, the loops that give a value and the DAC hold at every crossing.
 
 10. Rate filter bias, cascodes and step bench
 =============================================
@@ -2437,16 +2464,16 @@ from the mirror bench.
 
 The 30-sample tail after the change is 1.64 to 2.56 nA at slow_cold and
 2.12 to 2.89 nA at fast_hot, every sample converged. Before the change, the
-30-sample run (the final mirror bench on a copy of the parent commit)
+30-sample run (the final mirror bench on a copy of commit 51564ec)
 reached 22 samples in 6.8 minutes and was stopped: 19 settled, sample 17
 fell back to a transient operating point (0.19 nA read), and samples 16 and
 22 were still in their DC sweep after more than five minutes each.
 
 Runs: before, ``signoff sim signoff/godrate.toml mirror --corner C --out
-build/work/m0_C`` on the parent commit (bench with the new prints, sweep
+build/work/m0_C`` at commit 51564ec (bench with the new prints, sweep
 from ten times ibias) and ``signoff sim signoff/godrate.toml mirror
---corner typical --samples 30 -j 2 --out build/work/mb30`` on a copy of the
-parent commit with the final bench; after, ``signoff sim
+--corner typical --samples 30 -j 2 --out build/work/mb30`` on a copy of
+commit 51564ec with the final bench; after, ``signoff sim
 signoff/godrate.toml mirror --corner C --samples 0 --out build/work/mf_C``
 and ``... --samples 30 -j 2 --out build/work/mf30_C`` for C in typical,
 slow_cold and fast_hot.
@@ -2607,7 +2634,7 @@ design.
 All 30 samples fall within 12 to 30 ms and pass the drift check, so the
 row filter_tau_samples is met on the extracted filter.
 
-The same bench on a copy of the parent commit (single minimum-size tail,
+The same bench on a copy of commit 51564ec (single minimum-size tail,
 extracted filter; ``signoff sim signoff/rate_filter.toml filter_step
 --corner typical --samples 30 -j 2 --out build/work/fsb30``) gives 20.11 ms
 at typical without mismatch, but over the 30 samples:
@@ -2638,8 +2665,8 @@ The filter has 78 MOS devices in the schematic (23 before) and 125 in the
 extraction, dummies included (73 before). One filter_step run
 at typical takes 22.9 s of CPU on the extracted filter against 16.8 s
 before (``/usr/bin/time`` around ``signoff sim signoff/rate_filter.toml
-filter_step --corner typical --samples 0``, this branch and a copy of the
-parent commit).
+filter_step --corner typical --samples 0``, this design and a copy of
+commit 51564ec).
 
 10.7 Layout
 -----------
@@ -2679,32 +2706,25 @@ copy), outside 12 to 30 ms.
 10.9 Open items
 ---------------
 
-10.9.1 The channel bench at typical stops at 1.04 ms
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+10.9.1 Channel stop at 1.04 ms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/godrate.toml channel --corner typical --out
-build/work/ch_new`` on this branch (extracted filter) stops at 1.04365 ms
-with "Timestep too small" on a node of the pulse former's resistor string
-(xch.xpf.xrs7). With the schematic filter (``--schematic``) and on the
-parent commit's extraction the same bench runs on past that point (100 s
-and 150 s of run, stopped by hand). At slow_cold and fast_hot the runs that
-the fault check started passed the first millisecond.
+With the stacked filter drawn, the channel bench of the time (operating
+point, then transient) stopped at typical at 1.04365 ms with 'timestep too
+small' on a node of the pulse former's resistor string (xch.xpf.xrs7).
+The schematic filter and the earlier extraction ran past that point. A copy
+of the deck that saved the capacitor nodes showed the cause: from the
+transient fallback's start the pre-charge servo (1 uA into vc) drove
+xch.xfilt.vc to -0.63 V by 0.9 ms, because vrate, with tens of picofarads
+of gates on it and about 2 nA of follower bias, could not follow vc; vc
+came back when the reset released at 1 ms, and the step that followed was
+where the run stopped. With a 10 us maximum step the same deck passed.
 
-A copy of the deck that saves the capacitor nodes shows the cause in the
-bench: the pre-charge servo (1 uA into vc) drives xch.xfilt.vc to -0.63 V
-by 0.9 ms on this branch, and to -0.80 V at 0.4 ms on the parent commit,
-because vrate, with tens of picofarads of gates on it and about 2 nA of
-follower bias, cannot follow vc, and the servo keeps pulling. vc comes back when the
-reset releases at 1 ms, and the step that follows is where the run stops.
-With a 10 us maximum step the same deck passes 1.1 ms, and with MPCB moved
-one row down in the layout the channel run went on for 72 s without
-stopping, so the stop is a numerical accident of a violent start, not a
-state that the filter cannot reach. The layout keeps MPCB where all the
-figures above were taken. The channel deck is not
-part of this change; a servo that cannot drive vc far from vrate (a lower
-gain, or a clamp on vc less vrate) would remove the cause. The filter_step
-bench uses the same servo form; its 30 samples settle to within 4 uV, so its
-start does no harm there.
+Fix: the channel bench starts without an operating point from zero
+supplies (section 12.3). The channel bench at typical then ran to its end:
+95.98/s, 2.382 uA, drifts of -0.3 and +0.3 uV (``signoff sim
+signoff/godrate.toml channel --corner typical --out build/work/ch_typ``,
+extracted filter, 22.3 CPU minutes).
 
 10.9.2 Turn ratio at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
