@@ -374,18 +374,21 @@ gives the CI run's figures for every row.
      - Best figure
      - Cause, attempts and next step
    * - last_step (at most 1 code)
-     - LAST_STEP_FIGURES
-     - The centre code still comes from the ideal-block search, since the
-       model does not exist, so the row is not judged as the specification
-       states it. Each 1.39 s run takes about 32 to 48 CPU minutes on the
-       extracted filter.
+     - 0 codes at typical and fast_hot; no value at slow_cold (CI
+       rehearsal of 2026-12-25, extracted filter)
+     - The run from preset 26 at slow_cold stopped on 'timestep too small'
+       at 0.913 s (section 12.8). The centre code still comes from the
+       ideal-block search, since the model does not exist, so the row is not
+       judged as the specification states it. Each 1.39 s run takes about
+       38 to 47 CPU minutes on the extracted filter.
    * - Channel speed (plan: 300 CPU s per simulated second)
      - about 1200 on the schematic filter, about 3000 on the extracted one
      - Section 6. The threshold DAC takes about half of the channel's
        cost, mostly in its 65 rppd resistors (section 6.6); a DAC with few
        resistors is the next step, not built.
    * - CI budget (240 core-minutes)
-     - CI_TIME_FIGURES
+     - 469.5 CPU minutes, 72.2 minutes of wall time on 8 cores (CI
+       rehearsal of 2026-12-25, commit fbf9947)
      - The six last-step runs take about half of it, and the channel and
        linearity benches about 15 CPU minutes each a corner.
    * - Turn ratio (R11: within 2%)
@@ -412,19 +415,17 @@ gives the CI run's figures for every row.
        and 2 at fast_hot (down to 33.86); sigma 1.87% and 1.51%
      - The cap_cmim corner leaves 2.4 to 2.8% between the nominal pulse and
        the limits, about 1.5 sigma (section 11.2.7).
-   * - output_noise (stretch, 100 uV)
-     - 130.0, 138.7 and 131.6 uV (CI run of 2026-12-24, extracted filter)
-     - A stretch row: printed, gates nothing.
 
 3. Figures of the CI run
 ========================
 
-The run of `.ci/run` on a clean clone with an empty HOME on 2026-12-24
-(commit 7e6cdea) ended with SIGNOFF OPEN for the channel and SIGNOFF PASS
-for the drawn filter, exit status 0, in 73 minutes of wall time and 456 CPU
-minutes. Every transistor row below simulates the extracted rate filter and
-replica, with the other cells from their schematics; the pulse bench sees
-the extracted filter only as its load. The table below gives each row.
+The rehearsal of `.ci/run` on a clean clone of commit fbf9947 with an empty
+HOME on 2026-12-25 ended with SIGNOFF OPEN for the channel and SIGNOFF PASS
+for the drawn filter, exit status 0, in 72.2 minutes of wall time and 469.5
+CPU minutes on 8 cores (both printed by `.ci/run`). Every transistor row
+below simulates the extracted rate filter and replica, with the other cells
+from their schematics; the pulse bench sees the extracted filter only as
+its load. The table below gives each row.
 
 .. list-table::
    :header-rows: 1
@@ -436,66 +437,84 @@ the extracted filter only as its load. The table below gives each row.
      - fast_hot
      - Status
    * - channel_rate, Hz
-     - 96.81
-     - 82.59
-     - 85.17
+     - 95.98
+     - 104.34
+     - 85.00
      - met
    * - supply_current, uA
-     - 1.890
+     - 2.382
      -
      -
      - met
    * - pulse_area, uVs
-     - 40.00
-     - 44.14
-     - 34.91
+     - 40.22
+     - 44.24
+     - 35.25
      - met
-   * - filter_tau, ms (rate_filter configuration, layout)
-     - 20.11
-     - 24.39
-     - 17.55
+   * - pulse_area_samples, uVs (30 samples, project row)
+     - 38.74 to 41.52
+     -
+     -
+     - met
+   * - filter_tau, ms (both configurations)
+     - 18.04
+     - 17.59
+     - 19.53
+     - met
+   * - filter_tau_samples, ms (30 samples, project row, rate_filter
+       configuration)
+     - 15.29 to 22.60
+     -
+     -
      - met
    * - filter_stability, deg
-     - 85.36
-     - 85.85
-     - 84.59
+     - 85.25
+     - 85.44
+     - 86.07
+     - met
+   * - turn_buffer_stability, deg (project row)
+     - 84.66
+     - 84.91
+     - 85.08
+     - met
+   * - reset_follower_stability, deg (project row)
+     - 73.00
+     - 72.74
+     - 74.02
      - met
    * - startup, ms
-     - 270.7
-     - 419.0
-     - 202.5
+     - 198.5
+     - 259.8
+     - 197.1
      - met
    * - linearity, %
-     - 0.307
-     - 0.518
-     - 0.183
+     - 0.359
+     - 0.528
+     - 0.209
      - met
-   * - rate_offset, mV
-     - 23 of 30 samples, sigma 0.41 over those
+   * - rate_offset, mV (sigma of 30 samples)
+     - 0.331, every sample a value
      -
      -
-     - open
+     - met
    * - last_step, codes (centre from the ideal-block search)
      - 0
-     - 2
+     - no value (section 12.8)
      - 0
      - open
    * - output_noise, uV (stretch)
-     - 130.0
-     - 138.7
-     - 131.6
-     - missed, gates nothing
+     - 54.97
+     - 54.20
+     - 57.26
+     - met, gates nothing
 
-Every transistor row now prints its figure at every corner. The last-step
-runs end at code 25 from presets 24 and 26 at typical and fast_hot, and at
-25 and 27 from presets 26 and 28 at slow_cold, where the ideal-block search
-puts the centre at 27; each run took 2217 to 2854 CPU seconds. The pulse
-bench's reset leakage peaks at 0.005, 0.001 and 0.271 pA. The detection
-offset (2.35 mV over 30 samples) and the DAC rows (INL 0.051, DNL 0.014
-LSB, no reversal) are unchanged. The tail fault
-(tests/faults/tail_ratio_doubled.patch, schematic and layout script alike)
-was caught by filter_tau, and the layout fault
-(tests/faults/pair_diagonal_crossed.patch) by LVS.
+The last-step runs end at code 25 from presets 24 and 26 at typical and
+fast_hot; each took 2263 to 2817 CPU seconds. The detection offset (2.35 mV
+over 30 samples) and the DAC rows (INL 0.051, DNL 0.014 LSB, no reversal)
+are unchanged. The tail fault (tests/faults/tail_ratio_doubled.patch,
+schematic and layout script alike) was caught by filter_tau, and the layout
+fault (tests/faults/pair_diagonal_crossed.patch) by LVS. The drawn filter
+covers 1.204e5 um2.
 
 4. Rate path
 ============
@@ -3755,4 +3774,18 @@ The following were not run, and wait for the rerun on the rebuilt filter:
 * the rate_offset bench over 30 samples with the retrying fine run, and
   over 30 samples at slow_cold (``make rate-offset-slow-cold``);
 * any bench on the schematic filter.
+
+12.8 Last-step stop at slow_cold
+--------------------------------
+
+In the CI rehearsal of 2026-12-25 (commit fbf9947, extracted filter) the
+last-step run from preset 26 at slow_cold stopped on 'timestep too small'
+at 0.912931 s, with ngspice naming node vmid, inside the step's sampling
+window (rate_hi is read from 0.755 s), so the bench gave no error_codes at
+that corner; the run from preset 28 ran. The same bench on the design
+before this revision ran at slow_cold (2 codes, CI run of 2026-12-24). Its
+cause, and whether the stop falls on a detected spike, were not looked into
+in this revision, and no rerun was made. Sections 1.9 and 1.18
+record earlier stops of the same kind at code changes and in the supply
+ramp. The last_step row stays open in signoff/pending with this figure.
 

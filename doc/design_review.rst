@@ -201,8 +201,10 @@ so and stays open in signoff/pending.
        adds about 90%; the threshold DAC's resistor string takes about half
        (design notes, sections 6.5 and 6.6). The last-step bench has 90
        minutes, and each run takes 37 to 48 CPU minutes.
-     - last_step row in CI at every corner (0, 2 and 0 codes, CI run of
-       2026-12-24); README (CI time and CPU: 73 minutes, 456 CPU minutes).
+     - last_step row in CI at every corner (0 codes at typical and
+       fast_hot, no value at slow_cold, CI rehearsal of 2026-12-25);
+       README (CI time and CPU, printed by .ci/run: 72.2 minutes, 469.5
+       CPU minutes).
 
    * - R19
      - The filter's tail comes from two minimum-size devices: over 30

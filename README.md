@@ -28,65 +28,75 @@ the rate filter, so the rate comparator compares like with like
 
 ## 2 Results
 
-The table below gives every row of the specification with its figure.
-Each figure comes from a run of `.ci/run` on a clean clone with an empty
-HOME on 2026-12-24 (commit 7e6cdea, whose circuits and benches this
-revision keeps; `.ci/run` runs `signoff run` on
-signoff/godrate.toml and signoff/rate_filter.toml). Every figure is from
-transistors: the rate filter and its replica simulate the drawn filter's
-extraction (capacitance only), and the other cells their schematics. No
-model exists yet. Rows marked open stand in signoff/pending with their
-reasons; doc/design_notes.rst, sections 2 and 3, gives their analysis.
+The table below gives every row of the specification, and the project's
+own rows, with its figure. Each figure comes from the rehearsal of
+`.ci/run` on a clean clone of commit fbf9947 with an empty HOME on
+2026-12-25 (`.ci/run` runs `signoff run` on signoff/godrate.toml and
+signoff/rate_filter.toml). Every figure is from transistors: the rate
+filter and its replica simulate the drawn filter's extraction (capacitance
+only), and the other cells their schematics. No model exists yet. Rows
+marked open stand in signoff/pending with their reasons;
+doc/design_notes.rst, sections 2 and 3, gives their analysis.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 96.81 | | | extracted filter | met |
-| channel_rate | 80 to 120 Hz | 96.81 | 82.59 | 85.17 | extracted filter | met |
-| supply_current | at most 6 uA | 1.890 | | | extracted filter | met |
-| pulse_area_typical | 39.6 to 40.4 uVs | 40.00 | | | schematic, extracted filter as load | met |
-| pulse_area | 34.4 to 45.5 uVs | 40.00 | 44.14 | 34.91 | schematic, extracted filter as load | met |
-| filter_tau | 12 to 30 ms | 20.11 | 24.39 | 17.55 | extracted filter | met |
-| filter_stability | at least 60 deg | 85.36 | 85.85 | 84.59 | extracted filter | met |
-| startup | at most 500 ms | 270.7 | 419.1 | 202.5 | extracted filter | met |
-| linearity | at most 4% | 0.307 | 0.518 | 0.183 | extracted filter | met |
-| rate_offset | sigma at most 0.4 mV | 23 of 30 samples give a value; sigma 0.41 over those | | | extracted filter | open |
+| channel_rate_typical | 90 to 110 Hz | 95.98 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 95.98 | 104.34 | 85.00 | extracted filter | met |
+| supply_current | at most 6 uA | 2.382 | | | extracted filter | met |
+| pulse_area_typical | 39.6 to 40.4 uVs | 40.22 | | | schematic, extracted filter as load | met |
+| pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.25 | schematic, extracted filter as load | met |
+| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.74 to 41.52 | | | schematic, extracted filter as load | met |
+| filter_tau | 12 to 30 ms | 18.04 | 17.59 | 19.53 | extracted filter | met |
+| filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 15.29 to 22.60 | | | extracted filter | met |
+| filter_stability | at least 60 deg | 85.25 | 85.44 | 86.07 | extracted filter | met |
+| turn_buffer_stability (project) | at least 60 deg | 84.66 | 84.91 | 85.08 | extracted filter | met |
+| reset_follower_stability (project) | at least 60 deg | 73.00 | 72.74 | 74.02 | schematic | met |
+| startup | at most 500 ms | 198.5 | 259.8 | 197.1 | extracted filter | met |
+| linearity | at most 4% | 0.359 | 0.528 | 0.209 | extracted filter | met |
+| rate_offset | sigma at most 0.4 mV | 0.331 (30 samples, each a value) | | | extracted filter | met |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
 | dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
 | dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
-| last_step | at most 1 code | 0 | 2 | 0 | extracted filter; centre code from the ideal-block search | open |
+| last_step | at most 1 code | 0 | no value | 0 | extracted filter; centre code from the ideal-block search | open |
 | search_rate | 75 to 125 Hz | no model | | | | open |
 | model_agreement | at most 5% | no model | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
 | logic_slack, logic_route | slack at least 0, 0 violations | no flow | | | | open |
-| output_noise (stretch) | at most 100 uV | 130.0 | 138.7 | 131.6 | extracted filter | missed (gates nothing) |
+| output_noise (stretch) | at most 100 uV | 54.97 | 54.20 | 57.26 | extracted filter | met (gates nothing) |
 | calibration (stretch) | 85 to 115 Hz | no model | | | | not run |
 
+At slow_cold the last-step run from preset 26 stopped on 'timestep too
+small' at 0.913 s, so that corner has no figure (doc/design_notes.rst,
+section 12.8). The 30-sample rate_offset run at slow_cold (`make
+rate-offset-slow-cold`) gives 0.324 mV, and the range crossings are
+tabled in doc/design_notes.rst, section 9.
+
 The drawn rate filter (signoff/rate_filter.toml, same run) has no DRC
-error, matches its schematic in LVS, covers 120,235 um2 (728.0 um x
-165.2 um) with 8,555 fF of wiring capacitance, and its planted layout fault
-is caught by LVS. The planted circuit fault of the channel configuration is
-caught by filter_tau. Both configurations end as signoff's last line says:
-SIGNOFF OPEN for godrate (every failure is in signoff/pending) and SIGNOFF
-PASS for rate_filter. Only SIGNOFF PASS is signed off.
+error, matches its schematic in LVS, covers 120,400 um2 (729.0 um x
+165.2 um), and its planted layout fault is caught by LVS. The planted
+circuit fault of the channel configuration is caught by filter_tau. Both
+configurations end as signoff's last line says: SIGNOFF OPEN for godrate
+(every failure is in signoff/pending) and SIGNOFF PASS for rate_filter.
+Only SIGNOFF PASS is signed off.
 
 The whole channel is slow to simulate. On the schematic filter it runs at
 about 1200 CPU seconds per simulated second while it detects 100/s at
-typical; on the extracted filter, whose drawn units and dummies come out as
-73 devices against 23, about 3000 (the channel bench, 0.5 s, took about 25
-CPU minutes a corner). What changed against the first cut: the ib_ramp
-series stack left the bias cell, the pulse former gained a T-switch and a
-follower, the configuration sets trtol 1, and the channel, start-up and
-last-step decks take a 1 ms maximum step (13% less CPU, rate_hz 96.50
-against 96.72 at 100 us); the DAC decoder (138 devices) is unchanged.
-Hand runs with parts of the netlist replaced show that the threshold DAC,
-mostly its 65 rppd resistors, takes about half of the channel's cost
-(doc/design_notes.rst, section 6.6). Each last-step run takes 37 to 48 CPU
-minutes, and the bench has 90 minutes. The CI run above took 73 minutes of
-wall time and 456 CPU minutes (user time of `.ci/run` under
-/usr/bin/time, 8 cores), over the 240 core-minute budget: the six
-last-step runs take about 250 of them.
+typical; on the extracted filter, whose drawn units, stacks and dummies
+come out as 125 devices against 78 in the schematic, the channel bench
+(0.7 s, 0.35 s of it at 100/s) took 22.3 CPU minutes at typical
+(`signoff sim`, hand run). What changed against the first cut: the pulse
+former gained a T-switch and a follower, the configuration sets trtol 1,
+and the channel, start-up and last-step decks take a 1 ms maximum step;
+the DAC decoder (138 devices) is unchanged. Hand runs with parts of the
+netlist replaced show that the threshold DAC, mostly its 65 rppd
+resistors, takes about half of the channel's cost (doc/design_notes.rst,
+section 6.6). Each last-step run takes 38 to 47 CPU minutes. The CI
+rehearsal above took 72.2 minutes of wall time and 469.5 CPU minutes on
+8 cores, as `.ci/run` prints them at its end (CPU time of every process
+it waited for), over the 240 core-minute budget: the six last-step runs
+take about 250 of them.
 
 ## 3 Commands
 
@@ -103,9 +113,11 @@ builds the netlists
 from the xschem cells, the drawn filter's GDS with Magic, the Verilator
 library of the search logic and the recordings in tests/cases/, runs
 `make test`, runs `signoff run` on every configuration in signoff/ and
-prints signoff/pending. Longer runs are make targets: `make crossings` (the
-shortest benches at the range crossings, doc/design_notes.rst section 9),
-`make study` (the ideal-block search study) and `make layout-png`.
+prints signoff/pending and its own wall time and CPU minutes. Longer runs
+are make targets: `make crossings` (the shortest benches at the range
+crossings, doc/design_notes.rst section 9), `make rate-offset-slow-cold`
+(the rate-path offset over 30 samples at slow_cold), `make study` (the
+ideal-block search study) and `make layout-png`.
 
 ## 4 Tools
 
