@@ -9,14 +9,13 @@ from pathlib import Path
 # Put the project root on the path; python3 puts only benches/ there
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from godrate.measure import filter_mean, time_constant
+from godrate.measure import DRIFT_BOUND, settled, time_constant, window_drift
 from godrate.waveform import read_wrdata, require
 
 STEP_TIME = 300e-3
-# Pre-step window: its two halves must agree within DRIFT_LIMIT, or the
+# Pre-step window: its two halves must agree within the drift bound, or the
 # initial value of the step is not a settled level
 WINDOW = (250e-3, 300e-3)
-DRIFT_LIMIT = 40e-6
 
 
 def main():
@@ -24,13 +23,12 @@ def main():
     time, vrate = require(record, "time", "v(vrate)")
 
     start, stop = WINDOW
-    middle = (start + stop) / 2
-    drift = filter_mean(time, vrate, middle, stop) - filter_mean(time, vrate, start, middle)
+    _, drift = window_drift(time, vrate, start, stop)
     print(f"pre_drift_uv = {drift * 1e6:.4g}")
-    if not abs(drift) <= DRIFT_LIMIT:
+    if not settled(drift):
         raise ValueError(f"no tau: vrate is not settled before the step, the halves of "
                          f"{start * 1e3:g} to {stop * 1e3:g} ms differ by {drift * 1e6:.1f} uV "
-                         f"against {DRIFT_LIMIT * 1e6:g}")
+                         f"against {DRIFT_BOUND * 1e6:g}")
 
     tau = time_constant(time, vrate, STEP_TIME)
     print(f"tau_ms = {tau * 1e3:.4g}")
