@@ -7,6 +7,9 @@ filter_step: rate filter step response, 8 mV into vpulse
 vdd  vdd 0 {vdd}
 vt   vt0 0 {vtarget}
 rt   vt0 vtarget 1k
+* vtarget's pin capacitance: with only the comparator's gates on the node,
+* its kickback at the trip stopped one mismatch sample on 'timestep too small'
+ct   vtarget 0 1p
 ib   0 ibias {ibias}
 
 * Bias cell; the outputs that no block here uses sink into vdd

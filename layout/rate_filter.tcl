@@ -1,551 +1,549 @@
 # ============================================================================
-# rate_filter.tcl  Rate filter core drawn with the kit's generators
+# rate_filter.tcl  Rate filter core, drawn row by row for its nets
 # ============================================================================
 #
 # Batch Magic script (make layout). Writes the GDS named by $env(OUT).
-# Devices come from sg13g2::sg13_lv_*mos and sg13g2::cap_cmim; the script
-# places them in rows and wires them on fixed layers:
-#   Metal1/2  inside the generated devices; gate and tap stubs; stack joints
-#   Metal3    vertical stubs: drain and source up, gate down
-#   Metal4    horizontal tracks, one a net in each zone between rows
-#   Metal5    vertical risers that join a net's tracks; capacitor bottom
-#   TopMetal1 capacitor top plates and their straps to their net's riser
+# Devices come from sg13g2::sg13_lv_*mos and sg13g2::cap_cmim, one finger a
+# unit. Layers:
+#   Metal1     taps; source and poly-stripe ties to their tap; gate drops
+#   Metal2     drain and source strips; joints of neighbouring strips; jogs
+#   Metal3     vertical stubs and verticals
+#   Metal4     horizontal tracks in the zones between rows
+#   Metal5 up  capacitor plates and their landings only, none under them
+#
+# Rows from the bottom: four turn rows (T0-T3), the stack row (S), four pair
+# rows (P0-P3), the two divisions facing each other (D1, D2), the tail (B).
+# The capacitors stand over the turn, stack and division rows at the right.
 
-# ----------------------------------------------------------------------------
-# Sizes: instance type finger-w l nf drain gate source (um)
-# ----------------------------------------------------------------------------
-# Each schematic device is split into units of one finger or a few; units
-# of one device are in parallel, and LVS merges them. D, G and S = vdd on a
-# PMOS (vss on an NMOS) make a dummy.
-
-# Capacitor groups: top-plate net, side (um), count, columns; bottom plates
-# go to vss. The first group stands next to the risers.
-set caps {
-    {t2 36.5 1 1}
-    {vc 61.5 4 2}
-}
-
-set devs [dict create]
-proc dev {name type w l nf d g s} {
-    global devs
-    dict set devs $name [list $type $w $l $nf $d $g $s]
-}
-
-# Series stack of ten short NMOS, drawn left to right from the drain; the
-# joints between neighbours are Metal2 bars, not tracks
-set joints [list]
-proc stack {name w d g s} {
-    global joints
-    set units [list]
-    for {set k 0} {$k < 10} {incr k} {
-        set top [expr {$k == 0 ? $d : "[string tolower $name]_$k"}]
-        set bot [expr {$k == 9 ? $s : "[string tolower $name]_[expr {$k + 1}]"}]
-        dev $name$k n $w 0.13 1 $top $g $bot
-        if {$k > 0} {lappend joints $top}
-        lappend units $name$k
-    }
-    return $units
-}
-
-# Tail: ib diode MPB (10 units of 1u/20u) and MPT (9 units), interleaved;
-# the NMOS mirror and the sinks off nt as stacks
-for {set i 0} {$i < 10} {incr i} {dev MPB$i p 1 20 1 ib ib vdd}
-for {set i 0} {$i < 9}  {incr i} {dev MPT$i p 1 20 1 nt ib vdd}
-set sinks [concat \
-    [stack MNT 1.5 nt    nt vss] \
-    [stack MTL 1.8 cs    nt vss] \
-    [stack MS3 6   g3    nt vss] \
-    [stack MSS 1.5 sn    nt vss] \
-    [stack MSO 1.5 vrate nt vss]]
-
-# Input pair (two 5u/420u units each) and bump devices (two 2u/84u each)
-dev M1a  n 5 420 1 d1  vpulse cs
-dev M2a  n 5 420 1 d2  vrate  cs
-dev M1b  n 5 420 1 d1  vpulse cs
-dev M2b  n 5 420 1 d2  vrate  cs
-dev MB1a n 2 84  1 xb  vpulse cs
-dev MB2a n 2 84  1 vdd vrate  xb
-dev MB1b n 2 84  1 xb  vpulse cs
-dev MB2b n 2 84  1 vdd vrate  xb
-
-# Divisions: diode in two 10u/70u units around its 4u/280u output unit,
-# narrow cascodes on the MPCB diode's gate
-foreach k {1 2} {
-    set dn d$k
-    set xn x$k
-    set cn [expr {$k == 1 ? "vc" : "t2"}]
-    dev MP${k}Da p 10 70  1 $dn $dn vdd
-    dev MP${k}O  p 4  280 1 $xn $dn vdd
-    dev MP${k}Db p 10 70  1 $dn $dn vdd
-    dev MP${k}C  p 0.15 1 1 $cn vcp $xn
-}
-dev MPCB p 0.15 30 1 vcp vcp vdd
-
-# Turn: two 3u/700u units each, its cascode, buffer stack and source follower
-dev MN3Da n 3 700 1 t2 g3 sn
-dev MN3Oa n 3 700 1 y3 g3 sn
-dev MN3Ob n 3 700 1 y3 g3 sn
-dev MN3Db n 3 700 1 t2 g3 sn
-dev MN3C  n 0.15 20 1 vc t2 y3
-set buffer [stack MF3 1.5 vdd t2 g3]
-dev MSF   n 1 420 1 vcp vpulse sn
-
-# Output follower
-dev MFO n 0.15 1 1 vdd vc vrate
-
-# Dummies at the ends of matched rows
-foreach k {0 1 2 3} {dev DPM$k p 1 20 1 vdd vdd vdd}
-foreach k {0 1 2 3} {dev DPD$k p 10 2 1 vdd vdd vdd}
-foreach k {0 1 2 3 4 5 6 7} {dev DN3$k n 3 2 1 vss vss vss}
-foreach k {0 1 2 3 4 5 6 7} {dev DNP$k n 5 2 1 vss vss vss}
-
-# ----------------------------------------------------------------------------
-# Floorplan: rows from the bottom, units left to right
-# ----------------------------------------------------------------------------
-# A row is {type units ?bulk?}: its tap strip (and a PMOS row's NWell) goes
-# to vss or vdd unless a bulk net is named. The turn's units stand in
-# ABBA order over four rows; the pair's units likewise, with the bump units
-# at opposite ends, so both pairs share one centroid.
-
-set rows [list \
-    {n {DN30 MN3Da DN31}} \
-    {n {DN32 MN3Oa DN33}} \
-    {n {DN34 MN3Ob DN35}} \
-    {n {DN36 MN3Db DN37}} \
-    {n {DNP0 MB1a M1a DNP1}} \
-    {n {DNP2 MB2a M2a DNP3}} \
-    {n {DNP4 M2b MB2b DNP5}} \
-    {n {DNP6 M1b MB1b DNP7}} \
-    [list n [concat MSF $sinks MN3C $buffer MFO]] \
-    {p {DPD0 MP1Da MP1O MP1Db DPD1 MP1C}} \
-    {p {DPD2 MP2Da MP2O MP2Db DPD3 MP2C}} \
-    {p {DPM0 MPB0 MPT0 MPB1 MPT1 MPB2 MPT2 MPB3 MPT3 MPB4 MPT4 MPB5 MPT5 MPB6 MPT6 MPB7 MPT7 MPB8 MPT8 MPB9 DPM1 MPCB}} \
-]
-
-set ports {vdd vss vpulse ib vrate}
-
-# Inner nets that benches probe get a label too (not a port)
-set probes {vc}
-
-# ----------------------------------------------------------------------------
-# Drawing rules of this script (um)
-# ----------------------------------------------------------------------------
-
-set dev_gap   0.6     ;# between unit boxes in a row
-set trk_w     0.3     ;# Metal4 track
-set trk_pitch 0.6
-set stub_w    0.2     ;# Metal3 stub
-set via_w     0.2     ;# Magic via areas hold the cut and its 5 nm enclosure
-set pad_w     0.4     ;# stacked-via pads, above the metal minimum area
-set zone_gap  0.5     ;# zone edge to device or tap
-set gate_drop 0.7     ;# gate strip to gate pad
-set tap_h     0.3     ;# tap contact height
-set strip_m2_h 0.8    ;# drain/source Metal2, above the 0.144 um2 minimum
-set riser_w   0.3
-set riser_pitch 1.0
-set riser_gap 3.0     ;# device area to first riser
-set cap_gap   3.0
-set strap_w   5.0     ;# capacitor plate straps, under the 30 um slot width
-
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
+units microns
 
 proc snap {v} {return [expr {round($v / 0.005) * 0.005}]}
-
 proc rect {layer x1 y1 x2 y2} {
-    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    set xa [snap [expr {min($x1, $x2)}]]; set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]; set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
-
 proc vbox {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
-
-# Stacked vias from layer a to layer b (1 = Metal1 .. 5 = Metal5) at x y
-proc via_stack {x y a b} {
-    global pad_w via_w
-    for {set m $a} {$m <= $b} {incr m} {vbox metal$m $x $y $pad_w $pad_w}
-    for {set m $a} {$m < $b} {incr m} {vbox via$m $x $y $via_w $via_w}
+# Stacked vias from Metal a to b; a Magic via area holds the cut and its
+# enclosure, and 0.4 um pads clear every metal's minimum area
+proc vias {x y a b} {
+    for {set m $a} {$m <= $b} {incr m} {vbox metal$m $x $y 0.4 0.4}
+    for {set m $a} {$m < $b} {incr m} {vbox via$m $x $y 0.2 0.2}
 }
+proc vert {x y1 y2} {rect metal3 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]}
+proc track {y x1 x2} {rect metal4 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]}
+proc land {x y} {vbox via3 $x $y 0.2 0.2}
 
-# Generated cell for one unit, cached by its parameters
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
 set cells [dict create]
-proc unit_cell {type w l nf} {
+proc gen {type w l} {
     global cells
-    set key "$type $w $l $nf"
+    set key "$type $w $l"
     if {![dict exists $cells $key]} {
-        set gen [expr {$type eq "p" ? "sg13g2::sg13_lv_pmos" : "sg13g2::sg13_lv_nmos"}]
         # Shorten the gate contacts of a long gate to 2 um: at full length
         # they add 1.6 pF to g3 along the turn's 700 um gates, and on a
         # narrow finger they come within 0.12 um of its contact Metal1 (M1.b)
-        if {$l > 2.5} {
-            set pcov [format %.4f [expr {200.0 / $l}]]
-        } elseif {$w < 0.3 && $l >= 1.0} {
-            set pcov 50
+        set pcov [expr {$l > 2.5 ? [format %.4f [expr {200.0 / $l}]] : ($w < 0.3 && $l >= 1.0 ? 50 : 100)}]
+        if {$type eq "cap"} {
+            set c [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
         } else {
-            set pcov 100
+            set c [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $l nf 1 m 1 \
+                       conn_gates 0 viagate 0 doports 0 guard 0 polycov $pcov]
         }
-        set c [magic::gencell_makecell $gen w $w l $l nf $nf m 1 \
-                   conn_gates [expr {$nf > 1}] viagate 0 doports 0 guard 0 polycov $pcov]
-        dict set cells $key $c
+        load $c
+        select top cell
+        dict set cells $key [list $c {*}[box values]]
+        load rate_filter
+        units microns
     }
     return [dict get $cells $key]
 }
 
-proc cell_box {c} {
-    load $c
-    select top cell
-    return [box values]
-}
-
-# ----------------------------------------------------------------------------
-# Cells and their geometry
-# ----------------------------------------------------------------------------
-# A generated cell has the diffusion's centre at its origin and its box
-# from x0 y0 to x1 y1 (symmetric while both gate contacts are drawn).
-# Strip pitch: NMOS box = nf pitches + 0.30 of end contact; a PMOS box adds
-# 0.31 of NWell each side. The bottom gate contact's centre sits 0.15 above
-# the box's bottom.
-
-units microns
-set geom [dict create]
-dict for {name d} $devs {
-    lassign $d type w l nf
-    set c [unit_cell $type $w $l $nf]
-    if {![dict exists $geom $c]} {
-        lassign [cell_box $c] x0 y0 x1 y1
-        set well [expr {$type eq "p" ? 0.62 : 0.0}]
-        set pitch [expr {($x1 - $x0 - 0.30 - $well) / $nf}]
-        dict set geom $c [list $x0 $y0 $x1 $y1 $pitch]
-    }
-}
-
 cellname create rate_filter
 load rate_filter
+
+# unit NAME TYPE W L X YC PADY: a single-finger unit, its box's left edge at
+# X, centred on YC, its gate dropped to a via pad (Metal1 to 3) at PADY
+# below or above. U(NAME) holds strips, pad, centre and box.
+proc unit {name type w l x yc pady} {
+    global U
+    lassign [gen $type $w $l] c x0 y0 x1 y1
+    set xl [snap $x]
+    set yl [snap [expr {$yc + $y0}]]
+    box values ${xl}um ${yl}um ${xl}um ${yl}um
+    getcell $c
+    set xc [expr {$xl - $x0}]
+    set hs [expr {$x1 - ($type eq "p" ? 0.31 : 0.0) - 0.15}]
+    set xsl [snap [expr {$xc - $hs}]]
+    set xsr [snap [expr {$xc + $hs}]]
+    foreach xs [list $xsl $xsr] side {-1 1} {
+        vbox metal2 $xs $yc 0.2 0.8
+        # a narrow finger's contact Metal1 is under its minimum area
+        if {$w < 0.45} {
+            rect metal1 [expr {$xs - 0.15 * $side}] [expr {$yc - 0.105}] [expr {$xs + 0.3 * $side}] [expr {$yc + 0.105}]
+        }
+    }
+    # a long gate's pad sits 0.5 um left of its centre above, right below,
+    # so that two rows facing one zone never share a stub's x; the unused
+    # contact takes a Metal1 stub for its minimum area
+    set below [expr {$pady < $yc}]
+    set xg [snap [expr {$xc + ($l > 2.5 ? ($below ? 0.5 : -0.5) : 0.0)}]]
+    set ylo [expr {$yc + $y0 + 0.15}]
+    set yhi [expr {$yc + $y1 - 0.15}]
+    if {$below} {
+        rect metal1 [expr {$xg - 0.1}] $pady [expr {$xg + 0.1}] $ylo
+        rect metal1 [expr {$xc - 0.1}] $yhi [expr {$xc + 0.1}] [expr {$yhi + 0.6}]
+    } else {
+        rect metal1 [expr {$xg - 0.1}] $yhi [expr {$xg + 0.1}] $pady
+        rect metal1 [expr {$xc - 0.1}] [expr {$ylo - 0.6}] [expr {$xc + 0.1}] $ylo
+    }
+    vias $xg $pady 1 3
+    set U($name) [list $xsl $xsr $xg $pady $yc [expr {$xc + $x0}] [expr {$xc + $x1}]]
+}
+proc sx {name side} {global U; return [lindex $U($name) [expr {$side eq "l" ? 0 : 1}]]}
+proc ycen {name} {global U; return [lindex $U($name) 4]}
+proc xpad {name} {global U; return [lindex $U($name) 2]}
+
+# Strip, or gate pad, to a track at y
+proc up {name side y} {
+    set x [sx $name $side]
+    vbox via2 $x [ycen $name] 0.2 0.2
+    vert $x [ycen $name] $y
+    land $x $y
+}
+proc gate {name y} {
+    global U
+    vert [xpad $name] [lindex $U($name) 3] $y
+    land [xpad $name] $y
+}
+
+# Metal2 joint of two neighbouring strips
+proc bar {a sa b sb} {
+    rect metal2 [sx $a $sa] [expr {[ycen $a] - 0.15}] [sx $b $sb] [expr {[ycen $a] + 0.15}]
+}
+
+# Metal2 jog from a strip by dx to a Via2; returns its x
+proc jog {name side dx} {
+    set x [sx $name $side]
+    set y [ycen $name]
+    set xe [snap [expr {$x + $dx}]]
+    rect metal2 $x [expr {$y - 0.1}] $xe [expr {$y + 0.1}]
+    vbox metal2 $xe $y 0.4 0.4
+    vbox via2 $xe $y 0.2 0.2
+    return $xe
+}
+
+# Source ties to the tap: Metal1 from a long-gate unit's strip; Metal2 and
+# Via1 from a stack's end, whose neighbours' gate pads stand too close for
+# Metal1
+proc tie {name side ytap} {
+    rect metal1 [expr {[sx $name $side] - 0.1}] $ytap [expr {[sx $name $side] + 0.1}] [ycen $name]
+}
+proc mtie {x yc ytap} {
+    rect metal2 [expr {$x - 0.1}] $ytap [expr {$x + 0.1}] $yc
+    vbox metal2 $x $ytap 0.4 0.4
+    vbox via1 $x $ytap 0.2 0.2
+}
+
+# Tap strip from x1 to x2, its Metal1 from m1 to x2
+proc tap {type x1 x2 m1 y} {
+    rect [expr {$type eq "p" ? "nsd" : "psd"}] $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+    rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$x1 + 0.07}] [expr {$y - 0.15}] [expr {$x2 - 0.07}] [expr {$y + 0.15}]
+    rect metal1 $m1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# Gate-poly stripes over field at both ends of a matched row (units a to
+# b), where a neighbour's gate would stand, so the end units keep the poly
+# spacing of two units in a row. Each is tied by a poly contact and Metal1
+# to the row's tap at ytap: a floating stripe extracts as a floating net,
+# and ngspice's gmin stepping fails on it.
+set dev_gap 0.6
+proc ends {type a b yb yt ytap} {
+    global U dev_gap
+    set edge [expr {$dev_gap + 0.34 + ($type eq "p" ? 0.31 : 0.0)}]
+    set xl [expr {[lindex $U($a) 5] - $edge}]
+    set xr [expr {[lindex $U($b) 6] + $edge}]
+    foreach x1 [list [expr {$xl - 1.0}] $xr] {
+        rect poly $x1 $yb [expr {$x1 + 1.0}] $yt
+        set yp [expr {$ytap < $yb ? $yb + 0.15 : $yt - 0.15}]
+        vbox pc [expr {$x1 + 0.5}] $yp 0.16 0.16
+        rect metal1 [expr {$x1 + 0.37}] [expr {min($yp - 0.13, $ytap)}] [expr {$x1 + 0.63}] [expr {max($yp + 0.13, $ytap)}]
+    }
+}
+
+# Zone above a row top: track k at ztrk(top, k); next tap at ztap(top, n)
+proc ztrk {top k} {return [snap [expr {$top + 0.8 + 0.6 * $k}]]}
+proc ztap {top n} {return [snap [expr {$top + 1.3 + 0.6 * $n}]]}
+
+set pitch_stack 1.41          ;# 0.81 um stack unit and dev_gap
+set xvss -3.5                 ;# left supply lines (Metal1)
+set xvcp 512.0                ;# channel verticals between pair and caps
+set xnt  512.6
+
+# ----------------------------------------------------------------------------
+# Turn: MN3D, MN3O as two 3u/700u units each, D O O D over T0-T3
+# ----------------------------------------------------------------------------
+# Drains at the right end: t2 joins T0 and T3 on its strip, y3 joins T1
+# and T2 on a jog beside it. Sources sn join on the left strips, gates g3
+# on one vertical at the centre.
+
+set turn {MN3Da MN3Oa MN3Ob MN3Db}
+set ytap 0.5
+foreach n $turn {
+    set yc [expr {$ytap + 1.5 + 1.87}]
+    unit $n n 3 700 0 $yc [expr {$ytap + 0.8}]
+    tap n -2.2 702.9 $xvss $ytap
+    ends n $n $n [expr {$ytap + 0.35}] [expr {$yc + 1.87}] $ytap
+    set top [expr {$yc + 1.87}]
+    set ytap [ztap $top 0]
+}
+# right verticals: t2 on the turn's drain strips, then y3, vc, vdd
+set xt2  [sx MN3Da r]
+set xy3  [expr {$xt2 + 0.6}]
+set xvc  [expr {$xt2 + 1.2}]
+set xvdd [expr {$xt2 + 1.8}]
+# Zone T3-S: sn, g3, y3 low; nt and t2 high
+set yz1 [ztrk $top 0]
+set yz2 [ztrk $top 1]
+foreach n $turn {vbox via2 [sx $n l] [ycen $n] 0.2 0.2}
+foreach n {MN3Da MN3Db} {vbox via2 $xt2 [ycen $n] 0.2 0.2}
+foreach n {MN3Oa MN3Ob} {jog $n r 0.6}
+set xg3 [xpad MN3Da]
+foreach x [list [sx MN3Da l] $xg3 $xy3] y0 [list [ycen MN3Da] [lindex $U(MN3Da) 3] [ycen MN3Oa]] {
+    vert $x $y0 $yz1
+    land $x $yz1
+}
+
+# ----------------------------------------------------------------------------
+# Stack row S
+# ----------------------------------------------------------------------------
+# Left: MSS (drawn from vss), MSF, MTL, MNT (drawn from vss); right: MSO,
+# MS3 (from vss), MF3, MN3C, MFO. Stacks run one stage a unit with Metal2
+# joints; their strips go up and their gates down, since a 0.13 um gate's
+# pad stands within 0.26 um of its strips.
+
+set ytapS [ztap $top 2]
+set ycS [expr {$ytapS + 1.5 + 3.37}]
+set ypS [expr {$ytapS + 0.8}]
+set ypSa [expr {$ycS + 3.37 + 0.7}]
+tap n 0 699.6 $xvss $ytapS
+
+proc stack {name w x0 dir} {
+    global ycS ypS pitch_stack
+    set units {}
+    for {set k 0} {$k < 10} {incr k} {
+        set i [expr {$dir > 0 ? $k : 9 - $k}]
+        unit $name$i n $w 0.13 [expr {$x0 + $k * $pitch_stack}] $ycS $ypS
+        lappend units $name$i
+    }
+    for {set k 1} {$k < 10} {incr k} {bar [lindex $units [expr {$k - 1}]] r [lindex $units $k] l}
+    return $units
+}
+# dir 1: stage 0 (the drain end) at the left; -1: stage 9 (vss) at the left
+set MSS [stack MSS 1.5 0 -1]
+unit MSF n 1 420 14.1 $ycS $ypSa
+set MTL [stack MTL 1.8 435.38 1]
+set MNT [stack MNT 1.5 449.48 -1]
+set MSO [stack MSO 1.5 634.34 1]
+set MS3 [stack MS3 6 648.44 -1]
+set MF3 [stack MF3 1.5 662.54 -1]
+unit MN3C n 0.15 20 676.64 $ycS $ypS
+unit MFO n 0.15 1 697.92 $ycS $ypSa
+
+bar MSS0 r MSF l
+bar MTL9 r MNT9 l
+bar MSO9 r MS39 l
+bar MS30 r MF39 l
+set x [expr {[sx MSS9 l] - 0.5}]
+rect metal2 [expr {$x - 0.1}] [expr {$ycS - 0.1}] [sx MSS9 l] [expr {$ycS + 0.1}]
+mtie $x $ycS $ytapS
+mtie [expr {([sx MTL9 r] + [sx MNT9 l]) / 2.0}] $ycS $ytapS
+mtie [expr {([sx MSO9 r] + [sx MS39 l]) / 2.0}] $ycS $ytapS
+
+# Zone T3-S
+track $yz1 [sx MN3Da l] [sx MSF l]                        ;# sn
+up MSF l $yz1
+track $yz1 $xg3 560.0                                     ;# g3
+track $yz1 [sx MN3C l] $xy3                               ;# y3
+up MN3C l $yz1
+track $yz2 [xpad MSS9] [xpad MS30]                        ;# nt
+foreach n [concat $MSS $MTL $MNT $MSO $MS3] {gate $n $yz2}
+land $xnt $yz2
+track $yz2 [xpad MF39] $xt2                               ;# t2
+foreach n [concat $MF3 MN3C] {gate $n $yz2}
+land $xt2 $yz2
+
+# Zone S-P0: slot a vpulse, vcp, g3, vc; b cs, nt, vdd; c vrate
+set topS [expr {$ypSa + 0.2}]
+set yA [ztrk $topS 0]
+set yB [ztrk $topS 1]
+set yC [ztrk $topS 2]
+gate MSF $yA
+up MSF r $yA
+track $yA [xpad MSF] 253.0                        ;# vpulse
+track $yA [sx MSF r] $xvcp                                ;# vcp
+track $yA 560.0 [sx MS30 r]                               ;# g3
+vert 560.0 $yz1 $yA
+foreach y [list $yz1 $yA] {land 560.0 $y}
+up MS30 r $yA
+track $yA [sx MN3C r] $xvc                                ;# vc
+up MN3C r $yA
+gate MFO $yA
+land $xvc $yA
+up MTL0 l $yB
+up MNT0 r $yB
+track $yB [sx MNT0 r] $xnt                                ;# nt
+land $xnt $yB
+up MF30 r $yB
+up MFO r $yB
+track $yB [sx MF30 r] $xvdd                               ;# vdd
+land $xvdd $yB
+up MSO0 l $yC
+up MFO l $yC
+track $yC 253.6 [sx MFO l]                                ;# vrate
+
+# ----------------------------------------------------------------------------
+# Pair rows P0-P3: M1, M2 (5u/420u units) and MB1, MB2 (2u/84u units)
+# ----------------------------------------------------------------------------
+# P0: MB1a M1a   P1: MB2a M2a   P2: M2b MB2b   P3: M1b MB1b
+# The array is symmetric under a half turn about its centre, net for net.
+# M1's drains stand at P0's right and P3's left end, M2's at P1's right and
+# P2's left end. P0 and P1 drop their gates into the zone between them,
+# P2 and P3 into theirs; every zone between pair rows is two tracks high,
+# so the rows stand at one pitch and every pair centroid is the array's.
+
+foreach k {0 1 2 3} {
+    set ytP($k) [expr {[ztap $topS 3] + $k * (1.5 + 5.74 + 0.9 + 1.3 + 2 * 0.6)}]
+    set ycP($k) [expr {$ytP($k) + 1.5 + 2.87}]
+    set upP($k) [expr {$ycP($k) + 3.57}]
+    set dnP($k) [expr {$ytP($k) + 0.8}]
+}
+unit MB1a n 2 84  0      $ycP(0) $upP(0)
+unit M1a  n 5 420 85.28  $ycP(0) $upP(0)
+unit MB2a n 2 84  0      $ycP(1) $dnP(1)
+unit M2a  n 5 420 85.28  $ycP(1) $dnP(1)
+unit M2b  n 5 420 0      $ycP(2) $upP(2)
+unit MB2b n 2 84  421.28 $ycP(2) $upP(2)
+unit M1b  n 5 420 0      $ycP(3) $dnP(3)
+unit MB1b n 2 84  421.28 $ycP(3) $dnP(3)
+foreach k {0 1 2 3} a {MB1a MB2a M2b M1b} b {M1a M2a MB2b MB1b} {
+    tap n -2.2 508.2 $xvss $ytP($k)
+    ends n $a $b [expr {$ytP($k) + 0.35}] [expr {$ycP($k) + 2.87}] $ytP($k)
+}
+set yvp1 [ztrk [expr {$upP(0) + 0.2}] 0]
+set yvr1 [ztrk [expr {$upP(0) + 0.2}] 1]
+set yxb  [ztrk [expr {$upP(1) + 0.2}] 0]
+set yvd2 [ztrk [expr {$upP(1) + 0.2}] 1]
+set yvr3 [ztrk [expr {$upP(2) + 0.2}] 0]
+set yvp3 [ztrk [expr {$upP(2) + 0.2}] 1]
+set topP [expr {$upP(3) + 0.2}]
+
+# Gates: vpulse and vrate meet on verticals at 253.0 and 253.6
+gate MB1a $yvp1
+gate M1a  $yvp1
+track $yvp1 [xpad MB1a] [xpad M1a]                             ;# vpulse
+gate MB2a $yvr1
+gate M2a  $yvr1
+track $yvr1 [xpad MB2a] [xpad M2a]                             ;# vrate
+gate M2b  $yvr3
+gate MB2b $yvr3
+track $yvr3 [xpad M2b] [xpad MB2b]                             ;# vrate
+gate M1b  $yvp3
+gate MB1b $yvp3
+track $yvp3 [xpad M1b] [xpad MB1b]                             ;# vpulse
+vert 253.0 $yA $yvp3
+foreach y [list $yA $yvp1 $yvp3] {land 253.0 $y}
+vert 253.6 $yC $yvr3
+foreach y [list $yC $yvr1 $yvr3] {land 253.6 $y}
+
+# Sources cs: joints in P0 and P3, verticals down to the cs track
+bar MB1a r M1a l
+bar M1b r MB1b l
+up M2a l $yB
+vbox via2 [sx M1a l] $ycP(0) 0.2 0.2
+track $yB [sx M1a l] [sx MTL0 l]                               ;# cs
+up M1b r $yB
+vbox via2 [sx M2b r] $ycP(2) 0.2 0.2
+
+# xb and MB2's vdd drains in the middle zone
+up MB1a l $yxb
+vbox via2 [sx MB2a l] $ycP(1) 0.2 0.2
+up MB1b r $yxb
+vbox via2 [sx MB2b r] $ycP(2) 0.2 0.2
+track $yxb [sx MB1a l] [sx MB1b r]                             ;# xb
+up MB2a r $yvd2
+up MB2b l $yvd2
+track $yvd2 [sx MB2a r] $xvdd                                  ;# vdd
+land $xvdd $yvd2
+
+# Drains d1, d2: a vertical at each end of the array, jogged out of the
+# strips in the same order at both ends, joined above P3
+set yTop1 [ztrk $topP 0]
+set yTop2 [ztrk $topP 1]
+set xr1 [jog M1a r 1.2]
+set xr2 [jog M2a r 0.6]
+set xl2 [jog M2b l -0.6]
+set xl1 [jog M1b l -1.2]
+foreach x [list $xr1 $xr2 $xl1 $xl2] n {M1a M2a M1b M2b} y [list $yTop1 $yTop2 $yTop1 $yTop2] {
+    vert $x [ycen $n] $y
+    land $x $y
+}
+track $yTop1 $xl1 $xr1                                         ;# d1
+track $yTop2 $xl2 $xr2                                         ;# d2
+
+# ----------------------------------------------------------------------------
+# Divisions D1, D2: diode in two 10u/70u units around its 4u/280u output
+# ----------------------------------------------------------------------------
+# D1 drops its gates up and D2 down into one zone between them, so d1 and
+# d2 see the same tracks in mirror order: d1 x1 vc vcp t2 x2 d2. The
+# cascodes stand at the right, beside the t2 and vc verticals.
+
+set ytapD1 [ztap $topP 2]
+set ycD1 [expr {$ytapD1 + 1.5 + 5.37}]
+set topD1 [expr {$ycD1 + 5.37}]
+set ym [list]
+for {set k 0} {$k < 7} {incr k} {lappend ym [ztrk [expr {$topD1 + 0.9}] $k]}
+lassign $ym yd1 yx1 yvc yvcp yt2 yx2 yd2
+set ycD2 [expr {$topD1 + 0.9 + 1.3 + 6 * 0.6 + 0.9 + 0.3 + 5.37}]
+set ytapD2 [expr {$ycD2 + 5.37 + 1.5}]
+foreach k {1 2} yc [list $ycD1 $ycD2] yt [list $ytapD1 $ytapD2] \
+        yp [list [expr {$ycD1 + 6.07}] [expr {$ycD2 - 6.07}]] {
+    unit MP${k}Da p 10 70  0      $yc $yp
+    unit MP${k}O  p 4  280 71.9   $yc $yp
+    unit MP${k}Db p 10 70  353.8  $yc $yp
+    unit MP${k}C  p 0.15 1 697.22 $yc $yp
+    tap p -2.6 699.6 $xvss $yt
+    ends p MP${k}Da MP${k}Db [expr {min($yc - 5.37, $yt + 0.35)}] [expr {max($yc + 5.37, $yt - 0.35)}] $yt
+    bar MP${k}Da r MP${k}O l
+    tie MP${k}Da r $yt
+    tie MP${k}Db l $yt
+    tie MP${k}O l $yt
+}
+rect metal1 $xvss [expr {$ytapD1 - 0.2}] [expr {$xvdd + 0.2}] [expr {$ytapD1 + 0.2}]
+vias $xvdd $ytapD1 1 3
+vert $xvdd $yB $ytapD1
+
+foreach k {1 2} yd [list $yd1 $yd2] yx [list $yx1 $yx2] xv [list $xl1 $xl2] {
+    foreach n [list MP${k}Da MP${k}O MP${k}Db] {gate $n $yd}
+    up MP${k}Da l $yd
+    up MP${k}Db r $yd
+    track $yd $xv [sx MP${k}Db r]                               ;# d1, d2
+    vert $xv [expr {$k == 1 ? $yTop1 : $yTop2}] $yd
+    land $xv $yd
+    up MP${k}O r $yx
+    up MP${k}C l $yx
+    track $yx [sx MP${k}O r] [sx MP${k}C l]                     ;# x1, x2
+    gate MP${k}C $yvcp
+}
+up MP1C r $yvc
+track $yvc 529.5 $xvc                                          ;# vc
+vert $xvc $yA $yvc
+land $xvc $yvc
+up MP2C r $yt2
+track $yt2 [sx MP2C r] $xt2                                    ;# t2
+vert $xt2 [ycen MN3Da] $yt2
+land $xt2 $yt2
+track $yvcp $xvcp [lindex $U(MP1C) 2]                          ;# vcp
+land $xvcp $yvcp
+
+# ----------------------------------------------------------------------------
+# Tail row B: MPB and MPT 1u/20u units alternating, B T B ... B; MPCB
+# ----------------------------------------------------------------------------
+# It shares D2's tap; gates and strips go up into the top zone.
+
+set ycB [expr {$ytapD2 + 1.5 + 0.87}]
+set ypB [expr {$ycB + 1.57}]
+for {set k 0} {$k < 19} {incr k} {
+    set n [expr {$k % 2 ? "MPT[expr {$k / 2}]" : "MPB[expr {$k / 2}]"}]
+    unit $n p 1 20 [expr {$k * 21.9}] $ycB $ypB
+    lappend tail $n
+}
+ends p MPB0 MPB9 [expr {$ytapD2 + 0.35}] [expr {$ycB + 0.87}] $ytapD2
+unit MPCB p 0.15 30 419.4 $ycB $ypB
+tie MPCB r $ytapD2
+set yib [ztrk [expr {$ycB + 2.47}] 0]
+set ynt [ztrk [expr {$ycB + 2.47}] 1]
+foreach n $tail {gate $n $yib}
+for {set i 0} {$i < 9} {incr i} {
+    up MPB$i l $yib
+    up MPT$i r $ynt
+    bar MPB$i r MPT$i l
+    tie MPB$i r $ytapD2
+}
+up MPB9 l $yib
+tie MPB9 r $ytapD2
+track $yib [sx MPB0 l] [lindex $U(MPB9) 2]                     ;# ib
+track $ynt [sx MPT0 r] $xnt                                    ;# nt
+vert $xnt $yz2 $ynt
+land $xnt $ynt
+gate MPCB $yib
+up MPCB l $yib
+track $yib [sx MPCB l] $xvcp                                   ;# vcp
+vert $xvcp $yA $yib
+foreach y [list $yA $yib] {land $xvcp $y}
+
+# NWell over D1, D2 and the tail with their taps
+rect nwell -2.9 [expr {$ytapD1 - 0.6}] 700.2 [expr {$ypB + 0.5}]
+
+# Supply lines: Metal1 on the left joins the taps
+rect metal1 [expr {$xvss - 0.2}] 0.3 [expr {$xvss + 0.2}] [expr {$ytP(3) + 0.2}]
+rect metal1 [expr {$xvss - 0.2}] [expr {$ytapD1 - 0.2}] [expr {$xvss + 0.2}] [expr {$ytapD2 + 0.2}]
+
+# ----------------------------------------------------------------------------
+# Capacitors: four 61.5 um units on vc (2 by 2), one 36.5 um on t2
+# ----------------------------------------------------------------------------
+# vc's array stands at x 531.1 to 659.5, CC3 right of it. Bottom plates
+# (Metal5) join across the gaps and reach vss by a via stack on T0's tap
+# beside CC3. Top plates join on TopMetal1 down each column; vc lands left
+# of its array on the vc track, t2 above CC3 on its vertical.
+
+set cvc [lindex [gen cap 61.5 61.5] 0]
+set ct2 [lindex [gen cap 36.5 36.5] 0]
+load rate_filter
 units microns
+foreach {x y c} {531.1 0 cvc 596.8 0 cvc 531.1 65.7 cvc 596.8 65.7 cvc 663.0 2.0 ct2} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell [set $c]
+}
+rect metal5 593.8 0 596.8 128.4
+rect metal5 531.1 62.7 659.5 65.7
+rect metal5 659.5 0 663.0 39.7
+vias 661.25 0.5 1 5
+foreach xm {562.45 628.15} {rect metal6 [expr {$xm - 2.5}] 1.0 [expr {$xm + 2.5}] 127.4}
+rect metal6 528.9 [expr {$yvc - 2.5}] 658.5 [expr {$yvc + 2.5}]
+proc topland {x y a} {
+    vias $x $y $a 5
+    vbox metal5 $x $y 1.2 1.2
+    vbox via5 $x $y 0.8 0.8
+    vbox metal6 $x $y 1.8 1.8
+}
+topland 529.5 $yvc 4
+topland $xt2 $ycP(0) 3
+rect metal6 [expr {$xt2 - 1.5}] 20.85 [expr {$xt2 + 0.6}] [expr {$ycP(0) + 0.6}]
 
 # ----------------------------------------------------------------------------
-# Rows and zones
-# ----------------------------------------------------------------------------
-# Zone z lies under row z: the drain/source tracks of row z-1 at its
-# bottom, the gate tracks of row z at its top, so stubs from below and
-# from above never share a height.
-
-proc ordered_nets {names idxs} {
-    global devs joints
-    set out [list]
-    foreach n $names {
-        foreach i $idxs {
-            set net [lindex [dict get $devs $n] $i]
-            if {$net ni $joints && [lsearch $out $net] < 0} {lappend out $net}
-        }
-    }
-    return $out
-}
-
-set nrows [llength $rows]
-set tracks [dict create]     ;# zone -> list of {part net}
-for {set z 0} {$z <= $nrows} {incr z} {
-    set t [list]
-    if {$z > 0} {
-        foreach net [ordered_nets [lindex $rows [expr {$z - 1}] 1] {4 6}] {lappend t [list ds $net]}
-    }
-    if {$z < $nrows} {
-        foreach net [ordered_nets [lindex $rows $z 1] {5}] {lappend t [list g $net]}
-    }
-    dict set tracks $z $t
-}
-
-# Track heights, row heights
-set y 0.0
-set trk_y [dict create]      ;# "z part net" -> y
-set row_y [list]
-for {set z 0} {$z <= $nrows} {incr z} {
-    set y [expr {$y + $zone_gap}]
-    foreach t [dict get $tracks $z] {
-        dict set trk_y "$z [lindex $t 0] [lindex $t 1]" [snap [expr {$y + $trk_pitch / 2.0}]]
-        set y [expr {$y + $trk_pitch}]
-    }
-    set y [expr {$y + $zone_gap}]
-    if {$z == $nrows} break
-    set dn 0.0
-    set up 0.0
-    foreach n [lindex $rows $z 1] {
-        lassign [dict get $devs $n] type w l nf
-        lassign [dict get $geom [unit_cell $type $w $l $nf]] x0 y0 x1 y1
-        set dn [expr {max($dn, -$y0)}]
-        set up [expr {max($up, $y1)}]
-    }
-    set ytap [snap [expr {$y + 0.3}]]
-    set ygp  [snap [expr {$ytap + 0.8}]]
-    set yc   [snap [expr {$ygp + $gate_drop + $dn}]]
-    set yrt  [expr {$yc + $up}]
-    lappend row_y [list $ytap $ygp $yc $yrt]
-    set y $yrt
-}
-set ytop $y
-
-# ----------------------------------------------------------------------------
-# Devices, stubs and taps
+# Labels: ports, and the inner nets of every matched group
 # ----------------------------------------------------------------------------
 
-set stubs [list]             ;# {track-key x y_from}
-set row_x [list]
-set xmax 0.0
-for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] rtype names
-    lassign [lindex $row_y $r] ytap ygp yc yrt
-    set x 0.0
-    set joint_x [dict create]
-    foreach n $names {
-        lassign [dict get $devs $n] type w l nf d g s
-        if {$w < 0.45 && $nf > 1} {error "$n: a finger under 0.45 um is drawn alone"}
-        set c [unit_cell $type $w $l $nf]
-        lassign [dict get $geom $c] x0 y0 x1 y1 pitch
-        set xl [snap $x]
-        set yl [snap [expr {$yc + $y0}]]
-        box values ${xl}um ${yl}um ${xl}um ${yl}um
-        getcell $c
-        set xc [expr {$xl - $x0}]
-        # drain and source strips alternate, drain first
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [snap [expr {$xc + ($k - $nf / 2.0) * $pitch}]]
-            set net [expr {$k % 2 ? $s : $d}]
-            vbox metal2 $xs $yc 0.2 $strip_m2_h
-            if {$net in $joints} {
-                dict lappend joint_x $net $xs
-                continue
-            }
-            lappend stubs [list "[expr {$r + 1}] ds $net" $xs $yc]
-            vbox via2 $xs $yc $via_w $via_w
-            # a narrow finger's contact Metal1 is under its minimum area
-            if {$w < 0.45} {
-                set side [expr {$k == 0 ? -1 : 1}]
-                rect metal1 [expr {$xs - 0.15 * $side}] [expr {$yc - 0.105}] \
-                    [expr {$xs + 0.3 * $side}] [expr {$yc + 0.105}]
-            }
-        }
-        # gate: Metal1 drop from the bottom contact to a stacked pad
-        set xg [snap [expr {$xc + (int($nf / 2) - $nf / 2.0 + 0.5) * $pitch}]]
-        set ygs [expr {$yl + 0.15}]
-        rect metal1 [expr {$xg - 0.1}] $ygp [expr {$xg + 0.1}] $ygs
-        # the unused top contact of a short gate is under the Metal1 area
-        set ygt [expr {$yc + $y1 - 0.15}]
-        rect metal1 [expr {$xg - 0.1}] $ygt [expr {$xg + 0.1}] [expr {$ygt + 0.6}]
-        via_stack $xg $ygp 1 3
-        lappend stubs [list "$r g $g" $xg $ygp]
-        set x [expr {$x + $x1 - $x0 + $dev_gap}]
-    }
-    # stack joints: a Metal2 bar between the two neighbouring strips
-    dict for {net xs} $joint_x {
-        if {[llength $xs] != 2} {error "joint $net: [llength $xs] strips"}
-        rect metal2 [lindex $xs 0] [expr {$yc - 0.15}] [lindex $xs 1] [expr {$yc + 0.15}]
-    }
-    set rowx [expr {$x - $dev_gap}]
-    set xmax [expr {max($xmax, $rowx)}]
-    lappend row_x $rowx
-    puts [format "row %2d %s: %7.2f um wide, %6.2f to %6.2f um" $r $rtype $rowx $ytap $yrt]
+proc tag {net layer x y {port 0}} {
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+    if {$port} {port make}
 }
-
-# Stubs to their tracks
-set span [dict create]       ;# track-key -> {xmin xmax}
-foreach st $stubs {
-    lassign $st key x y0
-    set yt [dict get $trk_y $key]
-    set ya [expr {min($y0, $yt) - 0.145}]
-    set yb [expr {max($y0, $yt) + 0.145}]
-    rect metal3 [expr {$x - $stub_w / 2.0}] $ya [expr {$x + $stub_w / 2.0}] $yb
-    vbox via3 $x $yt $via_w $via_w
-    if {[dict exists $span $key]} {
-        lassign [dict get $span $key] a b
-        dict set span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $key [list $x $x]
-    }
+foreach {net x y} [list vss $xvss 10.0 vdd $xvss $ycD1] {tag $net metal1 $x $y 1}
+foreach {net x y} [list vpulse 240.0 $yA vrate 300.0 $yC ib 100.0 $yib] {tag $net metal4 $x $y 1}
+foreach {net x y} [list d1 200.0 $yTop1 d2 200.0 $yTop2 xb 200.0 $yxb cs 200.0 $yB \
+        y3 690.0 $yz1 g3 400.0 $yz1 x1 500.0 $yx1 x2 500.0 $yx2 nt 480.0 $yB vc 600.0 $yvc] {
+    tag $net metal4 $x $y
 }
-
-# ----------------------------------------------------------------------------
-# Risers
-# ----------------------------------------------------------------------------
-# A net gets a riser when its tracks are more than one, or when it is a
-# port or a row's bulk.
-
-set net_tracks [dict create]
-dict for {key sp} $span {
-    dict lappend net_tracks [lindex $key 2] $key
-}
-proc row_bulk {row} {
-    lassign $row rtype names bulk
-    if {$bulk ne ""} {return $bulk}
-    return [expr {$rtype eq "p" ? "vdd" : "vss"}]
-}
-set last_nets [list]
-foreach cg $caps {lappend last_nets [lindex $cg 0]}
-lappend last_nets vss
-set riser_nets [list]
-dict for {net keys} $net_tracks {
-    if {$net in $last_nets} continue
-    if {[llength $keys] > 1 || $net in $ports} {lappend riser_nets $net}
-}
-foreach row $rows {
-    set net [row_bulk $row]
-    if {$net ni $riser_nets && $net ni $last_nets} {lappend riser_nets $net}
-}
-# vss first, next to the capacitor's plates; top-plate risers carry a
-# 1.2 um TopVia1 landing, so they stand 2 um apart
-set riser_x [dict create]
-set x [expr {$xmax + $riser_gap}]
-dict set riser_x vss [snap $x]
-foreach net [lrange $last_nets 0 end-1] {
-    set x [expr {$x + 2.0}]
-    dict set riser_x $net [snap $x]
-}
-set x [expr {$x + 2.0}]
-foreach net $riser_nets {
-    dict set riser_x $net [snap $x]
-    set x [expr {$x + $riser_pitch}]
-}
-
-# Tracks, with via4 onto their riser
-set riser_span [dict create]
-proc riser_reach {net y} {
-    global riser_span
-    if {[dict exists $riser_span $net]} {
-        lassign [dict get $riser_span $net] a b
-        dict set riser_span $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-    } else {
-        dict set riser_span $net [list $y $y]
-    }
-}
-dict for {key sp} $span {
-    lassign $sp a b
-    set net [lindex $key 2]
-    set yt [dict get $trk_y $key]
-    if {[dict exists $riser_x $net]} {
-        set xr [dict get $riser_x $net]
-        set b [expr {max($b, $xr)}]
-        vbox via4 $xr $yt $via_w $via_w
-        riser_reach $net $yt
-    }
-    rect metal4 [expr {$a - 0.15}] [expr {$yt - $trk_w / 2.0}] \
-        [expr {$b + 0.15}] [expr {$yt + $trk_w / 2.0}]
-}
-
-# Taps: one strip under each row, Metal1 out to the bulk riser
-for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] rtype names
-    lassign [lindex $row_y $r] ytap ygp yc yrt
-    set rowx [lindex $row_x $r]
-    set net [row_bulk [lindex $rows $r]]
-    set xr [dict get $riser_x $net]
-    if {$rtype eq "p"} {
-        rect nwell -0.6 [expr {$ytap - 0.6}] [expr {$rowx + 0.6}] [expr {$yrt + 0.3}]
-        set c nsc; set dif nsd
-    } else {
-        set c psc; set dif psd
-    }
-    rect $dif 0.0 [expr {$ytap - $tap_h / 2.0 - 0.07}] $rowx [expr {$ytap + $tap_h / 2.0 + 0.07}]
-    rect $c 0.07 [expr {$ytap - $tap_h / 2.0}] [expr {$rowx - 0.07}] [expr {$ytap + $tap_h / 2.0}]
-    rect metal1 0.02 [expr {$ytap - $tap_h / 2.0 - 0.05}] [expr {$xr + 0.2}] [expr {$ytap + $tap_h / 2.0 + 0.05}]
-    via_stack $xr $ytap 1 5
-    riser_reach $net $ytap
-}
-
-# ----------------------------------------------------------------------------
-# Capacitor groups
-# ----------------------------------------------------------------------------
-# The groups stand side by side, the first next to the risers, in the
-# space that the short rows leave at the right of the longest ones; Metal4
-# tracks and tap Metal1 pass under them. Bottom plates (Metal5) go to the
-# vss riser, top plates (TopMetal1) to their net's riser through TopVia1.
-# A group's top-plate strap runs only on its rows that clear the groups to
-# its right.
-
-set cap_geo [list]
-set capw_all 0.0
-foreach cg $caps {
-    lassign $cg net side count ncol
-    set cs [expr {$side + 1.2}]
-    set nrow [expr {($count + $ncol - 1) / $ncol}]
-    set ncols [expr {min($ncol, $count)}]
-    set capw [expr {$ncols * $cs + ($ncols - 1) * $cap_gap}]
-    lappend cap_geo [list $cs $nrow $ncols $capw]
-    set capw_all [expr {$capw_all + $capw + $cap_gap}]
-}
-set xcl [expr {$xmax - $capw_all}]
-set ycap ""
-for {set r $nrows} {$r > 0} {incr r -1} {
-    if {[lindex $row_x [expr {$r - 1}]] + 1.0 > $xcl} break
-}
-set ycap [expr {$r == 0 ? 0.0 : [lindex $row_y [expr {$r - 1}] 3] + 1.0}]
-
-set xv [dict get $riser_x vss]
-set xright $xmax
-set ytop_right -1e9
-foreach cg $caps geo $cap_geo {
-    lassign $cg net side count ncol
-    lassign $geo cs nrow ncols capw
-    set cc [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
-    load rate_filter
-    units microns
-    set xq [dict get $riser_x $net]
-    set xcap [expr {$xright - $capw}]
-    set k 0
-    for {set i 0} {$i < $nrow} {incr i} {
-        for {set j 0} {$j < $ncol && $k < $count} {incr j; incr k} {
-            set xl [snap [expr {$xcap + $j * ($cs + $cap_gap)}]]
-            set yl [snap [expr {$ycap + $i * ($cs + $cap_gap)}]]
-            box values ${xl}um ${yl}um ${xl}um ${yl}um
-            getcell $cc
-        }
-    }
-    set caph [expr {$nrow * $cs + ($nrow - 1) * $cap_gap}]
-    set sw [expr {min($strap_w, $side / 3.0)}]
-    set straps 0
-    for {set i 0} {$i < $nrow} {incr i} {
-        set ym [expr {$ycap + $i * ($cs + $cap_gap) + $cs / 2.0}]
-        rect metal5 $xcap [expr {$ym - $sw / 2.0}] [expr {$xv + 0.15}] [expr {$ym + $sw / 2.0}]
-        riser_reach vss [expr {$ym - $sw / 2.0}]
-        riser_reach vss [expr {$ym + $sw / 2.0}]
-        if {$ycap + $i * ($cs + $cap_gap) < $ytop_right + $cap_gap} continue
-        rect metal6 [expr {$xcap + 1.0}] [expr {$ym - $sw / 2.0}] [expr {$xq + 1.0}] [expr {$ym + $sw / 2.0}]
-        vbox metal5 $xq $ym 1.2 1.2
-        vbox via5 $xq $ym 0.8 0.8
-        riser_reach $net [expr {$ym - 0.6}]
-        riser_reach $net [expr {$ym + 0.6}]
-        incr straps
-    }
-    if {$straps == 0} {error "capacitor group $net: no row clears the groups to its right"}
-    for {set j 0} {$j < $ncols} {incr j} {
-        set xm [expr {$xcap + $j * ($cs + $cap_gap) + $cs / 2.0}]
-        rect metal5 [expr {$xm - $sw / 2.0}] $ycap [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph}]
-        rect metal6 [expr {$xm - $sw / 2.0}] [expr {$ycap + 1.0}] [expr {$xm + $sw / 2.0}] [expr {$ycap + $caph - 1.0}]
-    }
-    puts [format "capacitor %s: %.2f to %.2f um, %.2f to %.2f um" $net $xcap $xright $ycap [expr {$ycap + $caph}]]
-    set ytop_right [expr {max($ytop_right, $ycap + $caph)}]
-    set xright [expr {$xcap - $cap_gap}]
-}
-
-# ----------------------------------------------------------------------------
-# Risers and port labels
-# ----------------------------------------------------------------------------
-
-dict for {net sp} $riser_span {
-    lassign $sp a b
-    set xr [dict get $riser_x $net]
-    rect metal5 [expr {$xr - $riser_w / 2.0}] [expr {$a - 0.2}] [expr {$xr + $riser_w / 2.0}] [expr {$b + 0.2}]
-}
-foreach net [concat $ports $probes] {
-    lassign [dict get $riser_span $net] a b
-    set xr [dict get $riser_x $net]
-    set ym [snap [expr {($a + $b) / 2.0}]]
-    box values [snap [expr {$xr - 0.1}]]um ${ym}um [snap [expr {$xr + 0.1}]]um [snap [expr {$ym + 0.2}]]um
-    label $net c metal5
-    if {$net in $ports} {port make}
-}
+tag t2 metal3 $xt2 20.0
 
 # ----------------------------------------------------------------------------
 # Output
