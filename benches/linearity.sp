@@ -82,7 +82,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(vrate) v(pulse)
-tran 100u 1.4 0 100u uic
+tran 100u 1.4 0 1m uic
 wrdata linearity.txt v(vrate) v(pulse)
 .endc
 .end

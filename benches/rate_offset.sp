@@ -69,31 +69,45 @@ let vt_mean = 0
 
 * Coarse run: the input sits 3 mV below vtarget; the first settled window
 * of five gives the input at which vrate meets vtref, filter offsets
-* included
+* included. Stop the run at the first window's end and run on to 0.56 s
+* only when that window has not settled: it settled in every sample so far,
+* and the 0.2 s beyond it were a sixth of the bench's time. Hold the
+* triangle off past the run's end: at its default start of 0.36 s it
+* drove every later window off by up to 2 mV.
 alterparam xc = 0
-reset
-save v(vrate) v(vtref) v(vs0) v(vt0)
-tran 1m 0.56 0 1m uic
-repeat 5
+alterparam ts = 0.6
+let cstop = 0.36
+repeat 2
   if tstart = 0
-    let wmid = wstart + 0.05
-    let wend = wstart + 0.1
-    meas tran rate_a avg v(vrate) from=$&wstart to=$&wmid
-    meas tran rate_b avg v(vrate) from=$&wmid to=$&wend
-    meas tran tref_a avg v(vtref) from=$&wstart to=$&wmid
-    meas tran tref_b avg v(vtref) from=$&wmid to=$&wend
-    let drift_rate_uv = (rate_b - rate_a) * 1e6
-    let drift_tref_uv = (tref_b - tref_a) * 1e6
-    echo coarse window from $&wstart s: vrate drift $&drift_rate_uv uV, vtref drift $&drift_tref_uv uV
-    if abs(drift_rate_uv) <= bound_uv
-      if abs(drift_tref_uv) <= bound_uv
-        meas tran coarse_in avg v(vs0) from=$&wstart to=$&wend
-        meas tran coarse_vt avg v(vt0) from=$&wstart to=$&wend
-        let xcoarse = (tref_a + tref_b) / 2 - (rate_a + rate_b) / 2 + coarse_in - coarse_vt
-        let tstart = wend
+    reset
+    save v(vrate) v(vtref) v(vs0) v(vt0)
+    tran 1m $&cstop 0 1m uic
+    let wstart = 0.26
+    repeat 5
+      if tstart = 0
+        let wmid = wstart + 0.05
+        let wend = wstart + 0.1
+        if wend < cstop + 1e-6
+          meas tran rate_a avg v(vrate) from=$&wstart to=$&wmid
+          meas tran rate_b avg v(vrate) from=$&wmid to=$&wend
+          meas tran tref_a avg v(vtref) from=$&wstart to=$&wmid
+          meas tran tref_b avg v(vtref) from=$&wmid to=$&wend
+          let drift_rate_uv = (rate_b - rate_a) * 1e6
+          let drift_tref_uv = (tref_b - tref_a) * 1e6
+          echo coarse window from $&wstart s: vrate drift $&drift_rate_uv uV, vtref drift $&drift_tref_uv uV
+          if abs(drift_rate_uv) <= bound_uv
+            if abs(drift_tref_uv) <= bound_uv
+              meas tran coarse_in avg v(vs0) from=$&wstart to=$&wend
+              meas tran coarse_vt avg v(vt0) from=$&wstart to=$&wend
+              let xcoarse = (tref_a + tref_b) / 2 - (rate_a + rate_b) / 2 + coarse_in - coarse_vt
+              let tstart = wend
+            end
+          end
+        end
+        let wstart = wstart + 0.05
       end
     end
-    let wstart = wstart + 0.05
+    let cstop = 0.56
   end
 end
 let coarse_mv = 1e3 * xcoarse
