@@ -14,11 +14,17 @@ channel: whole channel at its preset code, periodic 100/s spikes
 * the capacitor nodes take their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
+cm   vmid 0 1p
 vr   vr0 0 pwl(0 0 200u {vref})
 rr   vr0 vref 1k
+cr   vref 0 1p
 vt   vt0 0 pwl(0 0 200u {vtarget})
 rt   vt0 vtarget 1k
+ct   vtarget 0 1p
 ib   0 ibx pwl(0 0 200u {ibias})
 vib  ibx ibias 0
 

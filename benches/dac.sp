@@ -5,7 +5,11 @@ dac: threshold DAC levels at all 64 codes, DC
 
 vdd  vdd 0 {vdd}
 vm   vm0 0 {vmid}
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
+cm   vmid 0 1p
 
 * Code bits, set per operating point below
 vc5 code5 0 0

@@ -17,11 +17,17 @@ linearity: filter mean against periodic spike rate, 20 to 200/s
 * their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
+cm   vmid 0 1p
 vr   vr0 0 pwl(0 0 200u {vref})
 rr   vr0 vref 1k
+cr   vref 0 1p
 vt   vt0 0 pwl(0 0 200u {vtarget})
 rt   vt0 vtarget 1k
+ct   vtarget 0 1p
 ib   0 ibias pwl(0 0 200u {ibias})
 
 * Threshold from a bench reference at the code-12 tap (vmid - 48 mV). The

@@ -11,9 +11,14 @@ pulse: pulse former area from one detected spike
 * its supply rises. The first spike comes 4.8 ms after the ramp.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vm   vm0 0 pwl(0 0 200u {vmid})
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
+cm   vmid 0 1p
 vr   vr0 0 pwl(0 0 200u {vref})
 rr   vr0 vref 1k
+cr   vref 0 1p
 ib   0 ibias pwl(0 0 200u {ibias})
 
 * Threshold at code 12 (vmid - 48 mV)

@@ -14,7 +14,11 @@ rate_offset: rate path trip point against vtarget, slow triangle input
 * their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vt   vt0 0 pwl(0 0 200u {vtarget})
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rt   vt0 vtarget 1k
+ct   vtarget 0 1p
 ib   0 ibias pwl(0 0 200u {ibias})
 
 * Bias cell; the outputs that no block here uses sink into vdd

@@ -12,11 +12,17 @@ startup: whole channel from a supply ramp, filter output settling
 * is under test.
 vdd  vdd 0 pwl(0 0 100u {vdd})
 vm   vm0 0 pwl(0 0 100u {vmid})
+* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
+* capacitor, the extraction without end dummies stopped the channel on
+* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
+cm   vmid 0 1p
 vr   vr0 0 pwl(0 0 100u {vref})
 rr   vr0 vref 1k
+cr   vref 0 1p
 vt   vt0 0 pwl(0 0 100u {vtarget})
 rt   vt0 vtarget 1k
+ct   vtarget 0 1p
 ib   0 ibias pwl(0 0 100u {ibias})
 
 * Input quiet at mid-level
