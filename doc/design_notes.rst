@@ -865,7 +865,8 @@ mean.
 The table below gives the block benches on the drawn filter's extraction
 with the final cells (`signoff sim signoff/godrate.toml BENCH --corner
 typical,slow_cold,fast_hot`; the step figures from the rate_filter
-configuration's run of section 7.5.1). The first rows of the schematic
+configuration's run on the earlier drawing of commit f53b5ce, with end
+dummies). The first rows of the schematic
 filter, before it was drawn, read 18.42, 22.78 and 15.68 ms.
 
 +-------------------------------+---------+-----------+----------+
@@ -1658,9 +1659,128 @@ It was not built. The nine-unit divider of the pulse former (section
 5.2.4) adds six rppd devices to the three it had.
 
 
+6.7 CI time on the trimmed filter
+---------------------------------
+
+The CI run of commit fbf9947 took 469.5 CPU minutes and 72.2 minutes on the
+machine's eight cores, against a budget of 240 CPU minutes and 45 minutes.
+Its runs, timed by their folders' first and last files, spent their wall
+time as below: the six last-step runs (three commands of two ngspice runs
+each), the three linearity runs and the three channel runs held the
+machine for most of it, and the fast_hot last-step command started 21.5
+minutes in, when the first channel run had ended.
+
+.. list-table:: Run time by bench, CI run of commit fbf9947 (wall minutes, summed over runs)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall minutes
+   * - last_step
+     - 3 commands, 6 ngspice runs
+     - 158 (59.6, 50.7 and 47.9 a command)
+   * - linearity
+     - 3
+     - 108
+   * - channel
+     - 3
+     - 88
+   * - rate_offset
+     - 30
+     - 59
+   * - startup
+     - 3
+     - 20
+   * - pulse
+     - 33
+     - 15
+   * - all others
+     - 104
+     - 13
+
+6.7.1 Where a spike's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel deck of that run was rerun by hand at typical, stopped at 0.35,
+0.40 or 0.45 s, with ``rusage all``; these are diagnostic runs, not
+benches. The quiet 0.35 s (supply ramp, servo, zero level) took 125 CPU
+seconds. Each spike at 100/s took about 19 to 25 CPU seconds, so a spike
+costs as much as 60 ms of quiet channel, and the 35 spikes of the channel
+bench cost about seven times its quiet stretch. One spike period held about
+1130 accepted time points and 8,600 Newton iterations. A run that saved
+every node over one det rise showed where they go: 150 of the 235 points
+in 60 us are steps below 10 ns, and the fastest nodes, at about 1e14 V/s,
+are pulse, pulse_b and the internal nodes of the kit flip-flop
+(sg13g2_dfrbp_1) in the pulse former. The det rise, the det fall and the
+pulse end each take 150 to 460 points; the input spike's 18 PWL corners
+take under 60.
+
+The spikes of a CI run are what it costs: the six last-step runs simulate
+468 of them, the three linearity runs 318 and the three channel runs 105.
+
+6.7.2 Levers tried
+~~~~~~~~~~~~~~~~~~
+
+The table below gives each lever tried on the channel and bench decks, the
+run that measured it, and whether it was kept.
+
+.. list-table:: Levers on the CI time
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+     - Kept
+   * - End dummies replaced by tied poly stripes (section 7)
+     - 103 MOS in each filter's extraction against 125; each Newton
+       iteration of the filter bench 20% cheaper; the channel bench at
+       typical took 20.5 minutes on one thread (signoff sim with up to six
+       other runs on the machine), against 33.5 minutes in the CI run of
+       fbf9947 with ten; how much of that is the stripes was not
+       separated
+     - yes
+   * - Coarse rate_offset run stopped at its first window unless that
+       window drifts
+     - 1.02 s simulated a sample against 1.22 s, same figures on three
+       samples; the fallback run to 0.56 s tried with a 4 uV bound
+       (section 12.5.4)
+     - yes
+   * - Linearity maximum step 1 ms in place of 100 us
+     - levels within 8 uV, error 0.3591% against 0.3594% at typical on
+       the same extraction; about 3% fewer points
+     - yes
+   * - Logic clock as an XSPICE d_osc in place of the analog pulse source
+     - quiet 0.35 s: 115 against 125 CPU seconds (8%)
+     - no: the change reaches every logic bench for 8% of the quiet part
+   * - reltol 1e-3 in place of 1e-4
+     - quiet 0.35 s: 39 against 125 CPU seconds; the run stopped at
+       0.406 s (the transient aborted)
+     - no: it fails (tool traps, ngspice 13)
+   * - itl4 50 and 200; trtol 7
+     - Newton iterations within 1% of the base run; ngspice holds trtol at
+       1 in any deck with an XSPICE instance (section 6.3.2)
+     - no: no effect
+   * - KLU
+     - the supply ramp took over 40 CPU seconds for 0.12 ms
+     - no (section 6.6)
+
+6.7.3 What remains
+~~~~~~~~~~~~~~~~~~
+
+The spikes simulated on transistors set the CI time, and every gate needs
+them: the last-step row runs one refinement step (64 clock samples after a
+64-clock lockout) from each side of the centre code at every corner, and
+the linearity, channel and pulse rows need their settled windows. Shorter
+windows would weaken the drift check of hazard 14, and a smaller circuit
+would need a threshold DAC other than the specification's rppd string,
+which takes about half of the channel's cost (section 6.6). signoff starts
+runs in the order of the locked rows, and no key of its configuration moves
+the last-step runs ahead of the channel and linearity runs. The CI time
+that .ci/run printed after these changes is in the README, section 2, and
+stands in signoff/pending (ci_core_minutes) while it misses the budget.
+
+
 7. Drawn rate filter
 ====================
-
 
 7.1 Scope
 ---------
@@ -1669,140 +1789,219 @@ The rate filter core (cell rate_filter, ports vdd vss vpulse ib vrate) is
 drawn by one batch Magic script, layout/rate_filter.tcl, with the kit's
 device generators (sg13g2::sg13_lv_nmos, sg13g2::sg13_lv_pmos,
 sg13g2::cap_cmim). ``make layout`` writes build/layout/rate_filter.gds in
-under a second, and ``make layout-png`` draws doc/img/rate_filter_layout.png
-from it with KLayout ($PYTHON_EXE, layout/plot_layout.py). The GDS is built,
-never committed.
+about a second, and ``make layout-png`` draws doc/img/rate_filter_layout.png
+from it with KLayout. The GDS is built and never committed.
 
-The drawn circuit is cells/rate_filter.sch as merged on main (last changed
-in commit 5ded3db: PMOS divisions, buffered NMOS turn on a raised source,
-cascoded outputs, follower between the capacitor node vc and the large
-gates, four 61.5 um capacitors on vc). The script was first written for the
-filter branch's commit 09a81e1 and brought to the final sizes afterwards
-(section 7.5.2). The flow was first proved on the first-cut filter
-(section 7.8).
+The drawn circuit is cells/rate_filter.sch with the sizes of section 10:
+stacked tail and nt sinks, MPCB cascode bias, four 61.5 um capacitors on vc
+and one 36.5 um capacitor on t2. This drawing answers design review R25 and
+R26. It replaces the end dummies with tied poly stripes and puts the
+capacitors over the device rows. The pair's rows stand at one pitch. d1 and
+d2 are routed as mirror images, and the turn's drains are joined at the
+turn. The script is written for this core alone.
 
 7.2 Script organisation
 -----------------------
 
-The script has five parts, in this order.
+The script is written for this core's rows and nets. It has no size table,
+no floorplan table and no track or riser allocation. It has three parts.
 
-1. A size table: one ``dev`` line for each unit (type, finger width, length,
-   fingers, drain, gate, source), and the capacitor groups (top-plate net,
-   side, count, columns). A schematic device is split into units; units of
-   one device are in parallel, and LVS merges them. A unit whose three
-   terminals are all the supply is a dummy.
-2. A floorplan: rows from the bottom, each a list of units from the left,
-   with the row's type (NMOS or PMOS) and, where it is not the supply, the
-   row's bulk net.
-3. The script's own drawing rules (track pitch, gaps, pad sizes).
-4. Placement and wiring, derived from the two tables, on fixed layers:
+1. Drawing procedures: ``unit`` places one single-finger generated cell and
+   draws its two Metal2 strips and its gate drop to a via pad, above or
+   below the unit. ``up`` and ``gate`` run a Metal3 stub from a strip or
+   pad to a Metal4 track. ``bar`` joins two neighbouring strips in Metal2,
+   ``jog`` moves a strip sideways to a Via2, and ``tie`` and ``mtie`` take
+   a source to its row's tap. ``tap`` draws a tap strip, and ``ends`` draws
+   a matched row's two tied poly stripes.
+2. The rows, from the bottom: turn, stack row, pair, divisions, tail. Each
+   row section places its units, then draws each net's route by name: its
+   stubs, its track in a named zone slot, its verticals.
+3. The capacitors, their landings and the labels.
 
-   - Metal1 and Metal2 inside the generated devices; a Metal1 drop from each
-     unit's bottom gate contact to a stacked gate pad; a 0.8 um Metal2 strip
-     over every drain and source contact;
-   - Metal3 vertical stubs, drain and source strips upwards, gates
-     downwards;
-   - Metal4 horizontal tracks in the zone between two rows, one for each net
-     that the zone's stubs reach. The drain and source tracks of the row
-     below lie at the bottom of the zone and the gate tracks of the row
-     above at its top, so stubs from below and from above never share a
-     height;
-   - Metal5 vertical risers to the right of the rows, one for each net with
-     more than one track, for each port and for each bulk net, joined to
-     the tracks by Via4. The vss riser stands first, next to the capacitor;
-   - TopMetal1 for the capacitor's top plates and their straps to their
-     net's riser through TopVia1.
+The layers have fixed roles.
 
-5. The capacitor groups, the taps (a tap strip under each row, NWell over
-   each PMOS row, Metal1 out to the row's bulk riser through a Via1 to Via4
-   stack) and the labels: vdd vss vpulse ib vrate as ports on their Metal5
-   risers in the top cell, and vc, which the filter branch's step bench
-   probes, as a plain label.
+.. list-table:: Layer use
+   :header-rows: 1
 
-Every drain and source strip of every unit has its own stub, so the fingers
-of a multi-finger unit are joined on the tracks, not inside the generated
-cell. The script holds no general router: a new circuit is drawn by editing
-the two tables, as was done for the redesign.
+   * - Layer
+     - Use
+   * - Metal1
+     - Taps; source ties and poly-stripe ties to their tap; gate drops; the
+       vss and vdd lines at the left edge (x = -3.5 um)
+   * - Metal2
+     - Drain and source strips; joints of neighbouring strips (stack joints,
+       shared sources); jogs
+   * - Metal3
+     - Vertical stubs and verticals: the turn's sn, g3, t2 and y3; d1 and d2
+       at both ends of the pair; vcp and nt in a channel at x = 512 um; t2,
+       y3, vc and vdd at the right edge (x = 700.5 to 702.3 um)
+   * - Metal4
+     - Horizontal tracks in the zones between rows
+   * - Metal5, TopMetal1
+     - Capacitor plates, their joints across the array's gaps and three
+       landings (vss, vc, t2), all outside the array's footprint. No other
+       net uses Metal5.
+
+A 0.13 um gate's pad stands within 0.26 um of its own strips. In the stack
+row, strips therefore stub only upwards and gates only downwards, and a
+stack's vss end reaches the tap on a Metal2 tie between two neighbouring
+ends. Where two rows drop gates into one zone, a long gate's pad sits 0.5 um
+off its centre, left when the pad is above the row and right when it is
+below. Stubs from the two rows then never share an x.
 
 7.3 Floorplan
 -------------
 
-The rows below are those that ``make layout`` logs (build/layout/rate_filter.log),
-from the bottom.
+The cell is 706.6 um wide and 128.4 um high: 90,731 um2 (rate_filter.area_um2
+in ``signoff run signoff/rate_filter.toml -j 3``), against 120,235 um2
+(728.0 um by 165.2 um) before. The four vc capacitors (2 by 2, x = 531.1 to
+659.5 um) set the height, and the turn's 700 um gates set the width. The
+rows below are listed from the bottom, with the unit centres of the GDS.
 
 .. list-table:: Rows of the drawn filter
    :header-rows: 1
 
    * - Row
      - Type
-     - Width (um)
-     - Units
-   * - 0 to 3
+     - Unit centres, y (um)
+     - Units, left to right (x in um)
+   * - T0 to T3
      - NMOS
-     - 707.2
-     - Turn: MN3Da, MN3Oa, MN3Ob, MN3Db (3u/700u each), one a row, a 3u/2u
-       dummy at each end
-   * - 4 to 7
+     - 3.87, 10.41, 16.95, 23.49
+     - Turn: MN3Da, MN3Oa, MN3Ob, MN3Db (3u/700u), one a row, x = 0 to
+       700.7; tied stripes at both ends
+   * - S
      - NMOS
-     - 512.5
-     - Pair and bump: MB1a M1a / MB2a M2a / M2b MB2b / M1b MB1b (5u/420u
-       and 2u/84u units), a 5u/2u dummy at each end
-   * - 8
+     - 32.73
+     - MSS stack, MSF (1u/420u), MTL and MNT stacks (x = 0 to 463.0); MSO,
+       MS3 and MF3 stacks, MN3C (0.15u/20u), MFO (0.15u/1u) (x = 634.3 to
+       699.6)
+   * - P0 to P3
      - NMOS
-     - 457.6
-     - MSF (1u/420u), MNT, MTL, MS3 (four 0.15u/0.13u units for the
-       schematic's 0.6u ng=4), MSS, MSO, MN3C (0.15u/20u), MF3, MFO
-       (0.15u/1u)
-   * - 9
+     - 44.47, 55.11, 65.75, 76.39 (pitch 10.64)
+     - MB1a M1a / MB2a M2a / M2b MB2b / M1b MB1b (2u/84u and 5u/420u), x = 0
+       to 506.0; tied stripes at both ends
+   * - D1
      - PMOS
-     - 435.0
-     - Division 1: MP1Da MP1O MP1Db (10u/70u, 4u/280u, 10u/70u) between
-       10u/2u dummies, cascode MP1C (0.3u/0.15u)
-   * - 10
+     - 89.53
+     - MP1Da MP1O MP1Db (10u/70u, 4u/280u, 10u/70u), x = 0 to 425.1, tied
+       stripes at both ends; MP1C (0.15u/1u) at x = 697.2
+   * - D2
      - PMOS
-     - 435.0
-     - Division 2, the same with MP2C
-   * - 11
+     - 107.27
+     - The same with MP2; it faces D1
+   * - B
      - PMOS
-     - 459.3
-     - Tail mirror: MPB and MPT 1u/20u units alternating, a dummy at each
-       end
+     - 116.51
+     - Tail: MPB and MPT (1u/20u) alternating, B T B ... B, x = 0 to 415.5,
+       tied stripes at both ends; MPCB (0.15u/30u) at x = 419.4; it shares
+       D2's tap
 
-The capacitor groups stand in the space that rows 4 to 11 leave at the right
-of the turn rows, from y = 37.4 um: CC3 (36.5 um, t2) next to the risers,
-and the four 61.5 um units on vc in a 2 by 2 array to its left, 3 um apart
-(x = 538.1 to 666.5 um, clear of the 512.5 um pair rows). Metal4 tracks and
-the taps' Metal1 pass under them. The vc array sets the cell's height
-(165.8 um); the turn rows set its width.
+The capacitors stand over the turn, stack, pair and division rows at the
+right. The vc array covers x = 531.1 to 659.5 um and y = 0 to 128.4 um, and
+CC3 (t2) covers x = 663.0 to 700.7 um and y = 2.0 to 39.7 um. The device
+rows route on Metal1 to Metal4 only, so they pass under the plates freely.
+The array's bottom plates join across its gaps on Metal5 and reach vss by a
+via stack on T0's tap beside CC3. The vc top plates join on TopMetal1 down
+each column and land left of the array on the vc track (x = 529.5 um). CC3
+lands above itself on the t2 vertical, at P0's height.
+
+The zones between rows hold these tracks.
+
+.. list-table:: Tracks in the zones
+   :header-rows: 1
+
+   * - Zone
+     - Tracks
+   * - T3 to S
+     - sn, g3, y3; nt, t2
+   * - S to P0
+     - vpulse, vcp, g3, vc; cs, nt, vdd; vrate
+   * - P0 to P1
+     - vpulse (P0's gates), vrate (P1's gates)
+   * - P1 to P2
+     - xb, vdd (MB2's drains)
+   * - P2 to P3
+     - vrate (P2's gates), vpulse (P3's gates)
+   * - P3 to D1
+     - d1, d2
+   * - D1 to D2
+     - d1, x1, vc, vcp, t2, x2, d2
+   * - above B
+     - ib and vcp, nt
 
 7.4 Matching measures
 ---------------------
 
-- Input pair and bump devices: each device is two units, stacked in ABBA
-  order over four rows (M1, M2, M2, M1), and the bump units sit at opposite
-  row ends, mirrored between the two halves, so that M1, M2, MB1 and MB2 all
-  have their centroid at the array's centre.
-- Turn: MN3D and MN3O are two units each in ABBA order over four rows.
-- Divisions: each diode is two 10u/70u units on either side of its
-  4u/280u output unit in one row, so diode and output share a centroid;
-  dummies close both row ends.
-- Tail mirror: MPB and MPT units alternate in one row, with a dummy at each
-  end.
-- All units have the same orientation: every unit is a generated cell
-  placed without rotation or mirroring.
+- Input pair and bump devices: each device is two units in ABBA order over
+  four rows (M1, M2, M2, M1), and the bump units sit at opposite row ends.
+  The array is symmetric net for net under a half turn about its centre.
+  The three zones between pair rows are two tracks high each, so the rows
+  stand at one pitch (10.64 um) and M1, M2, MB1 and MB2 share one centroid.
+- Turn: MN3D and MN3O are two units each in ABBA order over four rows of one
+  pitch (6.54 um).
+- Divisions: each diode is two 10u/70u units on either side of its 4u/280u
+  output unit, in one row.
+- Tail: MPB and MPT units alternate in one row at one pitch (21.9 um).
+- d1 and d2: M1's drains stand at P0's right end and P3's left end, and
+  M2's at P1's right end and P2's left end. Each net jogs out of its strips
+  in the same order at both ends and rises on a vertical at each end; the
+  two verticals of each net add up to the same length. Above P3 the two
+  nets run on neighbouring tracks. D1 drops its gates upwards and D2
+  downwards into one zone, whose tracks run d1 x1 vc vcp t2 x2 d2, a mirror
+  image about vcp. The extraction gives d1 439.0 fF and d2 438.2 fF.
+- Matched rows end in gate-poly stripes over field, 1 um wide, standing
+  where a neighbouring unit's gate would (0.6 um between unit boxes). Each
+  is tied by a poly contact and Metal1 to its row's tap, so the stripes add
+  no device and no net. All units have the same orientation.
+- The inner nets of every matched group carry plain text labels in the top
+  cell (d1 d2 xb cs t2 y3 g3 x1 x2 nt, and vc) for a centroid check from the
+  GDS. The ports are vdd vss vpulse ib vrate.
+
+The table below gives the gate centres that the script places, grouped by unit; the
+centroid bench of section 7.5.4 reads the same drawing and prints 0.000 um
+for every group.
+
+.. list-table:: Gate centroids of the matched groups (um)
+   :header-rows: 1
+
+   * - Group
+     - Units (x, y)
+     - Centroid of each device
+   * - M1, M2
+     - M1a (295.62, 44.47), M2a (295.62, 55.11), M2b (210.34, 65.75), M1b
+       (210.34, 76.39)
+     - both (252.98, 60.43)
+   * - MB1, MB2
+     - MB1a (42.34, 44.47), MB2a (42.34, 55.11), MB2b (463.62, 65.75), MB1b
+       (463.62, 76.39)
+     - both (252.98, 60.43)
+   * - MN3D, MN3O
+     - D at y = 3.87 and 23.49, O at y = 10.41 and 16.95, x = 350.34
+     - both (350.34, 13.68)
+   * - MP1D, MP1O
+     - D at x = 35.65 and 389.45, O at 212.55, y = 89.53
+     - both (212.55, 89.53)
+   * - MP2D, MP2O
+     - as MP1, y = 107.27
+     - both (212.55, 107.27)
+   * - MPB, MPT
+     - B at x = 10.65 + 43.8 k (k = 0 to 9), T at 32.55 + 43.8 k (k = 0 to 8),
+       y = 116.51
+     - both (207.75, 116.51)
 
 7.5 Results
 -----------
 
-7.5.1 Final schematic
-~~~~~~~~~~~~~~~~~~~~~
+7.5.1 Sign-off
+~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/rate_filter.toml --out
-build/work/lay2 -j 1`` (signoff 1.6c, 101 s wall, 100 s CPU) on the extracted netlist
-(Magic, capacitance only), with the size table of section 7.3 (commit
-f53b5ce).
+The figures below come from ``signoff run signoff/rate_filter.toml -j 3
+--out build/work/rf_main`` (signoff 1.6c) on this drawing's extraction
+(Magic, capacitance only), with the pin capacitance of section 7.6.7 in the
+step bench.
 
-.. list-table:: Sign-off of the drawn filter, final schematic
+.. list-table:: Sign-off of the drawn filter
    :header-rows: 1
 
    * - Check
@@ -1810,145 +2009,185 @@ f53b5ce).
    * - DRC (KLayout kit deck)
      - 0 violations (density and antenna rules not run)
    * - LVS (netgen)
-     - match: 28 devices and 5 ports
+     - match: 83 devices and 5 ports
    * - Area (rate_filter.area_um2)
-     - 120,235 um2 (728.0 um by 165.2 um)
-   * - Wiring (rate_filter.wiring_fF)
-     - 8,555 fF in all; vc 293 fF, vrate 946 fF, g3 1,637 fF, vpulse
-       1,066 fF, t2 528 fF
+     - 90,731 um2 (706.6 um by 128.4 um), against 120,235 um2 (728.0 um by
+       165.2 um) with end dummies
    * - filter_tau, extracted (limit 12 to 30 ms)
-     - met: 17.30 to 24.35 ms over the corners
+     - met: 18.14, 17.63 and 19.57 ms at typical, slow_cold and fast_hot
+   * - filter_tau_samples, 30 samples at typical (limit 12 to 30 ms)
+     - met: 14.30 to 22.70 ms
+   * - pair_centroid (project row, at most 0.1 um)
+     - met: 0.000 um (every group 0.000 um)
    * - Layout fault pair_diagonal_crossed
      - caught by LVS
+   * - Layout fault pair_rows_swapped
+     - caught by pair_centroid: 10.64 um
    * - Verdict
-     - SIGNOFF FAIL, from the spec check alone: the pending row
-       rate_filter:spec:filter_tau in signoff/pending still holds the row
-       open, and signoff asks for its removal now that the row is met
+     - SIGNOFF PASS
 
-The per-net wiring figures are sums of the extracted netlist's capacitors
-(build/work/lay2/netlists/rate_filter.spice) that touch the net. vc, the
-capacitor node, carries 293 fF, 1.3% of its 23 pF (four 61.5 um MIM units).
+The extraction holds 103 MOS instances and 5 capacitors, against 125 MOS
+with end dummies. LVS merges the units of M1, M2, MB1, MB2, MN3D, MN3O, MP1D,
+MP2D, MPB and MPT into the schematic's devices.
 
-The table below gives filter_tau on the extraction at each corner, from the
-same run (build/work/lay2/spec/values.csv). The step bench of this branch
-gives a value at every corner. The schematic was not simulated in this run.
+7.5.2 Wiring
+~~~~~~~~~~~~
 
-.. list-table:: filter_tau of the final filter, extracted (limit 12 to 30 ms)
+The table below gives each net's wiring capacitance, summed over the
+extracted netlist's capacitors that touch the net
+(build/signoff/rate_filter/netlists/rate_filter.spice).
+
+.. list-table:: Wiring capacitance of the drawn filter (fF)
    :header-rows: 1
 
-   * - Corner
-     - Extracted (ms)
-   * - typical
-     - 19.97
-   * - slow_cold
-     - 24.35
-   * - fast_hot
-     - 17.30
+   * - Net
+     - Before
+     - This drawing
+   * - t2
+     - 528
+     - 41.8
+   * - vc
+     - 293
+     - 130.4
+   * - vrate
+     - 946
+     - 762.2
+   * - vpulse
+     - 1,066
+     - 793.0
+   * - g3
+     - 1,637
+     - 1,305.1
+   * - d1, d2
+     - not listed
+     - 439.0, 438.2
+   * - All nets
+     - 8,555
+     - 4,354
 
-The area is 0.120 mm2 for one filter, against the plan's 0.05 to 0.09 mm2
-for both filters and the comparator with their capacitors (R17); the
-estimate is not met with this floorplan. The larger vc array adds 7.6 um to
-the cell's height; the turn's 700 um units still set its width.
+t2 now carries 42 fF, 2% of CC3. Its two 700 um Metal4 tracks are gone: the
+turn's drains join on a vertical at the turn's right end, and CC3, MF3, MN3C
+and MP2C sit beside it. g3 keeps most of its load in the turn's own gate
+poly, and d1 and d2 most of theirs in their division's diode and output
+gate poly.
 
-7.5.2 Changes from the 09a81e1 sizing
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+7.5.3 Simulation cost
+~~~~~~~~~~~~~~~~~~~~~
 
-The final schematic changes five entries of the size table; all other
-devices keep their units. The table below lists them.
+The filter bench of the channel configuration (``signoff sim
+signoff/godrate.toml filter_step --corner typical``) was timed on the
+drawing with end dummies and on this one, each deck rerun by itself with ``rusage all``. Runs marked
+"with ct" carry the vtarget capacitor of section 7.6.7.
 
-.. list-table:: Size table changes for the final schematic
+.. list-table:: filter_step at typical, one ngspice thread
    :header-rows: 1
 
-   * - Device
-     - 09a81e1
-     - Final
-   * - C0 to C3 (vc)
-     - 57.7 um side
-     - 61.5 um side
-   * - MP1C, MP2C
-     - 0.3u/0.3u
-     - 0.3u/0.15u
-   * - MN3C
-     - 1u/1u
-     - 0.15u/20u
-   * - MSF
-     - 2.5u/420u
-     - 1u/420u
-   * - MS3
-     - four 0.15u/0.13u
-     - 0.6u/0.13u ng=4 in the schematic; still four 0.15u/0.13u units,
-       which LVS merges
+   * - Filter
+     - Equations
+     - Newton iterations
+     - Accepted / rejected points
+     - Analysis CPU s
+     - ms per iteration
+   * - Before, without ct
+     - 625
+     - 48,245
+     - 3930 / 504
+     - 28.9
+     - 0.60
+   * - Before, with ct
+     - 625
+     - 27,505
+     - 2575 / 432
+     - 16.2
+     - 0.59
+   * - This drawing, without ct
+     - 559
+     - 37,391
+     - 3998 / 470
+     - 17.8
+     - 0.48
+   * - This drawing, with ct
+     - 559
+     - 38,536
+     - 3997 / 463
+     - 18.7
+     - 0.48
 
-MS3's fingers are 0.15 um wide, under the 0.45 um below which the script
-draws a finger alone (section 7.6.1), so it stays four single-finger units.
-MN3C at 0.15u/20u takes the narrow-finger gate contact rule of section 7.6.2;
-it drew without DRC errors at the first run.
+Each Newton iteration costs 20% less, and 66 fewer equations are solved.
+The iteration count follows the comparator's trip, which moves with the
+extraction, so single runs differ by up to 40% in either direction. On the
+bench as it stands (with ct) this run took longer than the one with end
+dummies. The channel's long benches are timed in section 13.
 
-7.5.3 Earlier sizing (09a81e1)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+7.5.4 Centroid check
+~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section come from the 09a81e1 sizing, after commit
-7bc526b, and are kept for the comparison with the schematic that they hold.
-That run gave 0 DRC violations, an LVS match, 114,702 um2 (727.4 um by
-157.6 um) and 8,594 fF of wiring (vc 295 fF, vrate 945 fF, g3 1,638 fF).
+layout/centroids.py, run with KLayout's Python ($PYTHON_EXE) by the
+centroids command bench, reads the built GDS and prints, for each matched
+group, the distance between the gate-area centroids of its two sides, and
+last the largest as centroid_um; the project row pair_centroid holds it to
+0.1 um. The script flattens the top cell in memory, drops the texts of the
+generated capacitor cells, and extracts the MOS devices with
+klayout.db.LayoutToNetlist on the layers of the kit's KLayout LVS deck (an
+NMOS gate is GatPoly over Activ outside pSD and NWell, a PMOS gate the same
+inside both, neither under ThickGateOx). Net names come from the top cell's
+labels. A side is every device of its type whose gate is on the side's gate
+net and whose drain or source is on its drain net; its centroid is the
+area-weighted centroid of all its gate polygons. The groups are listed
+below.
 
-The wiring is dominated by the long gates' own poly and contacts: Magic
-gives one 3u/700u unit 291 fF from its gate to the substrate, from the gate
-poly's ends along 700 um, so the four turn units put about 1.2 pF on g3, and
-the pair and MSF gates about 1 pF each on vpulse and vrate.
-
-The table below gives filter_tau of the 09a81e1 sizing at each corner. The
-rows marked with the filter branch's bench come from a copy of that branch's
-benches/filter_step.sp (``.ic`` on xfilt.vc) in a trial configuration under
-build/work, since the bench in this branch still holds ``.ic`` on vrate,
-which does not settle the redesign (vrate drifts 31.6 mV in the 50 ms before
-the step at typical).
-
-.. list-table:: filter_tau of the redesign (limit 12 to 30 ms), filter branch's bench
+.. list-table:: Matched groups of the centroid check
    :header-rows: 1
 
-   * - Corner
-     - Extracted (ms)
-     - Schematic (ms)
-   * - typical
-     - 16.96
-     - 15.70
-   * - slow_cold
-     - no value: vrate drifts 130.4 mV before the step
-     - no value: vrate drifts 137.7 mV before the step
-   * - fast_hot
-     - 14.48
-     - 13.09
+   * - Group
+     - Type
+     - Side A (gate, drain)
+     - Side B (gate, drain or source)
+   * - pair
+     - NMOS
+     - M1 (vpulse, d1)
+     - M2 (vrate, d2)
+   * - bump
+     - NMOS
+     - MB1 (vpulse, xb)
+     - MB2 (vrate, source xb)
+   * - turn
+     - NMOS
+     - MN3D (g3, t2)
+     - MN3O (g3, y3)
+   * - division1
+     - PMOS
+     - MP1D (d1, d1)
+     - MP1O (d1, x1)
+   * - division2
+     - PMOS
+     - MP2D (d2, d2)
+     - MP2O (d2, x2)
+   * - tail
+     - PMOS
+     - MPB (ib, ib)
+     - MPT (ib, nt)
 
-At slow_cold the filter has not settled 200 ms after the start on the
-schematic either (vrate rises from 5 mV at 1 ms to 0.35 V at 200 ms); this is
-the circuit's start-up, not the layout's.
+The script prints no figure and exits non-zero when a label of a group net
+is missing, names two nets or shares its net with another label, when a
+side has no device, when a device fits both sides, or when any gate area is
+not part of an extracted sg13_lv device. The bench passes the extracted
+netlist ($SIGNOFF_NETLIST) as well, and each side's gate area in the GDS
+must equal the summed W L of the netlist's devices on the same nets within
+0.1%, so a label on a wrong net or a lost unit fails the check.
 
-The extraction reads 8% (typical) to 11% (fast_hot) slower than the
-schematic. The wiring capacitance is not the cause: the extracted netlist
-without its capacitors reads 16.94 ms at typical, and without its junction
-areas 16.95 ms. The cause is the split of devices into units of half the
-width, which the PSP model sees as narrower fingers. Splitting one device
-pair at a time in the schematic netlist at typical (same deck, ngspice with
-the kit's OSDI start-up file) gives:
+tests/test_centroids.py draws small cases with tests/centroid_gds.py and
+runs the script on them: in the clean case the pair's sides stand 12.5 um
+apart by gate area (15 um by unit count) and the other groups' 5 um; four
+damaged cases (no nt label, no MPT, ThickGateOx over a bump unit, an x2
+label on the x1 bus) and a netlist with a wider tail unit must each fail.
+The cases fail, and are not skipped, where $PYTHON_EXE has no klayout
+module.
 
-.. list-table:: Effect of the unit split on tau at typical (schematic 15.70 ms)
-   :header-rows: 1
-
-   * - Devices split into two half-width units
-     - tau (ms)
-   * - M1, M2 (10u into 2 x 5u)
-     - 17.23
-   * - MP1D, MP2D (20u into 2 x 10u)
-     - 16.26
-   * - MB1, MB2 (4u into 2 x 2u)
-     - 15.19
-   * - MN3D, MN3O (6u into 2 x 3u)
-     - 15.65
-
-The schematic can carry the drawn units (two instances or ng=2 for each
-split device) so that the schematic and the extraction agree; that is the
-filter's schematic's choice.
+On the drawing with end dummies, with the inner labels added for the
+reading, the check gave 0.300 um for the pair and the bump devices and 0 for
+the other groups (section 7.6.8). On this drawing it gives 0.000 um for
+every group.
 
 7.6 Failures met
 ----------------
@@ -2001,25 +2240,100 @@ Fix: signoff/rate_filter.toml lists rate_filter alone and brings the two
 fixtures in as schematic netlists through spice.include; the bench still
 feeds the filter from the bias cell and loads it with the comparator.
 
+7.6.5 Metal2 end enclosure of jog and tie vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first KLayout run of this drawing gave three M2.c1 and six V2.c1
+violations (Metal2 endcap enclosure of Via1 and Via2). The cause was the
+0.2 um Metal2 jogs and stack-end ties ending in a 0.2 um via area.
+
+Fix: a 0.4 um Metal2 pad at every jog's and tie's via.
+
+7.6.6 TopMetal1 enclosure at the capacitor landings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run gave three TV1.d violations (TopMetal1 enclosure of TopVia1,
+0.42 um). The cause was the vc and t2 straps ending at their landings'
+TopVia1.
+
+Fix: a 1.8 um TopMetal1 pad at each landing.
+
+7.6.7 Comparator kickback on vtarget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On this drawing's extraction, sample 21 of filter_tau_samples stopped on
+"Timestep too small" at 306.5 ms, with trouble at node vtarget. The other
+29 samples gave 15.10 to 22.71 ms. vrate stood at 503.7 mV, at this
+sample's comparator trip, and the run stopped there every time it was
+rerun. The bench fed vtarget through 1 kOhm with nothing but the
+comparator's gates on the node. The mismatch draws follow the extracted
+device order, so the new extraction gives sample 21 a different chip from
+the one it gave on the old drawing.
+
+Fix: benches/filter_step.sp puts 1 pF on vtarget, a pin's capacitance. With
+it sample 21 gives 14.30 ms, and all 30 samples and the three corners pass.
+The time constant of 1 kOhm with 1 pF is 1 ns, and tau at the corners moved
+by 0.01 to 0.02 ms (18.13, 17.61 and 19.55 ms before).
+
+The channel bench on this drawing then stopped on 'timestep too small' at
+vmid at 0.15 ms, inside the supply ramp, and the last-step run from preset
+26 at slow_cold had stopped the same way at vmid at 0.913 s on the drawing
+with end dummies (section 12.8). Every bench that feeds a reference through
+the source's 1 kOhm now puts a pin's 1 pF on it as well (vmid, vref and
+vtarget); with it the channel's supply ramp runs through (a 20 ms run of
+the same deck).
+
+7.6.8 Pair centroids 0.30 um apart in y
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the drawing with end dummies the pair's rows did not stand at one pitch.
+The zone under a row held one Metal4 track for each drain and source net of
+the row below and each gate net of the row itself: six tracks under the
+second pair row and seven under the third and fourth. M1's centroid (first
+and fourth rows) lay 0.30 um above M2's (second and third), and the bump
+units, in the same rows, showed the same 0.30 um; the pair shared one
+centroid in x only.
+
+Fix: this drawing gives the three zones between pair rows two tracks each,
+so the rows stand at one pitch (10.64 um); the centroid check reads 0.000
+um.
+
+7.6.9 Empty top circuit from a hierarchical extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A LayoutToNetlist made from a shape iterator extracted hierarchically: each
+generated device cell became its own circuit, and the top circuit held no
+device. Fix: the centroid script flattens the top cell in memory before the
+extraction.
+
+7.6.10 Pin names of the capacitor cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The generated MIM capacitor cells carry texts C1 (TopMetal1) and C2
+(Metal5); flattened, they would name the vc, t2 and vss nets. Fix: the
+script removes every text below the top cell before flattening.
+
+7.6.11 A command bench must read the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff gave no value for a command bench with cell rate_filter that read
+only the GDS ("never read $SIGNOFF_NETLIST, so its figures are not this
+circuit's"). Fix: the bench passes $SIGNOFF_NETLIST, and the script compares
+each side's gate area with that netlist (section 7.5.4).
+
 7.7 The channel on the extracted filter
 ---------------------------------------
 
 signoff/godrate.toml gives rate_filter its layout in a [[cell]] entry, so
 every bench of the channel configuration simulates the extraction, for the
 rate filter and the replica alike. ``signoff sim signoff/godrate.toml
-filter_step --corner typical -j 1 --out build/work/fs4`` (23.5 s) simulated
-the extraction of the final filter (its netlists/rate_filter.spice opens
-with "rate_filter, extracted by Magic"; bias and rate comparator are
-schematic) and gave tau_ms = 19.99, against 19.97 ms from the rate_filter
-configuration's run at typical (section 7.5.1). The other corners and the long
-channel benches were not run in the channel configuration.
-
-For the 09a81e1 sizing the same bench gave no value, because the bench then
-held vrate (31.6 mV of drift); the filter branch's bench in a trial
-configuration (build/work/fs3, 15.7 s) read 16.96 ms on that extraction.
+filter_step --corner typical --out build/work/fs_new`` gave tau_ms = 18.14
+on this drawing. The channel's own figures on this drawing come from the
+CI run (README, section 2).
 
 7.8 First cut
 -------------
+
 
 The first-cut filter (36 devices, 0.15u/0.13u division stacks, 20 um PMOS
 units, four 57.7 um capacitors on vrate) was drawn with the same script
@@ -2029,15 +2343,25 @@ slow_cold and fast_hot against 20.72, 28.78 and 13.75 ms on the schematic.
 Its pair and bump devices were split into half-width units as well; the
 cause of its 4% difference was not isolated.
 
-7.9 Layout fault
-----------------
+7.9 Layout faults
+-----------------
 
-tests/faults/pair_diagonal_crossed.patch crosses the gates of the pair's
-second half in the size table: unit b of M1 takes vrate and unit b of M2
-takes vpulse. The fault entry in signoff/rate_filter.toml rebuilds the GDS
-(``make layout``) and expects LVS to fail; signoff reports it caught by
-LVS, with 17 NMOS in the layout against 15 in the schematic after parallel
-merging and vpulse and vrate each reaching one gate too many.
+Two layout faults, each a patch of layout/rate_filter.tcl that signoff
+applies to a copy before ``make layout``, are caught in the rate_filter
+configuration.
+
+- tests/faults/pair_diagonal_crossed.patch crosses the gates of the pair's
+  second half: unit b of M1 takes vrate and unit b of M2 takes vpulse. LVS
+  fails (71 NMOS in the layout against 69 in the schematic after parallel
+  merging, and d1, d2 and cs unmatched).
+- tests/faults/pair_rows_swapped.patch draws the pair's last two rows
+  swapped, M1 in the first and third rows and M2 in the second and fourth.
+  The wiring follows the units. On a copy with the patch applied,
+  ``signoff run signoff/rate_filter.toml -j 3`` passed DRC and LVS and
+  filter_tau at the three corners; filter_tau_samples stopped at sample 17
+  on 'timestep too small' at vtarget (the extraction's device order, and
+  with it every sample's draw, changes with the patch); pair_centroid read
+  10.64 um, one row pitch, and the fault entry expects that row to fail.
 
 
 8. Rate-path offset
@@ -3633,6 +3957,21 @@ The first slow_cold make target looked for the row name rate_offset in
 signoff's spec/table.md, which names each row by its description
 ('Rate-path offset (filter and rate comparator) untrimmed, schematic
 mismatch'). Fix: the target copies the line that holds 'Rate-path offset'.
+
+12.5.4 Coarse windows after the first saw the triangle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rate_offset coarse run was meant to try five windows from 0.26 s, but
+its input held the triangle at its default start of 0.36 s, so every window
+after the first saw the input ramp: a hand run of sample 1 with the drift
+bound set to 4 uV, which the first window (4.5 uV) misses, read 496 to
+2002 uV of drift in windows two to five and printed no value. In the CI
+runs every sample settled in the first window, so no figure was affected.
+
+Fix: the coarse run holds the triangle off to 0.6 s (alterparam ts), and it
+stops at the first window's end unless that window drifts. The same hand
+run then settled in the second window (-3 uV), and its fine run read
+-0.4544 mV against -0.4546 mV from the first window.
 
 12.6 Runs
 ---------
