@@ -18,7 +18,7 @@ Findings R10 to R18 come from the review of the revised plan after the first
 cut, and R19 to R29 from the review of the revision that drew the rate
 filter; their rows give the runs that cover them, each named with its source
 (schematic or extracted filter). R25 to R27 concern the drawn filter's trim
-and the CI budget and are not listed yet.
+and the CI budget.
 
 2. Findings
 ===========
@@ -188,10 +188,11 @@ so and stays open in signoff/pending.
    * - R17
      - The area estimate was low.
      - minor
-     - The drawn filter core is 728.0 um x 165.2 um, 0.120 mm2 for one
-       filter with its capacitor, against the plan's 0.05 to 0.09 mm2 for
+     - The drawn filter core is 706.6 um x 128.4 um, 90,731 um2 for one
+       filter with its capacitor (120,235 um2 with end dummies and the
+       capacitor beside the rows), against the plan's 0.05 to 0.09 mm2 for
        both filters and the comparator: the estimate is still low, by
-       more than a factor of two.
+       about a factor of two for the two filters.
      - rate_filter configuration (DRC, LVS, area); design notes, section 7.
    * - R18
      - The channel is too slow for the last-step bench in CI.
@@ -262,6 +263,34 @@ so and stays open in signoff/pending.
      - moderate
      - Both terms are written into the budget (design notes, section 4.3).
      - rate_offset (open; section 8.3 records the fourth attempt).
+   * - R25
+     - The drawn filter is large and its dummies cost a quarter: 0.120
+       mm2, the pair's centroids 0.30 um apart in y, d1 and d2 with unequal
+       neighbours, t2 with 528 fF of Metal4.
+     - moderate
+     - End dummies replaced by 1 um gate-poly stripes tied to the row's
+       tap (103 MOS in the extraction against 125); capacitors over the
+       rows (90,731 um2); the three zones between pair rows two tracks
+       each, so the rows stand at one pitch; d1 and d2 mirrored (439.0 and
+       438.2 fF); the turn's drains joined at the turn (t2 41.8 fF). Each
+       Newton iteration of the filter bench costs 20% less; the iteration
+       count moves with the comparator's trip (design notes, sections 7.3
+       to 7.5).
+     - rate_filter configuration: DRC, LVS, filter_tau at the corners and
+       over 30 samples, pair_centroid (0.000 um) and the row-swap fault
+       (caught by pair_centroid, 10.64 um).
+   * - R26
+     - The layout script had grown into a placer and router.
+     - moderate
+     - layout/rate_filter.tcl places each row's units and routes each net
+       by name on named zone slots; no size table, floorplan table or
+       track and riser allocation remains (design notes, section 7.2).
+     - Reading of the script (555 lines).
+   * - R27
+     - CI is twice its budget.
+     - serious
+     - @R27@
+     - The time that .ci/run prints (README, section 2).
    * - R28
      - Measurement code in bench scripts has no known answers.
      - moderate
