@@ -1,5 +1,5 @@
 # ============================================================================
-# mk/logic.mk  Search logic: lint, synthesis check, benches, cosim
+# mk/logic.mk  Search logic: lint, synthesis, benches, flow, cosim
 # ============================================================================
 
 LOGIC_RTL   := logic/rate_search.sv
@@ -7,7 +7,7 @@ COSIM_RTL   := logic/rate_search_cosim.sv $(LOGIC_RTL)
 COSIM_DIR   := build/cosim
 COSIM_SO    := $(COSIM_DIR)/rate_search_cosim.so
 
-.PHONY: cosim logic logic-lint logic-synth logic-bench logic-reset cosim-demo
+.PHONY: cosim logic logic-lint logic-synth logic-bench logic-reset logic-flow cosim-demo
 
 logic: logic-lint logic-synth logic-bench logic-reset
 
@@ -40,6 +40,10 @@ logic-bench:
 
 logic-reset:
 	bash logic/run_tb.sh rate_search_reset_tb unknown_outputs
+
+# Stock OpenROAD flow and corner timing, run files in build/flow
+logic-flow:
+	bash flow/run_flow.sh
 
 # Hand run of the demonstration deck: fill in $ROOT and vdd, which
 # signoff supplies, and load the kit's OSDI models through its .spiceinit.

@@ -1,0 +1,35 @@
+# ============================================================================
+# config.mk  OpenROAD-flow-scripts settings of rate_search
+# ============================================================================
+# Read by the stock flow through DESIGN_CONFIG; FLOW_DIR is this folder.
+
+export DESIGN_NAME     = rate_search
+export DESIGN_NICKNAME = rate_search
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(FLOW_DIR)/../logic/rate_search.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# Floorplan: about 550 cells inside the stock power ring
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.70
+
+# Pins on the top and bottom edges: at the sides, a Metal3 pin beside a
+# row's edge meets the via stack from the followpin to the power ring
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
+# Repair at both corners the timer signs off, not at typical alone
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Tracks on the cells' grid, and a lighter layer adjustment
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
