@@ -16,7 +16,7 @@ set_timing_derate -cell_delay -early 0.95
 set_timing_derate -cell_delay -late 1.05
 
 # Every endpoint constrained, every net annotated
-check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops
+check_setup -verbose
 report_parasitic_annotation -report_unannotated
 
 report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 3

@@ -63,7 +63,8 @@ doc/design_notes.rst, sections 2 and 3, gives their analysis.
 | model_agreement | at most 5% | no model | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
-| logic_slack, logic_route | slack at least 0, 0 violations | no flow | | | | open |
+| logic_slack | at least 0 ns | 0.133 (worst of setup and hold at the slow and fast Liberty corners, 5% derate) | | | routed logic, `signoff sim` hand run | met |
+| logic_route | 0 violations | 0 | | | routed logic, `signoff sim` hand run | met |
 | output_noise (stretch) | at most 100 uV | 54.97 | 54.20 | 57.26 | extracted filter | met (gates nothing) |
 | calibration (stretch) | 85 to 115 Hz | no model | | | | not run |
 
@@ -107,7 +108,7 @@ On a fresh machine, from the repository's root:
 | Build everything and run the whole channel on transistors at the typical corner | `make channel` |
 | Pass the tests (installs numpy and pytest first) | `make test` |
 
-`.ci/run` installs what the project uses (make and patch from Debian,
+`.ci/run` installs what the project uses (make, patch and time from Debian,
 numpy and pytest with pip), checks that the tools above are present,
 builds the netlists
 from the xschem cells, the drawn filter's GDS with Magic, the Verilator
@@ -117,14 +118,18 @@ prints signoff/pending and its own wall time and CPU minutes. Longer runs
 are make targets: `make crossings` (the shortest benches at the range
 crossings, doc/design_notes.rst section 9), `make rate-offset-slow-cold`
 (the rate-path offset over 30 samples at slow_cold), `make study` (the
-ideal-block search study) and `make layout-png`.
+ideal-block search study), `make layout-png` and `make logic-flow` (the
+search logic through the kit's stock OpenROAD flow, doc/search_logic.rst
+section 5).
 
 ## 4 Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
 d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot),
-Verilator, Icarus Verilog, Yosys and `signoff`, the project's sign-off
-tool. Only a last line of `SIGNOFF PASS` from signoff is
+Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow) with the OpenROAD, OpenSTA and Yosys
+that it installs beside itself, GNU time, and `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which holds every row, cell and fault not built or not met
 yet.
@@ -137,6 +142,7 @@ yet.
 | layout/ | The rate filter core's Magic script and the layout plot's generator |
 | spice/ | The channel, a SPICE subcircuit above the cells |
 | logic/ | The search logic in SystemVerilog, its cosim wrapper and benches |
+| flow/ | The search logic's OpenROAD flow script, settings and constraints |
 | benches/ | ngspice benches, one for each transistor row |
 | godrate/ | Recordings, measurements, search model and search study (Python) |
 | tests/ | pytest cases, recordings written by the build (tests/cases/), faults planted by signoff |
