@@ -124,4 +124,38 @@ noisy channel model beside a reference of this timing, and its cases
 include the window's first and last sampling edges and a rate_hi change
 1 ns either side of each (case rate_hi_across_edge). The reset bench
 logic/tb/rate_search_reset_tb.sv fails on any unknown output. Both are
-sign-off benches (logic_bench and logic_reset).
+sign-off benches (logic_bench and logic_reset). The planted fault
+tests/faults/majority_at_32.patch, a decision that is high on 32 of 64
+samples, leaves three of the bench's cases failing.
+
+5 Flow
+======
+
+flow/run_flow.sh (``make logic-flow``) takes the logic through the kit's
+stock OpenROAD-flow-scripts flow for ihp-sg13g2 and times the routed
+netlist with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners, one at a time, with cell delays derated by 5%. The clock
+is constrained at 100 ns rather than the product's 10 ms, so that setup
+slack means something: the slow corner's longest register path is 4.78 ns.
+Inputs may change on the clock edge (minimum input delay 0), and rst_n is
+a false path, because the first edge after its release changes only
+lock_q[0] and the rate_hi register. The table below gives the figures of
+the command bench logic_flow (``signoff sim``, 2026-12-25).
+
+.. list-table:: Routed logic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast corner
+     - 58.616 ns and 59.311 ns
+   * - Worst hold slack, slow and fast corner
+     - 0.385 ns and 0.133 ns
+   * - Routing violations
+     - 0
+   * - Die and cell area
+     - 21,811 um2 and 7,332 um2
+   * - Cells
+     - 556, of them 49 flip-flops
+   * - Flow time on one thread
+     - 181 CPU s
