@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists channel test signoff
-all: netlists cosim cases layout
+all: netlists cosim cases layout model
 
 # Whole channel on transistors at the typical corner
 channel: netlists cosim cases layout
