@@ -32,6 +32,11 @@ COARSE_STEP = 0.2e-3
 FINE_SPANS = 5
 FINE_POINTS = 1000
 
+# Rate comparator step, V and s: through the coarse trip, this far each side
+RATE_OVERDRIVE = 1e-3
+RATE_STEP_TIME = 0.5e-3
+RATE_STEP_STOP = 5.5e-3
+
 # Pulse run, s: one spike of the 100/s template at 255 ms, 155 ms after the
 # servo lets go; the idle levels are read before it, the pulse area over
 # 4 ms and the filter's response to the end of the run, six time constants
@@ -153,6 +158,13 @@ def detect_lag(t, vin, vth, det, vdd, vos, after):
     start = first_crossing(t, difference, 0.0, after, rising=True)
     stop = first_crossing(t, det, 0.5 * vdd, start, rising=True)
     return (stop - start) / math.log(2.0)
+
+
+def step_lag(t, out, vdd, step_time):
+    """Output lag of a comparator after an input step that makes it rise:
+    delay from the step to the output at half the supply, over ln 2."""
+    return (first_crossing(t, out, 0.5 * vdd, step_time, rising=True)
+            - step_time) / math.log(2.0)
 
 
 def log_sinh(z):
@@ -345,7 +357,7 @@ def write_deck(folder, deck, **fields):
     folder.mkdir(parents=True, exist_ok=True)
     text = Template((DECKS / deck).read_text()).substitute(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, osdi=OSDI, **fields)
+        root=ROOT, **fields)
     (folder / "run.sp").write_text(text)
     return folder
 
@@ -433,9 +445,20 @@ def fit_corner(work):
     coarse = {name: read_sweep(folder, name, vdd)
               for name, folder in zip(("detect", "rate"), coarse_folders)}
     fine_folders = comparator_sweeps(work, coarse)
-    cpu.update(run_decks(fine_folders))
+    trip = coarse["rate"]["trip"]
+    step_folder = write_deck(work / "fit_rate_step", "fit_rate_step.sp",
+                             below=f"{trip - RATE_OVERDRIVE:.9g}",
+                             above=f"{trip + RATE_OVERDRIVE:.9g}",
+                             step_time=f"{RATE_STEP_TIME:g}",
+                             step_end=f"{RATE_STEP_TIME + 1e-6:.9g}",
+                             stop=f"{RATE_STEP_STOP:g}")
+    cpu.update(run_decks(fine_folders + [step_folder]))
     detect = read_sweep(fine_folders[0], "detect", vdd)
     rate = read_sweep(fine_folders[1], "rate", vdd)
+
+    t, rate_hi = require(read_wrdata(step_folder / "fit_rate_step.txt"),
+                         "time", "v(rate_hi)")
+    rate_lag = step_lag(t, rate_hi, vdd, RATE_STEP_TIME)
 
     t, vrate, vstep = require(read_wrdata(filter_folder / "fit_filter.txt"),
                               "time", "v(vrate)", "v(vpulse)")
@@ -462,7 +485,8 @@ def fit_corner(work):
         "rate_filter": {"gm_c": loop["gm_c"], "vlin": vlin,
                         "gain_dc": loop["gain_dc"], "vos": loop["vos"]},
         "rate_comparator": {"trip": rate["trip"], "gain": rate["gain"],
-                            "out_lo": rate["out_lo"], "out_hi": rate["out_hi"]},
+                            "out_lo": rate["out_lo"], "out_hi": rate["out_hi"],
+                            "tau": rate_lag},
     }
     figures = {"pulse_area_uvs": shape["area"] * 1e6,
                "pulse_charge_gain": charge_gain,

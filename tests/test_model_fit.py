@@ -265,3 +265,16 @@ def test_model_cards_name_every_block():
 def test_model_cards_missing_block_fails():
     with pytest.raises(KeyError):
         fit.model_cards({"detect_comparator": {"a": 1.0}})
+
+
+def test_step_lag_known_answer():
+    tau, step_time = 0.3e-3, 0.5e-3
+    t = np.linspace(0, 5e-3, 5001)
+    out = np.where(t > step_time, VDD * (1 - np.exp(-(t - step_time) / tau)), 0.0)
+    assert fit.step_lag(t, out, VDD, step_time) == pytest.approx(tau, rel=0.01)
+
+
+def test_step_lag_without_rise_fails():
+    t = np.linspace(0, 5e-3, 501)
+    with pytest.raises(ValueError):
+        fit.step_lag(t, np.zeros_like(t), VDD, 0.5e-3)

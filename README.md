@@ -112,7 +112,8 @@ On a fresh machine, from the repository's root:
 numpy and pytest with pip), checks that the tools above are present,
 builds the netlists
 from the xschem cells, the drawn filter's GDS with Magic, the Verilator
-library of the search logic and the recordings in tests/cases/, runs
+library of the search logic, the recordings in tests/cases/ and the
+Verilog-A model with OpenVAF (`make model`), runs
 `make test`, runs `signoff run` on every configuration in signoff/ and
 prints signoff/pending and its own wall time and CPU minutes. Longer runs
 are make targets: `make crossings` (the shortest benches at the range
@@ -126,7 +127,7 @@ section 5).
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
 d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot),
-Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under
+Verilator, Icarus Verilog, Yosys, OpenVAF, OpenROAD-flow-scripts under
 `$FLOW_HOME` (default /opt/orfs/flow) with the OpenROAD, OpenSTA and Yosys
 that it installs beside itself, GNU time, and `signoff`, the project's
 sign-off tool. Only a last line of `SIGNOFF PASS` from signoff is
@@ -143,7 +144,8 @@ yet.
 | spice/ | The channel, a SPICE subcircuit above the cells |
 | logic/ | The search logic in SystemVerilog, its cosim wrapper and benches |
 | flow/ | The search logic's OpenROAD flow script, settings and constraints |
-| benches/ | ngspice benches, one for each transistor row |
+| model/ | The Verilog-A model of the channel's blocks, one module a file |
+| benches/ | ngspice benches, one for each transistor row; benches/model/ holds the model bench's block and channel decks |
 | godrate/ | Recordings, measurements, search model and search study (Python) |
 | tests/ | pytest cases, recordings written by the build (tests/cases/), faults planted by signoff |
 | crossings/ | Configuration and table script of the range-crossing runs |
