@@ -105,7 +105,8 @@ corner's block runs (section 2), inside the bench that uses the model.
    * - rate_filter
      - gm_c
      - 1/s
-     - Gm/C, the rate of the 40 mV step's error from 85% to 5% of the step
+     - Gm/C, the rate of the trajectory fit to the 40 mV step's error from
+       85% to 5% of the step (section 2.2)
    * -
      - gain_dc
      - V/V
@@ -222,14 +223,14 @@ different. vrate jumps by 3.1 mV within 50 us of the step, falls back to
 the first-order response. It then approaches the first-order response from
 below without overshoot (fit_filter run at typical), so the charge that
 the first millisecond misses is lost. A 1 ms pulse
-therefore passes only about 93% of its area to the filter's mean, against
-a gain_dc of 1.0015. The fit takes this loss from the pulse run: the
+therefore passes only 93.3% of its area to the filter's mean at typical
+(93.8% at slow_cold, 96.5% at fast_hot), against a gain_dc of 1.0015. The fit takes this loss from the pulse run: the
 integral of vrate above its settled level after the pulse, with the tail
 beyond the run's end added as the last deviation over gm_c, divided by the
 pulse area, is the pulse's charge gain. vlin is then the value at which
 the model filter, driven by a pulse of the fitted amplitude and width,
-gives the same charge gain (RK4 through the pulse, the tail's integral in
-closed form). The model thus carries the loss as a static compression of
+gives the same charge gain (RK4 through the pulse, and the tail's integral
+from its closed-form trajectory). The model thus carries the loss as a static compression of
 the pair, which is right for 1 ms pulses of 40 mV and is not a property of
 the step response.
 
@@ -276,7 +277,8 @@ with a non-zero exit before error_pct is printed.
 
 The table below gives the parameters that the bench fitted at each corner
 in the runs of section 5 (``signoff sim signoff/godrate.toml model
---corner CORNER``, extracted rate filter, other cells schematic).
+--corner CORNER`` on 2026-12-25, extracted rate filter, other cells
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +341,7 @@ in the runs of section 5 (``signoff sim signoff/godrate.toml model
      - -65
    * - rate_comparator tau, us
      - 712.9
-     - RSC_TAU
+     - 983.5
      - 372.7
    * - step trajectory vlin (not used), mV
      - 10000 (bound)
@@ -353,8 +355,10 @@ Both comparators swing within 0.04% of the rails at every corner.
 
 The table below gives the model against the transistors at each corner,
 with the bench's CPU time (block fits, both transistor runs and both model
-runs, from the bench's own figures; wall time under signoff sim on one
-core).
+runs, the sum of the bench's fit_cpu_s, transistor_cpu_s and model_cpu_s).
+Every row of the table is met within the specification's 5%. The model's
+figures come from the model, the transistors' from the schematic cells
+with the extracted rate filter and replica.
 
 .. list-table::
    :header-rows: 1
@@ -370,10 +374,10 @@ core).
      - 0.233
      - 8.0
    * - slow_cold
-     - SC_TR
+     - 4165.6
      - 4213.7
-     - SC_ERR
-     - SC_CPU
+     - 1.153
+     - 10.0
    * - fast_hot
      - 3384.0
      - 3431.1
