@@ -6,11 +6,7 @@ filter_loop: rate filter loop gain by Middlebrook injection at the vrate gates
 * Supply and references
 vdd  vdd 0 {vdd}
 vm   vm0 0 {vmid}
-* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
-* capacitor, the extraction without end dummies stopped the channel on
-* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
-cm   vmid 0 1p
 ib   0 ibias {ibias}
 
 * Bias cell; the outputs that no block here uses sink into vdd
@@ -41,8 +37,10 @@ lpinc pinc xfilt.vc 1e15
 
 * Allow Newton 1000 iterations from the settled nodes: with the stacked
 * tail at fast_hot the default 100 ran out, and gmin and source stepping
-* then failed
-.option itl1=1000
+* then failed. Take gmin to 1e-15 S: on the drawing without end dummies the
+* settling run at fast_hot stopped on 'timestep too small' at its first
+* time point with the default 1e-12 S.
+.option itl1=1000 gmin=1e-15
 
 .control
 set num_threads=1

@@ -6,11 +6,7 @@ noise: rate filter output noise from .noise, 0.1 to 100 Hz
 * Supply and references
 vdd  vdd 0 {vdd}
 vm   vm0 0 {vmid}
-* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
-* capacitor, the extraction without end dummies stopped the channel on
-* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rm   vm0 vmid 1k
-cm   vmid 0 1p
 ib   0 ibias {ibias}
 
 * Bias cell; the outputs that no block here uses sink into vdd

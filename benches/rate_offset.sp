@@ -14,11 +14,7 @@ rate_offset: rate path trip point against vtarget, slow triangle input
 * their .ic values.
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vt   vt0 0 pwl(0 0 200u {vtarget})
-* Each reference pin: the source's 1 kOhm and the pin's 1 pF. Without the
-* capacitor, the extraction without end dummies stopped the channel on
-* 'timestep too small' at vmid in the supply ramp (0.15 ms).
 rt   vt0 vtarget 1k
-ct   vtarget 0 1p
 ib   0 ibias pwl(0 0 200u {ibias})
 
 * Bias cell; the outputs that no block here uses sink into vdd
@@ -40,8 +36,10 @@ xrc   vdd 0 vrate vtref ib_rc rate_hi rate_comparator
 * sits on its input and vtref on vtarget, and lets go between 150 and
 * 160 ms. The divided currents alone slew the 23 pF node at about 2 mV/ms,
 * and the mirror gates take tens of milliseconds to settle from the supply
-* ramp: a release at 20 ms kicked both outputs by 11 mV.
-.ic v(xfilt.vc)={vtarget + 0.18} v(xrepl.vc)={vtarget + 0.18}
+* ramp: a release at 20 ms kicked both outputs by 11 mV. The capacitor
+* nodes start at zero with every other node: started at vtarget + 0.18 V
+* under a zero supply, the drawing without end dummies stopped 20 of 30
+* samples on 'timestep too small' at their first time point.
 vhold hold 0 pwl(0 0 250u 0 300u 1 150m 1 160m 0)
 bsf 0 xfilt.vc i = 1u * v(hold) * tanh((v(vs0) - v(vrate)) / 50m)
 bsr 0 xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)

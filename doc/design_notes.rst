@@ -2287,9 +2287,34 @@ The channel bench on this drawing then stopped on 'timestep too small' at
 vmid at 0.15 ms, inside the supply ramp, and the last-step run from preset
 26 at slow_cold had stopped the same way at vmid at 0.913 s on the drawing
 with end dummies (section 12.8). Every bench that feeds a reference through
-the source's 1 kOhm now puts a pin's 1 pF on it as well (vmid, vref and
-vtarget); with it the channel's supply ramp runs through (a 20 ms run of
-the same deck).
+the source's 1 kOhm through a supply ramp (channel, last_step, startup,
+linearity, pulse, dac, turn_loop) now puts a pin's 1 pF on it as well
+(vmid, vref and vtarget); with it the channel's supply ramp runs through (a
+20 ms run of the same deck), and the last-step run from preset 26 at
+slow_cold ran to its end.
+
+The first CI run on this drawing then met three more stops, each at a
+bench's first time point; the pin capacitors were taken out of those three
+benches again, since runs without them failed alike.
+
+- rate_offset: 19 of 30 samples stopped on 'timestep too small' at
+  vtarget at their first time point (20 of 30 without the pin capacitor,
+  and 3 of 6 with the bench as it was before this drawing). The bench
+  started its capacitor nodes at vtarget + 0.18 V under a zero supply.
+  Fix: they start at zero with every other node, and the servo, which
+  drives them from 0.3 ms to 150 ms with up to 1 uA, brings them up; six
+  samples then all gave a value, and the 30-sample figure is in the
+  README.
+- filter_loop at fast_hot: the settling run stopped at its first time
+  point with trouble at vmid after ngspice's transient operating point.
+  Fix: gmin 1e-15 S in the deck (the default is 1e-12 S); the phase margins
+  read 86.013, 86.123 and 86.99 deg at typical, slow_cold and fast_hot
+  (signoff sim, build/work/fl_gmin), against 85.25, 85.44 and 86.07 deg on
+  the drawing with end dummies (CI run of fbf9947).
+- noise at slow_cold: the pinned operating point failed (NaN at every
+  node, pin current 1.68 pA against the bench's 1 pA), with or without the
+  pin capacitor and with gmin 1e-15 S. Not mended; output_noise is a
+  stretch row, and the slow_cold run stands in signoff/pending.
 
 7.6.8 Pair centroids 0.30 um apart in y
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
