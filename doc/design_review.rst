@@ -202,9 +202,9 @@ so and stays open in signoff/pending.
        adds about 90%; the threshold DAC's resistor string takes about half
        (design notes, sections 6.5 and 6.6). The last-step bench has 90
        minutes, and each run takes 37 to 48 CPU minutes.
-     - last_step row in CI at every corner (0 codes at typical and
-       fast_hot, no value at slow_cold, CI rehearsal of 2026-12-25);
-       README (CI time and CPU, printed by .ci/run: 72.2 minutes, 469.5
+     - last_step row in CI at every corner (0, 2, 0 codes at typical, slow_cold and fast_hot, CI rehearsal of
+       1fa7121);
+       README (CI time and CPU, printed by .ci/run: 76.3 minutes, 528.3
        CPU minutes).
 
    * - R19
@@ -289,7 +289,17 @@ so and stays open in signoff/pending.
    * - R27
      - CI is twice its budget.
      - serious
-     - @R27@
+     - Not met. The levers tried are in design notes, section 6.7: tied
+       stripes for the dummies, the rate_offset coarse run stopped at its
+       first settled window, a 1 ms maximum step in linearity; a digital
+       clock (8% of the quiet stretch), looser tolerances (fail), itl4 and
+       KLU (no gain or slower) were measured and not kept. A spike costs
+       about 20 CPU seconds on transistors, most of it in the pulse
+       former's flip-flop edges, and the CI run simulates about 900
+       spikes. The CI rehearsal of commit 1fa7121, which also runs the
+       Verilog-A model bench and the logic's OpenROAD flow, took 528.3 CPU
+       minutes and 76.3 minutes of wall time on 8 cores, as .ci/run
+       printed them; the miss stands in signoff/pending (ci_core_minutes).
      - The time that .ci/run prints (README, section 2).
    * - R28
      - Measurement code in bench scripts has no known answers.

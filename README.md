@@ -30,74 +30,79 @@ the rate filter, so the rate comparator compares like with like
 
 The table below gives every row of the specification, and the project's
 own rows, with its figure. Each figure comes from the rehearsal of
-`.ci/run` on a clean clone of commit fbf9947 with an empty HOME on
+`.ci/run` on a clean clone of commit 1fa7121 with an empty HOME on
 2026-12-25 (`.ci/run` runs `signoff run` on signoff/godrate.toml and
-signoff/rate_filter.toml). Every figure is from transistors: the rate
-filter and its replica simulate the drawn filter's extraction (capacitance
-only), and the other cells their schematics. No model exists yet. Rows
-marked open stand in signoff/pending with their reasons;
-doc/design_notes.rst, sections 2 and 3, gives their analysis.
+signoff/rate_filter.toml). The transistor rows simulate the drawn filter's
+extraction (capacitance only) for the rate filter and its replica, and the
+other cells' schematics; model_agreement compares the Verilog-A model,
+fitted from block runs at each corner, with those transistors. Rows marked
+open stand in signoff/pending with their reasons; doc/design_notes.rst,
+sections 2 and 3, gives their analysis.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 95.98 | | | extracted filter | met |
-| channel_rate | 80 to 120 Hz | 95.98 | 104.34 | 85.00 | extracted filter | met |
-| supply_current | at most 6 uA | 2.382 | | | extracted filter | met |
+| channel_rate_typical | 90 to 110 Hz | 95.65 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 95.65 | 104.06 | 84.58 | extracted filter | met |
+| supply_current | at most 6 uA | 2.384 | | | extracted filter | met |
 | pulse_area_typical | 39.6 to 40.4 uVs | 40.22 | | | schematic, extracted filter as load | met |
-| pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.25 | schematic, extracted filter as load | met |
-| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.74 to 41.52 | | | schematic, extracted filter as load | met |
-| filter_tau | 12 to 30 ms | 18.04 | 17.59 | 19.53 | extracted filter | met |
-| filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 15.29 to 22.60 | | | extracted filter | met |
-| filter_stability | at least 60 deg | 85.25 | 85.44 | 86.07 | extracted filter | met |
-| turn_buffer_stability (project) | at least 60 deg | 84.66 | 84.91 | 85.08 | extracted filter | met |
+| pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.26 | schematic, extracted filter as load | met |
+| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.75 to 41.53 | | | schematic, extracted filter as load | met |
+| filter_tau | 12 to 30 ms | 18.14 | 17.63 | 19.57 | extracted filter | met |
+| filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 14.30 to 22.70 | | | extracted filter | met |
+| pair_centroid (project) | at most 0.1 um | 0.000 | | | drawn GDS | met |
+| filter_stability | at least 60 deg | 86.01 | 86.12 | 86.99 | extracted filter | met |
+| turn_buffer_stability (project) | at least 60 deg | 84.19 | 84.49 | 85.14 | extracted filter | met |
 | reset_follower_stability (project) | at least 60 deg | 73.00 | 72.74 | 74.02 | schematic | met |
-| startup | at most 500 ms | 198.5 | 259.8 | 197.1 | extracted filter | met |
-| linearity | at most 4% | 0.359 | 0.528 | 0.209 | extracted filter | met |
-| rate_offset | sigma at most 0.4 mV | 0.331 (30 samples, each a value) | | | extracted filter | met |
+| startup | at most 500 ms | 187.3 | 250.9 | 183.8 | extracted filter | met |
+| linearity | at most 4% | 0.336 | 0.488 | 0.212 | extracted filter | met |
+| rate_offset | sigma at most 0.4 mV | 0.347 (30 samples, each a value) | | | extracted filter | met |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
 | dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
 | dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
-| last_step | at most 1 code | 0 | no value | 0 | extracted filter; centre code from the ideal-block search | open |
-| search_rate | 75 to 125 Hz | no model | | | | open |
-| model_agreement | at most 5% | no model | | | | open |
+| model_agreement | at most 5% | 0.23 | 1.15 | 1.40 | model against extracted filter | met |
+| last_step | at most 1 code | 0 | 2 | 0 | extracted filter; centre code from the ideal-block search | open |
+| search_rate | 75 to 125 Hz | no search bench | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
-| logic_slack | at least 0 ns | 0.133 (worst of setup and hold at the slow and fast Liberty corners, 5% derate) | | | routed logic, `signoff sim` hand run | met |
-| logic_route | 0 violations | 0 | | | routed logic, `signoff sim` hand run | met |
-| output_noise (stretch) | at most 100 uV | 54.97 | 54.20 | 57.26 | extracted filter | met (gates nothing) |
-| calibration (stretch) | 85 to 115 Hz | no model | | | | not run |
+| logic_slack | at least 0 ns | 0.133 (worst of setup and hold at the slow and fast Liberty corners, 5% derate) | | | routed logic | met |
+| logic_route | 0 violations | 0 | | | routed logic | met |
+| output_noise (stretch) | at most 100 uV | 54.55 | no value | 56.80 | extracted filter | gates nothing; slow_cold in signoff/pending |
+| calibration (stretch) | 85 to 115 Hz | no search bench | | | | not run |
 
-At slow_cold the last-step run from preset 26 stopped on 'timestep too
-small' at 0.913 s, so that corner has no figure (doc/design_notes.rst,
-section 12.8). The 30-sample rate_offset run at slow_cold (`make
-rate-offset-slow-cold`) gives 0.324 mV, and the range crossings are
-tabled in doc/design_notes.rst, section 9.
+At slow_cold the last-step run from preset 26 ends at code 25, two codes
+from the centre 27 that the ideal-block search gives; the last-step bench
+does not run the model's search yet (doc/design_notes.rst, section 12.8).
+The 30-sample rate_offset run at slow_cold (`make rate-offset-slow-cold`)
+gave 0.324 mV on the drawing with end dummies and was not rerun on this
+one. The range crossings are tabled in doc/design_notes.rst, section 9.
+The noise bench gives no value at slow_cold on this drawing (a stretch
+row; it stands in signoff/pending).
 
 The drawn rate filter (signoff/rate_filter.toml, same run) has no DRC
-error, matches its schematic in LVS, covers 120,400 um2 (729.0 um x
-165.2 um), and its planted layout fault is caught by LVS. The planted
-circuit fault of the channel configuration is caught by filter_tau. Both
-configurations end as signoff's last line says: SIGNOFF OPEN for godrate
-(every failure is in signoff/pending) and SIGNOFF PASS for rate_filter.
-Only SIGNOFF PASS is signed off.
+error, matches its schematic in LVS and covers 90,731 um2 (706.6 um x
+128.4 um), with tied poly stripes in place of end dummies and the
+capacitors over the device rows; every matched group's gate centroids
+coincide (pair_centroid 0.000 um). Its two planted layout faults are
+caught: crossed pair gates by LVS, and two pair rows swapped by
+pair_centroid. The channel configuration's planted circuit fault (the tail
+mirror's ratio doubled) is caught by filter_tau, and its logic fault (a
+decision taken on 32 of 64 samples) by logic_bench. Both configurations end
+as signoff's last line says: SIGNOFF OPEN for godrate (every failure is in
+signoff/pending) and SIGNOFF PASS for rate_filter. Only SIGNOFF PASS is
+signed off.
 
-The whole channel is slow to simulate. On the schematic filter it runs at
-about 1200 CPU seconds per simulated second while it detects 100/s at
-typical; on the extracted filter, whose drawn units, stacks and dummies
-come out as 125 devices against 78 in the schematic, the channel bench
-(0.7 s, 0.35 s of it at 100/s) took 22.3 CPU minutes at typical
-(`signoff sim`, hand run). What changed against the first cut: the pulse
-former gained a T-switch and a follower, the configuration sets trtol 1,
-and the channel, start-up and last-step decks take a 1 ms maximum step;
-the DAC decoder (138 devices) is unchanged. Hand runs with parts of the
-netlist replaced show that the threshold DAC, mostly its 65 rppd
-resistors, takes about half of the channel's cost (doc/design_notes.rst,
-section 6.6). Each last-step run takes 38 to 47 CPU minutes. The CI
-rehearsal above took 72.2 minutes of wall time and 469.5 CPU minutes on
-8 cores, as `.ci/run` prints them at its end (CPU time of every process
-it waited for), over the 240 core-minute budget: the six last-step runs
-take about 250 of them.
+The CI rehearsal took 76.3 minutes of wall time and 528.3 CPU minutes on
+8 cores, as `.ci/run` prints them at its end (CPU time of every process it
+waited for), against a budget of 240 CPU minutes and 45 minutes; the miss
+stands in signoff/pending. Spikes simulated on transistors set the time:
+each costs about 20 CPU seconds, about half of its time points in the
+pulse former's flip-flop edges, and the six last-step runs (78 spikes
+each), the three linearity runs and the three channel runs hold most of it.
+The channel runs at about 3000 CPU seconds per simulated second at 100/s
+on the extracted filter, and the threshold DAC's rppd string and switch
+tree take about half of every step (doc/design_notes.rst, sections 6.6 and
+6.7).
 
 ## 3 Commands
 
@@ -126,7 +131,8 @@ section 5).
 ## 4 Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
-d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot),
+d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot
+and the centroid check),
 Verilator, Icarus Verilog, Yosys, OpenVAF, OpenROAD-flow-scripts under
 `$FLOW_HOME` (default /opt/orfs/flow) with the OpenROAD, OpenSTA and Yosys
 that it installs beside itself, GNU time, and `signoff`, the project's
