@@ -86,12 +86,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     began = time.time()
 
-    parameters, figures, cpu = model_fit.fit_corner(work)
-    for line in model_fit.printed(parameters):
-        print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
+    parameters = model_fit.fit_and_report(work)
 
     # Model first: it takes seconds, and a failed model stops the bench early
     found = {}

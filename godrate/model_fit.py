@@ -524,14 +524,19 @@ def printed(parameters):
             for block in MODULES for name, value in parameters[block].items()]
 
 
-def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
+def fit_and_report(work):
+    """Fit the corner in work, print its parameters and figures, return them."""
     parameters, figures, cpu = fit_corner(work)
     for line in printed(parameters):
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"fit_cpu_s = {sum(cpu.values()):.1f}")
+    return parameters
+
+
+def main():
+    fit_and_report(Path(os.environ["SIGNOFF_DIR"]))
     return 0
 
 
