@@ -59,12 +59,12 @@ C {lab_pin.sym} 1540 200 0 0 {name=l38 lab=d1}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 lab=x1}
 C {lab_pin.sym} 1580 200 0 1 {name=l40 lab=vdd}
 T {1120 um2 output unit, matched to MP1D} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MP1C l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 200 0 0 {name=MP1C l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l41 lab=x1}
 C {lab_pin.sym} 2060 200 0 0 {name=l42 lab=vcp}
 C {lab_pin.sym} 2100 230 0 1 {name=l43 lab=vc}
 C {lab_pin.sym} 2100 200 0 1 {name=l44 lab=vdd}
-T {0.15u/1u: narrow drain on vc, 5.7 mV sigma} 2170 160 0 0 0.2 0.2 {}
+T {0.15u/4u: narrow drain on vc, 2.8 mV sigma} 2170 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 200 0 0 {name=MP2D l=70u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2580 200 0 0 {name=l46 lab=d2}
@@ -78,7 +78,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=x2}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 T {as MP1O} 90 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2C l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MP2C l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l53 lab=x2}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=vcp}
 C {lab_pin.sym} 540 430 0 1 {name=l55 lab=t2}
@@ -103,19 +103,19 @@ C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=t2}
 C {lab_pin.sym} 2100 430 0 1 {name=l67 lab=y3}
 C {lab_pin.sym} 2100 400 0 1 {name=l68 lab=vss}
 T {long narrow cascode on t2: saturates at fast_hot, small drain edge on vc} 2170 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MSF l=420u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 600 0 0 {name=MSF l=420u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l77 lab=vcp}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=vpulse}
 C {lab_pin.sym} 540 630 0 1 {name=l79 lab=sn}
 C {lab_pin.sym} 540 600 0 1 {name=l80 lab=vss}
-T {turn source one pair-like vgs below the input; drain on the cascode gate diode} 610 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=MFO l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turn source below the input; 0.3u wide lowers sn, gives MN3C room at fast_hot} 610 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 600 0 0 {name=MFO l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1540 600 0 0 {name=l86 lab=vc}
 C {lab_pin.sym} 1580 630 0 1 {name=l87 lab=vrate}
 C {lab_pin.sym} 1580 600 0 1 {name=l88 lab=vss}
 T {output follower: small gate on vc, drives the large gates} 1500 510 0 0 0.3 0.3 {layer=4}
-T {narrow 0.15 um2 gate on the capacitor node} 1650 560 0 0 0.2 0.2 {}
+T {5 um2 gate: 1.7 mV sigma, vc 80 mV higher at fast_hot than 0.15u/1u} 1650 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=C0 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 570 0 1 {name=l93 lab=vc}
 C {lab_pin.sym} 2600 630 0 1 {name=l94 lab=vss}
@@ -343,114 +343,121 @@ C {lab_pin.sym} 2360 1630 0 1 {name=l358 lab=vss}
 C {lab_pin.sym} 2360 1600 0 1 {name=l359 lab=vss}
 T {ten 1.5u/0.13u, as MNT: bias of MSF and of the cascode gate diode} 2600 1560 0 0 0.2 0.2 {}
 T {output follower bias} -60 1710 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSO0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MSO0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l360 lab=vrate}
 C {lab_pin.sym} -20 1800 0 0 {name=l361 lab=nt}
 C {lab_pin.sym} 20 1830 0 1 {name=l362 lab=mso_1}
 C {lab_pin.sym} 20 1800 0 1 {name=l363 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MSO1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MSO1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 1 {name=l364 lab=mso_1}
 C {lab_pin.sym} 240 1800 0 0 {name=l365 lab=nt}
 C {lab_pin.sym} 280 1830 0 1 {name=l366 lab=mso_2}
 C {lab_pin.sym} 280 1800 0 1 {name=l367 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=MSO2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=MSO2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 1 {name=l368 lab=mso_2}
 C {lab_pin.sym} 500 1800 0 0 {name=l369 lab=nt}
 C {lab_pin.sym} 540 1830 0 1 {name=l370 lab=mso_3}
 C {lab_pin.sym} 540 1800 0 1 {name=l371 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1800 0 0 {name=MSO3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1800 0 0 {name=MSO3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1770 0 1 {name=l372 lab=mso_3}
 C {lab_pin.sym} 760 1800 0 0 {name=l373 lab=nt}
 C {lab_pin.sym} 800 1830 0 1 {name=l374 lab=mso_4}
 C {lab_pin.sym} 800 1800 0 1 {name=l375 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MSO4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MSO4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1770 0 1 {name=l376 lab=mso_4}
 C {lab_pin.sym} 1020 1800 0 0 {name=l377 lab=nt}
 C {lab_pin.sym} 1060 1830 0 1 {name=l378 lab=mso_5}
 C {lab_pin.sym} 1060 1800 0 1 {name=l379 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MSO5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=MSO5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1770 0 1 {name=l380 lab=mso_5}
 C {lab_pin.sym} 1280 1800 0 0 {name=l381 lab=nt}
 C {lab_pin.sym} 1320 1830 0 1 {name=l382 lab=mso_6}
 C {lab_pin.sym} 1320 1800 0 1 {name=l383 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1800 0 0 {name=MSO6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1800 0 0 {name=MSO6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1770 0 1 {name=l384 lab=mso_6}
 C {lab_pin.sym} 1540 1800 0 0 {name=l385 lab=nt}
 C {lab_pin.sym} 1580 1830 0 1 {name=l386 lab=mso_7}
 C {lab_pin.sym} 1580 1800 0 1 {name=l387 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1800 0 0 {name=MSO7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1800 0 0 {name=MSO7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1770 0 1 {name=l388 lab=mso_7}
 C {lab_pin.sym} 1800 1800 0 0 {name=l389 lab=nt}
 C {lab_pin.sym} 1840 1830 0 1 {name=l390 lab=mso_8}
 C {lab_pin.sym} 1840 1800 0 1 {name=l391 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1800 0 0 {name=MSO8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1800 0 0 {name=MSO8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1770 0 1 {name=l392 lab=mso_8}
 C {lab_pin.sym} 2060 1800 0 0 {name=l393 lab=nt}
 C {lab_pin.sym} 2100 1830 0 1 {name=l394 lab=mso_9}
 C {lab_pin.sym} 2100 1800 0 1 {name=l395 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1800 0 0 {name=MSO9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1800 0 0 {name=MSO9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1770 0 1 {name=l396 lab=mso_9}
 C {lab_pin.sym} 2320 1800 0 0 {name=l397 lab=nt}
 C {lab_pin.sym} 2360 1830 0 1 {name=l398 lab=vss}
 C {lab_pin.sym} 2360 1800 0 1 {name=l399 lab=vss}
-T {ten 1.5u/0.13u, as MNT: output follower bias} 2600 1760 0 0 0.2 0.2 {}
+T {ten 3u/0.13u, twice MNT: raises vc at fast_hot} 2600 1760 0 0 0.2 0.2 {}
 T {turn gate buffer} -60 1910 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MF30 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l400 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MF30 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l400 lab=mfd}
 C {lab_pin.sym} -20 2000 0 0 {name=l401 lab=t2}
 C {lab_pin.sym} 20 2030 0 1 {name=l402 lab=mf3_1}
 C {lab_pin.sym} 20 2000 0 1 {name=l403 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2000 0 0 {name=MF31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2000 0 0 {name=MF31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1970 0 1 {name=l404 lab=mf3_1}
 C {lab_pin.sym} 240 2000 0 0 {name=l405 lab=t2}
 C {lab_pin.sym} 280 2030 0 1 {name=l406 lab=mf3_2}
 C {lab_pin.sym} 280 2000 0 1 {name=l407 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MF32 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2000 0 0 {name=MF32 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1970 0 1 {name=l408 lab=mf3_2}
 C {lab_pin.sym} 500 2000 0 0 {name=l409 lab=t2}
 C {lab_pin.sym} 540 2030 0 1 {name=l410 lab=mf3_3}
 C {lab_pin.sym} 540 2000 0 1 {name=l411 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2000 0 0 {name=MF33 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2000 0 0 {name=MF33 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1970 0 1 {name=l412 lab=mf3_3}
 C {lab_pin.sym} 760 2000 0 0 {name=l413 lab=t2}
 C {lab_pin.sym} 800 2030 0 1 {name=l414 lab=mf3_4}
 C {lab_pin.sym} 800 2000 0 1 {name=l415 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=MF34 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=MF34 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1970 0 1 {name=l416 lab=mf3_4}
 C {lab_pin.sym} 1020 2000 0 0 {name=l417 lab=t2}
 C {lab_pin.sym} 1060 2030 0 1 {name=l418 lab=mf3_5}
 C {lab_pin.sym} 1060 2000 0 1 {name=l419 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2000 0 0 {name=MF35 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2000 0 0 {name=MF35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1970 0 1 {name=l420 lab=mf3_5}
 C {lab_pin.sym} 1280 2000 0 0 {name=l421 lab=t2}
 C {lab_pin.sym} 1320 2030 0 1 {name=l422 lab=mf3_6}
 C {lab_pin.sym} 1320 2000 0 1 {name=l423 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2000 0 0 {name=MF36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2000 0 0 {name=MF36 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1970 0 1 {name=l424 lab=mf3_6}
 C {lab_pin.sym} 1540 2000 0 0 {name=l425 lab=t2}
 C {lab_pin.sym} 1580 2030 0 1 {name=l426 lab=mf3_7}
 C {lab_pin.sym} 1580 2000 0 1 {name=l427 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2000 0 0 {name=MF37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2000 0 0 {name=MF37 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1970 0 1 {name=l428 lab=mf3_7}
 C {lab_pin.sym} 1800 2000 0 0 {name=l429 lab=t2}
 C {lab_pin.sym} 1840 2030 0 1 {name=l430 lab=mf3_8}
 C {lab_pin.sym} 1840 2000 0 1 {name=l431 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2000 0 0 {name=MF38 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2000 0 0 {name=MF38 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 1970 0 1 {name=l432 lab=mf3_8}
 C {lab_pin.sym} 2060 2000 0 0 {name=l433 lab=t2}
 C {lab_pin.sym} 2100 2030 0 1 {name=l434 lab=mf3_9}
 C {lab_pin.sym} 2100 2000 0 1 {name=l435 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 2000 0 0 {name=MF39 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 2000 0 0 {name=MF39 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 1970 0 1 {name=l436 lab=mf3_9}
 C {lab_pin.sym} 2320 2000 0 0 {name=l437 lab=t2}
 C {lab_pin.sym} 2360 2030 0 1 {name=l438 lab=g3}
 C {lab_pin.sym} 2360 2000 0 1 {name=l439 lab=vss}
-T {ten 1.5u/0.13u in series: short gates hold t2 one vgs above g3, 2.8 mV sigma} 2600 1960 0 0 0.2 0.2 {}
+T {ten 3u/0.13u in series: hold t2 one vgs above g3, low enough for MN3C at fast_hot} 2600 1960 0 0 0.2 0.2 {}
 T {cascode gate bias: pmos diode on the MSF branch} 2020 710 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPCB l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPCB l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 830 0 1 {name=l440 lab=vcp}
 C {lab_pin.sym} 2060 800 0 0 {name=l441 lab=vcp}
 C {lab_pin.sym} 2100 770 0 1 {name=l442 lab=vdd}
 C {lab_pin.sym} 2100 800 0 1 {name=l443 lab=vdd}
-T {0.15u/30u diode at MSF's current: division outputs keep 175 mV at slow_cold} 2170 760 0 0 0.2 0.2 {}
+T {0.15u/60u diode at MSF's current: division outputs keep 180 mV at slow_cold} 2170 760 0 0 0.2 0.2 {}
 T {Matched pairs: M1/M2 (common centroid, interleaved), MP1D/MP1O and MP2D/MP2O (the two divisions side by side), MN3D/MN3O (interleaved). No dummies are in the schematic; layout dummies are tied off at the array ends.} -400 -360 0 0 0.25 0.25 {layer=4}
+T {turn buffer drain diode} 2540 710 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=MPF l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 830 0 1 {name=l444 lab=mfd}
+C {lab_pin.sym} 2580 800 0 0 {name=l445 lab=mfd}
+C {lab_pin.sym} 2620 770 0 1 {name=l446 lab=vdd}
+C {lab_pin.sym} 2620 800 0 1 {name=l447 lab=vdd}
+T {holds MF3's drain 0.3 V below vdd: its drain-gate tunnelling into t2 is 2 pA at fast_hot from vdd} 2690 760 0 0 0.2 0.2 {}
