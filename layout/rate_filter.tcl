@@ -223,10 +223,11 @@ foreach x [list [sx MN3Da l] $xg3 $xy3] y0 [list [ycen MN3Da] [lindex $U(MN3Da) 
 # ----------------------------------------------------------------------------
 # Stack row S
 # ----------------------------------------------------------------------------
-# Left: MSS (drawn from vss), MSF, MTL, MNT (drawn from vss); right: MSO,
-# MS3 (from vss), MF3, MN3C, MFO. Stacks run one stage a unit with Metal2
-# joints; their strips go up and their gates down, since a 0.13 um gate's
-# pad stands within 0.26 um of its strips.
+# Left: MSS (drawn from vss), MSF, MTL, MNT (drawn from vss); between the
+# nt and g3 verticals, MFO, its gate pad under vc's capacitor landing at
+# x 529.5; right: MSO, MS3 (from vss), MF3, MN3C. Stacks run one stage a
+# unit with Metal2 joints; their strips go up and their gates down, since a
+# 0.13 um gate's pad stands within 0.26 um of its strips.
 
 set ytapS [ztap $top 2]
 set ycS [expr {$ytapS + 1.5 + 3.37}]
@@ -247,14 +248,14 @@ proc stack {name w x0 dir} {
 }
 # dir 1: stage 0 (the drain end) at the left; -1: stage 9 (vss) at the left
 set MSS [stack MSS 1.5 0 -1]
-unit MSF n 1 420 14.1 $ycS $ypSa
+unit MSF n 0.3 420 14.1 $ycS $ypSa
 set MTL [stack MTL 1.8 435.38 1]
 set MNT [stack MNT 1.5 449.48 -1]
-set MSO [stack MSO 1.5 634.34 1]
+unit MFO n 0.5 10 524.66 $ycS $ypSa
+set MSO [stack MSO 3 634.34 1]
 set MS3 [stack MS3 6 648.44 -1]
-set MF3 [stack MF3 1.5 662.54 -1]
+set MF3 [stack MF3 3 662.54 -1]
 unit MN3C n 0.15 20 676.64 $ycS $ypS
-unit MFO n 0.15 1 697.92 $ycS $ypSa
 
 bar MSS0 r MSF l
 bar MTL9 r MNT9 l
@@ -279,7 +280,9 @@ track $yz2 [xpad MF39] $xt2                               ;# t2
 foreach n [concat $MF3 MN3C] {gate $n $yz2}
 land $xt2 $yz2
 
-# Zone S-P0: slot a vpulse, vcp, g3, vc; b cs, nt, vdd; c vrate
+# Zone S-P0: slot a vpulse, vcp, g3, vc; b cs, nt, vdd; c vrate. MFO's
+# gate and MF30's drain mfd cross it on their own verticals, to the vc
+# track over D1 and to the tail zone.
 set topS [expr {$ypSa + 0.2}]
 set yA [ztrk $topS 0]
 set yB [ztrk $topS 1]
@@ -294,19 +297,17 @@ foreach y [list $yz1 $yA] {land 560.0 $y}
 up MS30 r $yA
 track $yA [sx MN3C r] $xvc                                ;# vc
 up MN3C r $yA
-gate MFO $yA
 land $xvc $yA
 up MTL0 l $yB
 up MNT0 r $yB
 track $yB [sx MNT0 r] $xnt                                ;# nt
 land $xnt $yB
-up MF30 r $yB
 up MFO r $yB
-track $yB [sx MF30 r] $xvdd                               ;# vdd
+track $yB [sx MFO r] $xvdd                                ;# vdd
 land $xvdd $yB
 up MSO0 l $yC
 up MFO l $yC
-track $yC 253.6 [sx MFO l]                                ;# vrate
+track $yC 253.6 [sx MSO0 l]                               ;# vrate
 
 # ----------------------------------------------------------------------------
 # Pair rows P0-P3: M1, M2 (5u/420u units) and MB1, MB2 (2u/84u units)
@@ -402,7 +403,7 @@ track $yTop2 $xl2 $xr2                                         ;# d2
 # ----------------------------------------------------------------------------
 # D1 drops its gates up and D2 down into one zone between them, so d1 and
 # d2 see the same tracks in mirror order: d1 x1 vc vcp t2 x2 d2. The
-# cascodes stand at the right, beside the t2 and vc verticals.
+# cascodes stand right of the divisions, left of the vcp vertical.
 
 set ytapD1 [ztap $topP 2]
 set ycD1 [expr {$ytapD1 + 1.5 + 5.37}]
@@ -417,7 +418,7 @@ foreach k {1 2} yc [list $ycD1 $ycD2] yt [list $ytapD1 $ytapD2] \
     unit MP${k}Da p 10 70  0      $yc $yp
     unit MP${k}O  p 4  280 71.9   $yc $yp
     unit MP${k}Db p 10 70  353.8  $yc $yp
-    unit MP${k}C  p 0.15 1 697.22 $yc $yp
+    unit MP${k}C  p 0.15 4 430.0  $yc $yp
     tap p -2.6 699.6 $xvss $yt
     ends p MP${k}Da MP${k}Db [expr {min($yc - 5.37, $yt + 0.35)}] [expr {max($yc + 5.37, $yt - 0.35)}] $yt
     bar MP${k}Da r MP${k}O l
@@ -442,9 +443,10 @@ foreach k {1 2} yd [list $yd1 $yd2] yx [list $yx1 $yx2] xv [list $xl1 $xl2] {
     gate MP${k}C $yvcp
 }
 up MP1C r $yvc
-track $yvc 529.5 $xvc                                          ;# vc
+track $yvc [sx MP1C r] $xvc                                    ;# vc
 vert $xvc $yA $yvc
 land $xvc $yvc
+gate MFO $yvc
 up MP2C r $yt2
 track $yt2 [sx MP2C r] $xt2                                    ;# t2
 vert $xt2 [ycen MN3Da] $yt2
@@ -453,9 +455,10 @@ track $yvcp $xvcp [lindex $U(MP1C) 2]                          ;# vcp
 land $xvcp $yvcp
 
 # ----------------------------------------------------------------------------
-# Tail row B: MPB and MPT 1u/20u units alternating, B T B ... B; MPCB
+# Tail row B: MPB and MPT 1u/20u units alternating, B T B ... B; MPCB, MPF
 # ----------------------------------------------------------------------------
-# It shares D2's tap; gates and strips go up into the top zone.
+# It shares D2's tap; gates and strips go up into the top zone. MPF stands
+# right of the vcp and nt verticals.
 
 set ycB [expr {$ytapD2 + 1.5 + 0.87}]
 set ypB [expr {$ycB + 1.57}]
@@ -465,8 +468,10 @@ for {set k 0} {$k < 19} {incr k} {
     lappend tail $n
 }
 ends p MPB0 MPB9 [expr {$ytapD2 + 0.35}] [expr {$ycB + 0.87}] $ytapD2
-unit MPCB p 0.15 30 419.4 $ycB $ypB
+unit MPCB p 0.15 60 419.4 $ycB $ypB
 tie MPCB r $ytapD2
+unit MPF p 0.15 30 515.0 $ycB $ypB
+tie MPF r $ytapD2
 set yib [ztrk [expr {$ycB + 2.47}] 0]
 set ynt [ztrk [expr {$ycB + 2.47}] 1]
 foreach n $tail {gate $n $yib}
@@ -487,6 +492,10 @@ up MPCB l $yib
 track $yib [sx MPCB l] $xvcp                                   ;# vcp
 vert $xvcp $yA $yib
 foreach y [list $yA $yib] {land $xvcp $y}
+gate MPF $yib
+up MPF l $yib
+up MF30 r $yib
+track $yib [sx MPF l] [sx MF30 r]                              ;# mfd
 
 # NWell over D1, D2 and the tail with their taps
 rect nwell -2.9 [expr {$ytapD1 - 0.6}] 700.2 [expr {$ypB + 0.5}]
@@ -540,7 +549,7 @@ proc tag {net layer x y {port 0}} {
 foreach {net x y} [list vss $xvss 10.0 vdd $xvss $ycD1] {tag $net metal1 $x $y 1}
 foreach {net x y} [list vpulse 240.0 $yA vrate 300.0 $yC ib 100.0 $yib] {tag $net metal4 $x $y 1}
 foreach {net x y} [list d1 200.0 $yTop1 d2 200.0 $yTop2 xb 200.0 $yxb cs 200.0 $yB \
-        y3 690.0 $yz1 g3 400.0 $yz1 x1 500.0 $yx1 x2 500.0 $yx2 nt 480.0 $yB vc 600.0 $yvc] {
+        y3 690.0 $yz1 g3 400.0 $yz1 x1 400.0 $yx1 x2 400.0 $yx2 nt 480.0 $yB vc 600.0 $yvc] {
     tag $net metal4 $x $y
 }
 tag t2 metal3 $xt2 20.0
