@@ -398,23 +398,17 @@ gives the CI run's figures for every row.
      - The noise bench's pinned operating point fails at slow_cold on the
        drawing without end dummies (section 7.6.7). Not mended.
    * - Turn ratio (R11: within 2%)
-     - 0.960 at slow_cold, error -1.94 pA; -2.51 to -1.50 pA over 30
+     - 0.960 at slow_cold, error -1.91 pA; -2.5 to -1.5 pA over 29
        samples (mirror bench, schematic)
      - The output conductance of the 700 um devices between the diode's
        and the output's drain voltages (section 10.9.2); some samples miss
        2 pA.
    * - Division ratios (R11: within 2% and 2 pA)
-     - 0.957, 0.973 and 0.968 of 1/20 at typical, slow_cold and fast_hot;
-       -2.06 and -2.14 pA at typical, -2.86 to -1.72 pA over 30 samples
+     - 0.957, 0.974 and 0.966 of 1/20 at typical, slow_cold and fast_hot;
+       -2.06 and -2.12 pA at typical, -2.84 to -1.73 pA over 30 samples
        (mirror bench, schematic)
      - Gate current of the 1120 to 1400 um2 PMOS mirror devices into d1
        and d2. The same in both paths within 0.4%, so it scales Gm.
-   * - Filter output conductance (R12: below 1% of Gm)
-     - DC loop gain 31.3 dB at fast_hot (2.7% of Gm); 62.9 and 84.8 dB at
-       typical and slow_cold (filter_loop, schematic)
-     - The stacked turn gate buffer holds t2 higher, so the turn cascode
-       MN3C keeps 13 mV of drain voltage at fast_hot (section 10.9.3); a
-       wider buffer stage costs turn accuracy. Open.
    * - Pulse area over mismatch at the corners (no row; the row holds
        typical)
      - 2 of 30 samples outside 34.4 to 45.5 uVs at slow_cold (up to 45.83)
@@ -545,30 +539,37 @@ Path 1 (MP1D, MP1O) sources i1/20 into the capacitor node vc. Path 2 (MP2D,
 MP2O) sources i2/20 into the diode of an NMOS 1:1 turn (MN3D, MN3O), whose
 output sinks it from vc. So one filter has four matching-critical pairs.
 Both division outputs and the turn output reach vc through small cascodes
-(MP1C, MP2C, MN3C). A small-gate follower (MFO) between vc and the large
-gates gives vrate. The capacitor is four cap_cmim squares of 61.5 um, 23 pF
+(MP1C, MP2C, MN3C). A follower with a 5 um2 gate (MFO, 0.5u/10u at twice
+the sink current of the other followers) between vc and the large gates
+gives vrate. The capacitor is four cap_cmim squares of 61.5 um, 23 pF
 at typical.
 
 The turn carries the divided current (35 to 58 pA) on both sides, and at
 that density a 6u/700u NMOS needs a gate-source voltage near zero or below
 it at fast_hot. The turn is therefore built as follows.
 
-* Its sources sit on sn, held by the follower MSF one pair-like gate-source
-  voltage below vpulse (0.26 to 0.31 V over the corners). The body effect
-  then lifts the turn's threshold, so g3 stays above vss at fast_hot.
+* Its sources sit on sn, held by the follower MSF (0.3u/420u) one
+  gate-source voltage below vpulse (0.23 to 0.31 V over the corners). The
+  body effect then lifts the turn's threshold, so g3 stays above vss at
+  fast_hot.
   Taking sn from vpulse and not from vrate matters: with sn on vrate the
   operating point at fast_hot found a second, latched state with vc near
   0 V.
 * Its gates are driven by the short follower MF3 from the diode's drain t2,
-  which holds t2 one gate-source voltage (0.13 to 0.45 V) above g3, so the
-  diode stays saturated at every corner. The gate current of 8400 um2 of
-  NMOS (about 23 pA at fast_hot) comes from MF3, not from the signal.
+  which holds t2 one gate-source voltage above g3, so the diode stays
+  saturated at every corner (182 to 490 mV of drain voltage). The gate
+  current of 8400 um2 of NMOS (about 23 pA at fast_hot) comes from MF3, not
+  from the signal. MF3's drain sits on mfd, a 0.15u/30u PMOS diode about
+  0.3 V below vdd: with its drain on vdd, MF3's drain-to-gate tunnelling
+  put 2 to 5 pA into t2 at fast_hot, which the turn copies into vc.
 * The buffer loop (t2 to g3) has the large gate capacitance on g3 as its
   second pole. CC3, 2 pF of cap_cmim on t2, makes t2 the dominant pole of
   that loop. Without it the loop oscillated with a period near 1 ms.
 * The output cascode MN3C takes its gate from t2, so that y3 sits near the
   diode's drain voltage. It is 0.15u/20u so that its drain-edge current
-  into vc stays small and it still saturates at fast_hot.
+  into vc stays small. It keeps 153 mV of drain voltage at fast_hot, where
+  vc is lowest: vc is one MFO gate-source voltage above vrate, and t2 one
+  MF3 and one turn gate-source voltage above sn (section 8.4).
 
 The PMOS divisions are plain diodes. A gate buffer on MP1D and MP2D was
 tried and removed. It removes only the diode's own gate current, about 1.3%
@@ -614,14 +615,14 @@ check run at 1e-12 S gave the same figures within 1e-4 in the ratios and
 ngspice. The 1 s transient that the bench used before stopped at fast_hot
 and ran for over 15 CPU minutes at the other corners.
 
-The table below gives the figures at each corner for the final netlist,
-schematic filter, from `signoff sim signoff/godrate.toml mirror --corner
-typical,slow_cold,fast_hot -j 2 --out build/work/mirror_final`. A division
-ratio is 20 times output over input. A division error is the output less
-1/20 of the input. The turn ratio is output over input at the terminals.
-The budgets come from the review (R10 to R12): each mirror that carries the
-divided current must be within 2% and 2 pA at every corner, and the current
-into vc must be at most 1 pA at fast_hot.
+The table below gives the figures at each corner for the schematic filter
+(`signoff sim signoff/godrate.toml mirror --schematic --corner
+typical,slow_cold,fast_hot`). A division ratio is 20 times output over
+input. A division error is the output less 1/20 of the input. The turn
+ratio is output over input at the terminals. The budgets come from the
+review (R10 to R12): each mirror that carries the divided current must be
+within 2% and 2 pA at every corner, and the current into vc must be at most
+1 pA at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -633,111 +634,87 @@ into vc must be at most 1 pA at fast_hot.
      - fast_hot
      - Budget
    * - div1_ratio
-     - 0.952
-     - 0.932
-     - 0.959
+     - 0.957
+     - 0.974
+     - 0.966
      - 0.98 to 1.02: missed at every corner
    * - div2_ratio
-     - 0.952
-     - 0.933
-     - 0.962
+     - 0.957
+     - 0.974
+     - 0.968
      - 0.98 to 1.02: missed at every corner
    * - div1_error_pa
-     - -2.12
-     - -2.50
-     - -2.42
-     - 2 pA: missed at every corner
+     - -2.06
+     - -1.25
+     - -1.77
+     - 2 pA: missed at typical
    * - div2_error_pa
-     - -2.17
-     - -2.53
-     - -2.19
-     - 2 pA: missed at every corner
+     - -2.12
+     - -1.30
+     - -1.67
+     - 2 pA: missed at typical
    * - turn_ratio
-     - 0.978
-     - 0.962
-     - 1.013
-     - 0.98 to 1.02: missed at slow_cold
+     - 0.971
+     - 0.960
+     - 1.000
+     - 0.98 to 1.02: missed at typical and slow_cold
    * - turn_error_pa
-     - -0.94
-     - -1.35
-     - +0.76
+     - -1.37
+     - -1.91
+     - +0.01
      - 2 pA: met
    * - turn_in_pa
-     - 42.9
-     - 35.4
-     - 56.1
+     - 46.9
+     - 47.9
+     - 51.0
      -
    * - leak_mfo_pa
-     - -0.004
-     - +0.004
-     - -0.185
+     - +0.115
+     - +0.064
+     - -0.047
      -
    * - leak_mp1c_pa
-     - +0.018
-     - -0.005
-     - +0.805
+     - -0.008
+     - -0.006
+     - +0.232
      -
    * - leak_mn3c_pa
      - -0.022
-     - -0.016
-     - +0.132
+     - -0.019
+     - +0.155
      -
    * - vc_leak_pa
-     - 0.044
-     - 0.026
-     - 1.122
-     - 1 pA at fast_hot: missed by 0.12 pA
+     - 0.145
+     - 0.089
+     - 0.434
+     - 1 pA at fast_hot: met
    * - offset_mv (vrate - vpulse)
-     - +0.72
-     - +1.08
-     - -0.52
+     - +0.88
+     - +1.16
+     - -0.02
      -
    * - vc_v
-     - 0.688
-     - 0.797
-     - 0.565
+     - 0.712
+     - 0.781
+     - 0.631
      -
 
 The ratios move by up to 5e-4 between runs with extra probes or another
-gmin, which is within the solver's tolerance. At fast_hot, the leakage parts
-agree within 0.001 pA with one device evaluated alone at its settled
-terminal voltages.
+gmin, which is within the solver's tolerance.
 
-Three figures miss their budgets. The filter's sizes were not changed.
+Two figures miss their budgets.
 
-* Current into vc at fast_hot: 1.12 pA against 1 pA. MP1C contributes
-  0.81 pA of it. Evaluated alone at its settled voltages, MP1C draws
-  0.37 pA of gate current from d1 (1.18 V) and 0.44 pA from its n-well
-  (1.32 V). Most of this crosses at its drain on vc (0.56 V). With its
-  source taken to the n-well, 0.34 pA of bulk current remains, and the gate
-  sits 0.61 V above the drain but only 0.05 V above the source.
-  MFO's gate carries 0.19 pA out of vc, and MN3C carries 0.13 pA, of which
-  0.12 pA is gate current to t2. The figure is therefore set by MP1C's
-  drain junction and its gate-drain overlap at 0.3 um width. The earlier
-  1u/0.3u cascodes gave 3.1 pA. With vdd at 1.08 V at fast_hot (`--at
-  vdd=1.08`) the figure is 0.72 pA.
-* Turn at slow_cold: 0.962 (3.8% low) against 2%. Its error, -1.35 pA,
-  meets 2 pA. Evaluated alone, the pair MN3D/MN3O gives 0.963 with MN3D's
-  drain (t2) 0.50 V above sn and MN3O's (y3) 0.31 V above it. The error is
-  the output conductance of the 700 um devices between those two drain
-  voltages.
-* Divisions: 4.1 to 6.8% low and 2.1 to 2.5 pA at every corner, the same in
-  both paths within 0.35%.
-
-  * At typical, the gates of the diode MP1D and the output unit MP1O
-    deliver 7.0 and 5.0 pA into d1. That is 1.4% of the 882 pA that M1
-    draws, and the diode's channel does not carry it. MP1O's own gate
-    current also leaves its channel between its source (47.0 pA) and its
-    drain (41.9 pA).
-  * At slow_cold, x1 sits one MP1C source-gate voltage above d1, which
-    leaves MP1O 68 mV of drain-source voltage against the diode's 298 mV.
-    That alone costs 4.5%: evaluated alone, MP1O gives 0.939 of 1/20 of the
-    diode's current at 68 mV and 0.982 at the diode's 298 mV.
-  * At fast_hot, the gate currents into d1 add up to 32 pA (2.7% of the
-    input), and MP1O's own gate current is 12 pA.
-
-  The common part of the division error scales Gm. The difference between
-  the paths (at most 0.35%, at fast_hot) reaches the offset.
+* Divisions: 2.6 to 4.3% low at every corner and 2.06 to 2.12 pA at
+  typical, the same in both paths within 0.2%. The gates of the diode and
+  of the output unit take their current from d1 and d2, and the output
+  unit's own gate current leaves its channel between its source and its
+  drain. The common part of the division error scales Gm; the difference
+  between the paths reaches the offset.
+* Turn at typical and slow_cold: 0.971 and 0.960. The error at slow_cold,
+  -1.91 pA, is within 2 pA at the nominal point but not over mismatch
+  (section 10.9.2). MN3D's drain sits 490 mV above sn and MN3O's 300 mV,
+  and the 700 um devices' output conductance between those voltages sets
+  the error.
 
 4.3 Offset budget
 -----------------
@@ -781,8 +758,10 @@ path variance.
 
 The shares in the per-filter lines are shares of the path variance for
 both filters together (twice one filter's line). The bump devices, the
-cascodes and the followers carry no branch current or sit inside a loop,
-and add no first-order offset. The comparator's load is weighted one to
+cascodes and the followers carry no branch current or sit inside the
+filter loop, so their offset is divided by a cascode's gain or by the
+loop's DC gain. That holds only while both gains are high, which section
+8.4 shows at every corner. The comparator's load is weighted one to
 one, an upper bound: at 0.27 V it sits nearer moderate inversion than the
 input pair, and its weight gm_load/gm_in was not measured. Written for the
 2760 um2 load that the plan's table assumed, the path came to 0.300 mV; the
@@ -808,15 +787,14 @@ Two terms that the pair lines leave out are added below.
   over 2.21 nA, 30 samples, section 10.3), so the difference of two filters
   has a sigma of 12%. With Gm = 23 pF / 18 ms = 1.28 nS, 1 pA gives
   0.78 mV, and the term is 0.094 mV.
-* Division cascodes. MP1C and MP2C (0.15u/1u, 5.7 mV of threshold sigma)
-  move the offset only through the output conductance of MP1O and MP2O. At
-  68 mV of drain voltage (slow_cold, the former bias) a 10 mV shift moved
-  it by 0.50 mV; the cascode bias of section 10.2.2 leaves at least 164 mV
-  at slow_cold, where the weak-inversion saturation term exp(-Vds/UT) is
-  about 1/50 of its value at 68 mV. Scaled so, the four cascodes of the two
-  filters give about 0.01 mV at slow_cold and less at typical. This is an
-  estimate from the former sensitivity, not a simulation; the 30-sample
-  run at slow_cold of section 8.3 is the measured check.
+* Cascodes and devices inside the loop. MP1C and MP2C (0.15u/4u, 2.8 mV
+  of threshold sigma) move the offset only through the output conductance
+  of MP1O and MP2O, and the followers, the turn buffer and the sinks only
+  through the loop's finite gain and the turn's drain voltages. Settled
+  operating points of one filter over 40 mismatch samples, with only these
+  devices drawing mismatch (hand runs of a scratch DC deck, schematic),
+  give 0.020 mV a filter at typical and 0.090 mV at fast_hot, where the
+  loop gain is lowest; for both filters 0.028 and 0.128 mV.
 
 The table below gives the budget with both terms, at the load's measured
 weight.
@@ -830,18 +808,18 @@ weight.
      - Share
    * - Both filters, matched pairs
      - 0.261
-     - 58%
+     - 57%
    * - Systematic current times the Gm mismatch
      - 0.094
      - 7%
-   * - Division cascodes (estimate at slow_cold)
-     - 0.010
-     - 0%
+   * - Cascodes and devices inside the loop (typical)
+     - 0.028
+     - 1%
    * - Rate comparator, pair and load at weight 0.52
      - 0.202
-     - 35%
+     - 34%
    * - Rate path
-     - 0.343
+     - 0.344
      - 100%
 
 4.4 Rate comparator
@@ -1818,8 +1796,8 @@ about a second, and ``make layout-png`` draws doc/img/rate_filter_layout.png
 from it with KLayout. The GDS is built and never committed.
 
 The drawn circuit is cells/rate_filter.sch with the sizes of section 10:
-stacked tail and nt sinks, MPCB cascode bias, four 61.5 um capacitors on vc
-and one 36.5 um capacitor on t2. This drawing answers design review R25 and
+stacked tail and nt sinks, MPCB cascode bias, the turn buffer's drain
+diode MPF, four 61.5 um capacitors on vc and one 36.5 um capacitor on t2. This drawing answers design review R25 and
 R26. It replaces the end dummies with tied poly stripes and puts the
 capacitors over the device rows. The pair's rows stand at one pitch. d1 and
 d2 are routed as mirror images, and the turn's drains are joined at the
@@ -1858,7 +1836,8 @@ The layers have fixed roles.
        shared sources); jogs
    * - Metal3
      - Vertical stubs and verticals: the turn's sn, g3, t2 and y3; d1 and d2
-       at both ends of the pair; vcp and nt in a channel at x = 512 um; t2,
+       at both ends of the pair; vcp and nt in a channel at x = 512 um; MFO's
+       gate (vc) at x = 529.5 um; mfd on MF30's strip (x = 675.9 um); t2,
        y3, vc and vdd at the right edge (x = 700.5 to 702.3 um)
    * - Metal4
      - Horizontal tracks in the zones between rows
@@ -1898,9 +1877,9 @@ rows below are listed from the bottom, with the unit centres of the GDS.
    * - S
      - NMOS
      - 32.73
-     - MSS stack, MSF (1u/420u), MTL and MNT stacks (x = 0 to 463.0); MSO,
-       MS3 and MF3 stacks, MN3C (0.15u/20u), MFO (0.15u/1u) (x = 634.3 to
-       699.6)
+     - MSS stack, MSF (0.3u/420u), MTL and MNT stacks (x = 0 to 463.0); MFO
+       (0.5u/10u, x = 524.7 to 535.3); MSO, MS3 and MF3 stacks, MN3C
+       (0.15u/20u) (x = 634.3 to 696.8)
    * - P0 to P3
      - NMOS
      - 44.47, 55.11, 65.75, 76.39 (pitch 10.64)
@@ -1910,7 +1889,7 @@ rows below are listed from the bottom, with the unit centres of the GDS.
      - PMOS
      - 89.53
      - MP1Da MP1O MP1Db (10u/70u, 4u/280u, 10u/70u), x = 0 to 425.1, tied
-       stripes at both ends; MP1C (0.15u/1u) at x = 697.2
+       stripes at both ends; MP1C (0.15u/4u) at x = 430.0
    * - D2
      - PMOS
      - 107.27
@@ -1919,8 +1898,8 @@ rows below are listed from the bottom, with the unit centres of the GDS.
      - PMOS
      - 116.51
      - Tail: MPB and MPT (1u/20u) alternating, B T B ... B, x = 0 to 415.5,
-       tied stripes at both ends; MPCB (0.15u/30u) at x = 419.4; it shares
-       D2's tap
+       tied stripes at both ends; MPCB (0.15u/60u) at x = 419.4 and MPF
+       (0.15u/30u) at x = 515.0; it shares D2's tap
 
 The capacitors stand over the turn, stack, pair and division rows at the
 right. The vc array covers x = 531.1 to 659.5 um and y = 0 to 128.4 um, and
@@ -1953,7 +1932,7 @@ The zones between rows hold these tracks.
    * - D1 to D2
      - d1, x1, vc, vcp, t2, x2, d2
    * - above B
-     - ib and vcp, nt
+     - ib, vcp and mfd; nt
 
 7.4 Matching measures
 ---------------------
@@ -2554,6 +2533,137 @@ every sample and a sigma of 0.324 mV (``make rate-offset-slow-cold
 RATE_OFFSET_JOBS=4``, extracted filter).
 
 
+8.4 Offset at the process corners
+---------------------------------
+
+The locked rate_offset row draws its samples at typical. The project row
+rate_offset_corners runs the same bench over the same 30 samples at
+slow_cold and fast_hot. On the filter of section 10 it read 0.539 mV at
+fast_hot (``signoff sim signoff/godrate.toml rate_offset --corner fast_hot
+--samples 30``, extracted filter), against 0.4 mV.
+
+Cause. At the ff corners the filter loop's DC gain fell to 33.6 dB
+(filter_loop, schematic), against 66.5 and 85.8 dB at typical and
+slow_cold. vc sits one MFO gate-source voltage above vrate, which is 52 mV
+at fast_hot, and t2 one MF3 and one turn gate-source voltage above sn, so
+t2 stood 6 mV above vc and the turn cascode MN3C kept 13 mV of drain
+voltage. Held so, y3 follows vc and not t2. The devices inside the loop
+then refer their offset to the input: MFO (0.15u/1u, 10 mV of threshold
+sigma) through the low loop gain, and the sinks and the turn buffer
+through MN3O's drain voltage. Settled operating points of one filter over
+30 mismatch samples at fast_hot, with mismatch on one group of devices at
+a time (hand runs of a scratch DC deck, schematic), gave these sigmas for
+one filter: MFO 0.177 mV, MSS and MSF 0.102 mV, MP1C and MP2C 0.093 mV,
+MF3 and MS3 0.078 mV, MSO 0.047 mV, the matched pairs 0.226 mV. With
+mismatch on every device, one filter spread 0.364 mV at fast_hot over 40
+samples against 0.196 mV at typical.
+
+Fix. The table below gives the changed devices.
+
+.. list-table:: Devices changed for the process corners
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Reason
+   * - MFO
+     - 0.15u/1u
+     - 0.5u/10u
+     - 1.7 mV of threshold sigma against 10 mV; its gate-source voltage
+       spreads 154 mV over the corners against 245 mV at the same current
+       (single-device runs)
+   * - MSO stages
+     - 1.5u/0.13u
+     - 3u/0.13u
+     - Twice the follower's current; with the new MFO, vc stands 79 mV
+       higher at fast_hot and 13 mV lower at slow_cold
+   * - MSF
+     - 1u/420u
+     - 0.3u/420u
+     - sn 49 mV lower at fast_hot, so the turn and its cascode gain room
+   * - MF3 stages
+     - 1.5u/0.13u
+     - 3u/0.13u
+     - t2 about 38 mV lower, so MN3C keeps 153 mV at fast_hot
+   * - MPF (new)
+     -
+     - 0.15u/30u PMOS diode
+     - MF3's drain sits 0.3 V below vdd. On vdd, its drain-to-gate
+       tunnelling put 2.1 pA into t2 at fast_hot with 1.5u stages and
+       5.4 pA with 3u stages, which the turn copies into vc
+   * - MP1C, MP2C
+     - 0.15u/1u
+     - 0.15u/4u
+     - 2.8 mV of threshold sigma against 5.7 mV; the division outputs' drain
+       conductance at fast_hot carried 0.093 mV
+   * - MPCB
+     - 0.15u/30u
+     - 0.15u/60u
+     - Keeps the cascodes' split at slow_cold for the longer cascodes
+
+The table below sets the filter before and after against each other
+(mirror and filter_loop benches, schematic; the sigma of one filter from
+the scratch DC deck over 40 samples).
+
+.. list-table:: Filter before and after, schematic
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - DC loop gain, dB
+     - 66.5 / 68.2
+     - 85.8 / 78.1
+     - 33.6 / 50.3
+   * - MN3C drain voltage, mV
+     - 91 / 213
+     - 201 / 286
+     - 13 / 153
+   * - vc, V
+     - 0.681 / 0.712
+     - 0.794 / 0.781
+     - 0.552 / 0.631
+   * - Turn ratio
+     - 0.973 / 0.971
+     - 0.960 / 0.960
+     - 1.011 / 1.000
+   * - One filter's offset sigma, mV
+     - 0.196 / 0.187
+     - 0.192 / 0.189
+     - 0.364 / 0.236
+
+With every device drawing mismatch at fast_hot, the matched pairs now give
+0.222 mV for one filter and all other devices together 0.090 mV (MN3C
+0.049, the turn buffer 0.045, the tail 0.041, MSS and MSF 0.039, MSO
+0.026 mV). Over the rows' 30 samples the rate path now reads 0.337,
+0.336 and 0.361 mV at typical, slow_cold and fast_hot (``signoff sim
+signoff/godrate.toml rate_offset --corner typical,slow_cold,fast_hot
+--samples 30``, extracted filter), so rate_offset and rate_offset_corners
+are met. The samples' filter difference alone (the bench's coarse reading)
+spreads 0.275, 0.283 and 0.307 mV.
+
+Attempts, in the order made (scratch DC deck and mirror bench, schematic):
+
+1. MSF 0.15u/420u alone: MN3C 68 mV at fast_hot, but t2 fell, MF3's
+   tunnelling into t2 grew and the turn returned 1.047 of its input; MSF's
+   gate drew 430 pA from vpulse once MF3 was widened too. Not kept.
+2. MFO 1u/20u on the former bias: one filter 0.270 mV at fast_hot, and
+   the MFO term fell from 0.177 to 0.026 mV; at four times the bias its
+   gate drew 2.4 pA from vc. Not kept.
+3. MFO 1u/20u at twice the bias, MSF 0.3u/420u, MF3 3u stages on MPF: one
+   filter 0.244 mV at fast_hot; MFO's gate current, 0.29 pA, then set the
+   loop gain (47 dB).
+4. Cascodes 0.15u/4u on MPCB 0.15u/60u: 0.230 mV.
+5. MFO 0.5u/10u (kept): 0.236 mV, the same within the statistic, with
+   MFO's gate current at -0.05 pA and a loop gain of 58 dB in the DC deck.
+
+The rate comparator's tail and second stage at two and four times their
+current were also tried (scratch DC deck, 60 samples): its own offset
+sigma moved from 0.25 mV to 0.26 and 0.29 mV, since its mirror load sits in
+weak inversion. Not kept.
+
 9. Range crossings
 ==================
 
@@ -2743,11 +2853,11 @@ so the stack keeps the mirror's voltages and averages ten threshold draws
      - 1.5u/0.13u
      - MSF's bias, which also feeds the cascode gate diode (section 10.2.3)
    * - MSO0 to MSO9
-     - 1.5u/0.13u
-     - Output follower bias
+     - 3u/0.13u
+     - Output follower bias, twice MNT (section 8.4)
    * - MF30 to MF39
-     - 1.5u/0.13u
-     - Turn gate buffer (t2 to g3)
+     - 3u/0.13u
+     - Turn gate buffer (t2 to g3), drain on MPF (section 8.4)
 
 The first stack drawing gave each of the 54 joints between stages a Metal4
 track of its own, which pushed the PMOS rows up by 37 um. The joints are now
@@ -2944,12 +3054,19 @@ fast_hot (schematic, nominal).
      - 187.2 mV (MP1C 99 mV)
      - 0.555 pA
    * - 0.15u/1u
-     - MPCB 0.15u/30u (kept)
+     - MPCB 0.15u/30u
      - 174.9 mV (MP1C 111 mV)
      - 0.557 pA
+   * - 0.15u/4u
+     - MPCB 0.15u/60u (kept, with the follower of section 8.4)
+     - 180.1 mV (MP1C 118 mV)
+     - 0.434 pA
 
 The table below gives the drain voltages of the kept design at each corner
-(mirror bench, schematic; nominal, and the range over 30 samples).
+(mirror bench, schematic; nominal, and the range over 30 samples, ``signoff
+sim signoff/godrate.toml mirror --corner typical,slow_cold,fast_hot
+--samples 30``). At slow_cold sample 2 fell back to a transient operating
+point and gave no figures, so that range is over 29.
 
 .. list-table:: Division output and cascode drain voltages
    :header-rows: 1
@@ -2959,22 +3076,22 @@ The table below gives the drain voltages of the kept design at each corner
      - MP2O (vdd less x2)
      - MP1C (x1 less vc)
    * - typical
-     - 197.0 mV (185.9 to 210.1)
-     - 196.2 mV (186.7 to 208.3)
-     - 322 mV (302 to 349)
+     - 199.5 mV (187.0 to 209.9)
+     - 198.8 mV (187.4 to 209.7)
+     - 288 mV (274 to 306)
    * - slow_cold
-     - 174.9 mV (163.5 to 188.6)
-     - 173.9 mV (163.6 to 186.7)
-     - 111 mV (89.6 to 138.2)
+     - 180.1 mV (166.0 to 192.0)
+     - 179.2 mV (166.2 to 191.1)
+     - 118 mV (103 to 138)
    * - fast_hot
-     - 231.0 mV (220.2 to 242.8)
-     - 231.2 mV (222.3 to 242.7)
-     - 537 mV (518 to 563)
+     - 231.1 mV (219.3 to 240.0)
+     - 231.1 mV (220.5 to 241.3)
+     - 458 mV (446 to 475)
 
-Every sample keeps at least 150 mV on both division outputs at slow_cold.
-The cascode's own drain voltage at slow_cold falls to 89.6 mV in the worst
-sample, 3.8 UT at 0 C: vdd less vc leaves 286 mV for the two devices there,
-and the split favours the output, which carries the ratio.
+Every sample keeps at least 166 mV on both division outputs at slow_cold.
+The cascode's own drain voltage at slow_cold falls to 103 mV in the worst
+sample, 4.4 UT at 0 C: vdd less vc leaves about 300 mV for the two devices
+there, and the split favours the output, which carries the ratio.
 
 With the gate off d1 and d2 the divisions also return closer to 1/20: 0.957,
 0.973 and 0.968 of it at typical, slow_cold and fast_hot (0.952, 0.932 and
@@ -2985,11 +3102,10 @@ With the gate off d1 and d2 the divisions also return closer to 1/20: 0.957,
 ---------------------------
 
 The mirror bench gives the current into vc that passes no cascode channel.
-At fast_hot (schematic, nominal) it is 0.557 pA: 0.291 pA from MP1C,
-0.198 pA from MFO's gate and 0.068 pA from MN3C, against 1.122 pA before.
-Over 30 samples at fast_hot it is 0.467 to 0.834 pA. At typical it is
-0.035 pA and at slow_cold 0.031 pA. Runs: section 10.3's mf_fast_hot and
-mf30_fast_hot.
+At fast_hot (schematic, nominal) it is 0.434 pA: 0.232 pA from MP1C,
+0.155 pA from MN3C and 0.047 pA at MFO's gate. Over 30 samples at fast_hot
+it is 0.36 to 0.54 pA. At typical it is 0.145 pA and at slow_cold
+0.089 pA, most of it MFO's gate current (mirror bench runs of section 10.4).
 
 10.6 Time constant
 ------------------
@@ -3050,9 +3166,9 @@ typical, slow_cold and fast_hot (85.4, 85.9 and 84.6 deg on the parent
 commit), crossing over at 8.0, 8.2 and 7.1 Hz. Its DC loop gain is 62.9,
 84.8 and 31.3 dB (71.0, 55.0 and 48.0 dB before). At fast_hot the MF3
 stack holds t2 higher than the single device did, so MN3C keeps 13 mV of
-drain voltage there (78 mV before) and no longer cascodes the turn; the
-loop gain error is 3% at fast_hot, and at the rate path's balance point,
-where vrate meets vtref, it carries no offset.
+drain voltage there (78 mV before) and no longer cascodes the turn. That
+gain let the devices inside the loop add offset at fast_hot; section 8.4
+gives the fault and the sizes that mend it.
 
 The filter has 78 MOS devices in the schematic (23 before) and 125 in the
 extraction, dummies included (73 before). One filter_step run
@@ -3130,37 +3246,8 @@ the divisions lose less to gate current.
 10.9.3 Turn cascode at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fast_hot MN3C keeps 13 mV of drain voltage and the loop's DC gain falls
-to 31.3 dB (section 10.6.1). Wider MF3 stages lower t2 and give MN3C more
-room, but the turn then loses accuracy at fast_hot (mirror bench,
-schematic, nominal):
-
-.. list-table:: MF3 stage width at fast_hot
-   :header-rows: 1
-
-   * - MF3 stage
-     - MN3C drain
-     - MN3D drain
-     - Turn ratio
-     - Filter offset
-   * - 1.5u/0.13u (kept)
-     - 13 mV
-     - 238 mV
-     - 1.011
-     - -0.27 mV
-   * - 3u/0.13u
-     - 28 mV
-     - 201 mV
-     - 1.060
-     - -2.20 mV
-   * - 6u/0.13u
-     - 49 mV
-     - 163 mV
-     - 1.174
-     - -6.37 mV
-
-The kept stage gives the best turn ratio and offset; the turn's cascode at
-fast_hot stays open.
+MN3C's 13 mV of drain voltage at fast_hot is mended: it keeps 153 mV with
+the sizes of section 8.4, and the loop's DC gain at fast_hot is 50.3 dB.
 
 
 

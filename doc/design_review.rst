@@ -18,7 +18,7 @@ Findings R10 to R18 come from the review of the revised plan after the first
 cut, and R19 to R29 from the review of the revision that drew the rate
 filter; their rows give the runs that cover them, each named with its source
 (schematic or extracted filter). R25 to R27 concern the drawn filter's trim
-and the CI budget.
+and the CI budget, and R30 the rate-path offset at the process corners.
 
 2. Findings
 ===========
@@ -131,27 +131,28 @@ so and stays open in signoff/pending.
        fast_hot against a 4 mV signal, and the comparator's gate loaded
        vrate.
      - serious
-     - Replica filter on vtarget; a 0.15u/1u follower (MFO) keeps the large
+     - Replica filter on vtarget; a 0.5u/10u follower (MFO) keeps the large
        gates off vc; the comparator's gates are the same on vrate and vtref.
      - Mirror bench (DC sweep, schematic filter), current into vc that
-       passes no cascode channel: 0.044, 0.026 and 1.12 pA at typical,
-       slow_cold and fast_hot (open at fast_hot, budget 1 pA); channel_rate
-       and rate_offset rows.
+       passes no cascode channel: 0.145, 0.089 and 0.434 pA at typical,
+       slow_cold and fast_hot (budget 1 pA); channel_rate and rate_offset
+       rows.
    * - R11
      - The 1:1 NMOS turn at the divided current is not saturated at
        fast_hot.
      - serious
      - Turn on a raised source (sn, follower from vpulse) with its gates
        driven by the follower MF3; PMOS divisions as plain diodes.
-     - Mirror bench: turn ratio 0.978, 0.962 and 1.013, error -0.94,
-       -1.35 and +0.76 pA at typical, slow_cold and fast_hot (schematic;
-       slow_cold 3.8% low against 2%, open); division ratios 0.932 to 0.962
-       (open). See design notes, section 4.2.
+     - Mirror bench: turn ratio 0.971, 0.960 and 1.000, error -1.37,
+       -1.91 and +0.01 pA at typical, slow_cold and fast_hot (schematic;
+       typical and slow_cold low against 2%, open); division ratios 0.957
+       to 0.974 (open). See design notes, section 4.2.
    * - R12
      - Output drains on the capacitor leak and load Gm.
      - serious
      - Narrow long output units (4u/280u PMOS, 6u/700u NMOS) cascoded by
-       MP1C, MP2C (0.3u/0.15u) and MN3C (0.15u/20u).
+       MP1C, MP2C (0.15u/4u) and MN3C (0.15u/20u); DC loop gain of 50 dB
+       or more at every corner (filter_loop, schematic).
      - Mirror bench (vc current, above); filter_tau on the extraction at
        every corner.
    * - R13
@@ -251,10 +252,10 @@ so and stays open in signoff/pending.
      - The division cascodes leave the outputs 68 mV at slow_cold, where a
        10 mV cascode error moves the offset by 0.5 mV.
      - moderate
-     - The cascodes (0.15u/1u) take their gate from a diode of their own
-       (MPCB, 0.15u/30u) on MSF's current: 175 mV on the division outputs
-       at slow_cold, 164 mV in the worst of 30 samples; the current into
-       vc at fast_hot fell from 1.12 to 0.56 pA (mirror bench, schematic).
+     - The cascodes (0.15u/4u) take their gate from a diode of their own
+       (MPCB, 0.15u/60u) on MSF's current: 180 mV on the division outputs
+       at slow_cold, 166 mV in the worst of 30 samples; the current into
+       vc at fast_hot is 0.43 pA (mirror bench, schematic).
      - rate_offset over 30 samples at slow_cold (make
        rate-offset-slow-cold, recorded in the design notes, section 8.3).
    * - R24
@@ -319,3 +320,11 @@ so and stays open in signoff/pending.
        notes, section 11.2).
      - pulse_area_samples (project row): 30 samples at typical, every
        sample within 34.4 to 45.5 uVs.
+   * - R30
+     - Rate-path offset 0.539 mV at fast_hot; 32 dB of loop gain lets
+       devices inside the filter loop add offset.
+     - serious
+     - Turn cascode room and in-loop matching restored (design notes,
+       section 8.4).
+     - rate_offset_corners (project row), 30 samples at slow_cold and
+       fast_hot.
