@@ -2685,9 +2685,8 @@ The run below was made on the committed cells with the extracted filter
 -----------
 
 The table below gives each bench's figure at each crossing, failures too,
-from ``make crossings`` on the design of sections 10 to 12 (extracted
-filter, schematics of the other cells; 2026-12-25). The loop benches
-turn_loop and follower_loop joined the run with that design. The mismatch
+from ``make crossings CROSSING_JOBS=6`` on the filter of section 8.4
+(extracted filter, schematics of the other cells; 2026-12-26). The mismatch
 rows give the two samples' own figures.
 
 .. list-table::
@@ -2701,16 +2700,16 @@ rows give the two samples' own figures.
      - ff_wcs
      - Status
    * - pulse area_uvs (34.4 to 45.5)
-     - 44.11
-     - 35.49
+     - 44.12
+     - 35.48
      - 36.34
-     - 42.95
+     - 42.94
      - met
    * - pulse area_uvs, 2 samples
-     - 45.02, 44.76
-     - 36.05, 35.85
-     - 37.02, 36.90
-     - 43.62, 43.36
+     - 45.02, 44.77
+     - 36.04, 35.85
+     - 37.02, 36.89
+     - 43.60, 43.37
      - met
    * - pulse leak_peak_pa (budget 20)
      - 0.001
@@ -2719,24 +2718,24 @@ rows give the two samples' own figures.
      - 0.271
      - met
    * - filter_step tau_ms (12 to 30)
-     - 17.43
-     - 20.04
-     - 14.41
-     - 23.82
+     - 17.40
+     - 19.31
+     - 14.37
+     - 22.91
      - met
    * - filter_loop phase_margin_deg (60)
-     - 85.42
-     - 85.75
-     - 84.98
-     - 86.50
-     - met; one ff_wcs sample's settling run stopped
+     - 86.24
+     - 84.79
+     - 85.99
+     - 85.19
+     - met
    * - turn_loop phase_margin_deg (60)
-     - 84.88
-     - no value: the settling run stopped at its first point ('timestep
-       too small' at vmid)
-     - 84.43
-     - 85.61
-     - open at ff_hot_low
+     - no value: the settling run stopped at 10 us ('timestep too small'
+       at vmid); 84.52 and 84.78 for the 2 samples
+     - 83.92; one of 2 samples no value
+     - 83.50
+     - 84.59; one of 2 samples no value
+     - open where no value
    * - follower_loop phase_margin_deg (60)
      - 72.70
      - 74.06
@@ -2756,27 +2755,25 @@ rows give the two samples' own figures.
      - 0.050
      - met
    * - rate_offset offset_mv, 2 samples
-     - -0.37, -0.09
-     - -1.79, +0.35
-     - -0.35, -0.08
-     - -1.87, +0.42
-     - runs; larger at ff
+     - -0.10, +0.29
+     - +0.08, +0.42
+     - -0.09, +0.27
+     - +0.13, +0.47
+     - runs
 
 The pulse bench's run also judges pulse_area_typical at the crossings,
 where it does not apply (its limit is the typical pulse's), so the bench's
-signoff sim exits non-zero there. The rate_offset figures at the ff
-crossings are four to five times those at ss: sample 1 reads -1.8 mV at
-both. The row holds typical only; at ff the turn cascode MN3C keeps about
-13 mV (section 10.9.3), which is the first suspect, not yet shown. Both
-open items stand in signoff/pending under project keys.
+signoff sim exits non-zero there. The rate_offset samples at the ff
+crossings now read like those at ss; on the filter before section 8.4
+they read -1.79 and +0.35 mV (ff_hot_low) and -1.87 and +0.42 mV (ff_wcs).
 
 The loop benches' settling run starts from an operating point with the
-supplies at their full value. At ff_hot_low that point failed for the turn
-loop, the transient fallback stopped at its first time point, and the
-bench gave no value; the same happened to one ff_wcs sample of the outer
-loop. The allowance of 1000 Newton iterations (which brought the turn
-loop's pinned point at fast_hot and the outer loop at ss_cold_high and
-ff_wcs to a value) does not reach the settling run's start.
+supplies at their full value. For the turn loop that point failed at
+ss_cold_high and in one sample at each ff crossing, and the transient
+fallback stopped at its first time points, so the bench gave no value
+there; at the three corners of the rows it gives a value. The allowance of
+1000 Newton iterations does not reach the settling run's start. The open
+item stands in signoff/pending under a project key.
 
 No crossing is added as a corner: the pulse area, the filter's time
 constant, the loops that give a value and the DAC hold at every crossing.
