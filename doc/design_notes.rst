@@ -2117,7 +2117,9 @@ drawing with end dummies and on this one, each deck rerun by itself with ``rusag
      - 18.7
      - 0.48
 
-Each Newton iteration costs 20% less, and 66 fewer equations are solved.
+These timings were made on the drawing before the sizes of section 8.4
+(one device fewer) and were not repeated. Each Newton iteration costs 20%
+less, and 66 fewer equations are solved.
 The iteration count follows the comparator's trip, which moves with the
 extraction, so single runs differ by up to 40% in either direction. On the
 bench as it stands (with ct) this run took longer than the one with end
@@ -2349,6 +2351,15 @@ signoff gave no value for a command bench with cell rate_filter that read
 only the GDS ("never read $SIGNOFF_NETLIST, so its figures are not this
 circuit's"). Fix: the bench passes $SIGNOFF_NETLIST, and the script compares
 each side's gate area with that netlist (section 7.5.4).
+
+7.6.12 Inner-net labels on empty metal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the division cascodes moved left of the vcp vertical for their 4 um
+gates (section 8.4), the x1 and x2 tracks were shortened, and the labels
+x1 and x2 at x = 500 um stood on no metal. DRC and LVS passed, and the
+centroid check stopped with "no label x1". Fix: both labels moved to
+x = 400 um, on the tracks.
 
 7.7 The channel on the extracted filter
 ---------------------------------------
