@@ -5,7 +5,7 @@ channel: whole channel at its preset code, periodic 100/s spikes
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/include/logic_cosim.spice
-.include $ROOT/tests/cases/periodic_100.spice
+.include $ROOT/tests/cases/channel_100.spice
 
 * Supply and references ramp up in 200 us from zero, and the transient
 * starts there without an operating point (uic): Newton's point of this
@@ -29,9 +29,7 @@ ib   0 ibx pwl(0 0 200u {ibias})
 vib  ibx ibias 0
 
 * Input: quiet until 350 ms for the zero-rate level, then 100/s spikes
-xrec rec vm0 periodic_100
-vgate gate 0 pwl(0 0 349.9m 0 350m 1)
-bspk vs0 vm0 v = v(rec, vm0) * v(gate)
+xrec vs0 vm0 channel_100
 rs   vs0 vin 20k
 
 * Logic holding preset 12 (vth = vmid - 48 mV)

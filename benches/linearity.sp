@@ -3,11 +3,11 @@ linearity: filter mean against periodic spike rate, 20 to 200/s
 * linearity.sp  Detection, pulse former and filter over five spike rates
 * ============================================================================
 
-.include $ROOT/tests/cases/periodic_20.spice
-.include $ROOT/tests/cases/periodic_50.spice
-.include $ROOT/tests/cases/periodic_100.spice
-.include $ROOT/tests/cases/periodic_150.spice
-.include $ROOT/tests/cases/periodic_200.spice
+.include $ROOT/tests/cases/linearity_20.spice
+.include $ROOT/tests/cases/linearity_50.spice
+.include $ROOT/tests/cases/linearity_100.spice
+.include $ROOT/tests/cases/linearity_150.spice
+.include $ROOT/tests/cases/linearity_200.spice
 
 * Supply and references ramp up in 200 us from zero, and the transient
 * starts there without an operating point (uic): with the supply on at time
@@ -37,21 +37,15 @@ vth0 vth0 0 pwl(0 0 200u {vmid - 0.048})
 rth  vth0 vth 1meg
 
 * Input through 20 kOhm: quiet to 0.3 s, then each template in turn, 20/s
-* to 0.6 s and 50, 100, 150 and 200/s for 0.2 s each. One run carries the
-* filter from rate to rate: a servo that set each rate's level left a slow
-* tail in the filter's inner nodes (design notes, section 1.16).
-xr20  r20  vm0 periodic_20
-xr50  r50  vm0 periodic_50
-xr100 r100 vm0 periodic_100
-xr150 r150 vm0 periodic_150
-xr200 r200 vm0 periodic_200
-vg20  g20  0 pwl(0 0 299.9m 0 300m 1 599.9m 1 600m 0)
-vg50  g50  0 pwl(0 0 599.9m 0 600m 1 799.9m 1 800m 0)
-vg100 g100 0 pwl(0 0 799.9m 0 800m 1 999.9m 1 1000m 0)
-vg150 g150 0 pwl(0 0 999.9m 0 1000m 1 1199.9m 1 1200m 0)
-vg200 g200 0 pwl(0 0 1199.9m 0 1200m 1)
-bspk vs0 vm0 v = v(r20, vm0) * v(g20) + v(r50, vm0) * v(g50)
-+ + v(r100, vm0) * v(g100) + v(r150, vm0) * v(g150) + v(r200, vm0) * v(g200)
+* to 0.6 s and 50, 100, 150 and 200/s for 0.2 s each, the five in series.
+* One run carries the filter from rate to rate: a servo that set each
+* rate's level left a slow tail in the filter's inner nodes (design notes,
+* section 1.16).
+xr20  r20  vm0  linearity_20
+xr50  r50  r20  linearity_50
+xr100 r100 r50  linearity_100
+xr150 r150 r100 linearity_150
+xr200 vs0  r150 linearity_200
 rs   vs0 vin 20k
 
 * Blocks under test, wired as in the channel

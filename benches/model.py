@@ -48,11 +48,12 @@ def write_channel(folder, kind, spiking, parameters=None):
         netlist_line = f".include {os.environ['SIGNOFF_NETLIST']}"
         osdi, max_step = "", "1m"
     stop = RATE_STOP if spiking else ZERO_STOP
-    spikes_on = SPIKES_ON if spiking else 2 * stop
+    spikes_on = SPIKES_ON if spiking else stop
+    model_fit.write_spikes(folder, spikes_on, stop, stop)
     deck = Template((DECKS / "channel.sp").read_text()).substitute(
         title=f"{kind}, {'100/s' if spiking else 'zero rate'}",
         header=os.environ["SIGNOFF_HEADER"], netlist_line=netlist_line, root=ROOT,
-        spikes_on=f"{spikes_on:g}", gate_off=f"{spikes_on - 100e-6:.6g}",
+        spikes_on=f"{spikes_on:g}",
         servo_level=servo, blocks=blocks, osdi=osdi, stop=f"{stop:g}",
         max_step=max_step)
     (folder / "run.sp").write_text(deck)

@@ -119,7 +119,10 @@ print coarse_mv
 * from another input here, so each try checks both again over the 100 ms
 * before the triangle, and the next try starts the triangle 50 ms later;
 * once both pass, the comparator trips once on the way up and once down.
-* Three tries at most.
+* Three tries at most. The fine run keeps the coarse run's 1 ms maximum
+* step, which halves the bench's time: against 100 us it moved eight
+* samples at fast_hot by 38 uV at most, and 50 us moved three of them by
+* up to 19 uV, so reltol sets that scatter more than the step does.
 alterparam xc = $&xcoarse
 repeat 3
   if tstart > 0
@@ -132,7 +135,7 @@ repeat 3
       alterparam ts = $&tstart
       reset
       save v(vrate) v(vtref) v(vs0) v(vt0) v(rate_hi) v(vdd)
-      tran 100u $&tstop 0 100u uic
+      tran 1m $&tstop 0 1m uic
       meas tran rate_a avg v(vrate) from=$&wstart to=$&wmid
       meas tran rate_b avg v(vrate) from=$&wmid to=$&tstart
       meas tran tref_a avg v(vtref) from=$&wstart to=$&wmid

@@ -12,6 +12,7 @@ from string import Template
 
 import numpy as np
 
+from godrate import recording as rec
 from godrate.measure import (DRIFT_BOUND, level_crossings, pulse_area, settled,
                              single_pulse, window_drift)
 from godrate.waveform import read_wrdata, require
@@ -352,6 +353,22 @@ def corner():
     return {name: float(os.environ[variable]) for name, variable in names.items()}
 
 
+def write_spikes(folder, start, stop, duration, rate=100.0):
+    """The 100/s template's spikes that start from start to before stop.
+
+    A gated template puts every spike's breakpoints into the transient, so
+    each run gets only the spikes that it passes.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    if start < stop:
+        times, amplitudes = rec.periodic_spikes(rate, duration, start=start, stop=stop)
+    else:
+        times, amplitudes = np.array([]), np.array([])
+    breaks, values = rec.spike_pwl(times, amplitudes, duration)
+    rec.write_subckt(folder / "spikes.spice", "spikes", breaks, values,
+                     f"spikes  {rate:g}/s template from {start:g} s to {stop:g} s")
+
+
 def write_deck(folder, deck, **fields):
     """Fill a deck template of benches/model into folder/run.sp."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -429,13 +446,9 @@ def fit_corner(work):
     cpu = {}
 
     # Pulse and filter runs with the coarse sweeps
-    gate_on, gate_off = SPIKE_GATE
     pulse_folder = write_deck(work / "fit_pulse", "fit_pulse.sp",
-                              spike=f"{SPIKE_TIME:g}", gate_on=f"{gate_on:g}",
-                              gate_rise=f"{gate_on + 1e-6:.9g}",
-                              gate_off=f"{gate_off:g}",
-                              gate_fall=f"{gate_off + 1e-6:.9g}",
-                              stop=f"{PULSE_STOP:g}")
+                              spike=f"{SPIKE_TIME:g}", stop=f"{PULSE_STOP:g}")
+    write_spikes(pulse_folder, *SPIKE_GATE, PULSE_STOP)
     filter_folder = write_deck(work / "fit_filter", "fit_filter.sp",
                                step_time=f"{STEP_TIME:g}",
                                step_end=f"{STEP_TIME + STEP_RISE:.9g}",

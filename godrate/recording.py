@@ -150,13 +150,21 @@ def poisson_recording(seed_name, duration, step=SAMPLE_STEP, rate=POISSON_RATE,
     return Recording(seed_name, time, signal, spike_times, amplitudes)
 
 
-def periodic_spikes(rate, duration, amplitude=0.100):
-    """Spike times and amplitudes of a periodic template, first at half a period."""
+def periodic_spikes(rate, duration, amplitude=0.100, start=0.0, stop=None):
+    """Spike times and amplitudes of a periodic template, first at half a period.
+
+    Only the spikes that start from start to before stop are kept, on the
+    same period grid, so a bench can put rates in turn without gating.
+    """
     if rate <= 0 or duration <= 0 or amplitude <= 0:
         raise ValueError("rate, duration and amplitude must be positive")
     if 1.0 / rate <= SPIKE_LENGTH:
         raise ValueError(f"rate {rate}/s leaves no gap between spikes")
+    stop = duration if stop is None else stop
+    if not 0 <= start < stop <= duration:
+        raise ValueError("the window must lie within the duration")
     times = np.arange(0.5 / rate, duration - SPIKE_LENGTH, 1.0 / rate)
+    times = times[(times >= start) & (times < stop)]
     return times, np.full(len(times), float(amplitude))
 
 
@@ -236,6 +244,10 @@ def main(argv=None):
                         help="periodic rate, 1/s")
     parser.add_argument("--amplitude", type=float, default=0.100,
                         help="periodic amplitude, V")
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="periodic: first spike at or after this time, s")
+    parser.add_argument("--stop", type=float,
+                        help="periodic: no spike from this time on, s")
     parser.add_argument("--seed", default="poisson_000",
                         help="seed name of a Poisson recording")
     parser.add_argument("--step", type=float, default=SAMPLE_STEP,
@@ -253,7 +265,8 @@ def main(argv=None):
     else:
         if args.kind == "periodic":
             spike_times, amplitudes = periodic_spikes(args.rate, args.duration,
-                                                      args.amplitude)
+                                                      args.amplitude, args.start,
+                                                      args.stop)
         else:
             spike_times, amplitudes = last_step_spikes(args.duration)
         times, values = spike_pwl(spike_times, amplitudes, args.duration)

@@ -7,9 +7,9 @@ CASE_DIR  := tests/cases
 STUDY_DIR := build/study
 STUDY_RECORDINGS ?= 300
 
-LINEARITY_RATES := 20 50 150 200
-CASES := $(CASE_DIR)/periodic_100.spice \
-         $(LINEARITY_RATES:%=$(CASE_DIR)/periodic_%.spice) \
+LINEARITY_RATES := 20 50 100 150 200
+CASES := $(CASE_DIR)/periodic_100.spice $(CASE_DIR)/channel_100.spice \
+         $(LINEARITY_RATES:%=$(CASE_DIR)/linearity_%.spice) \
          $(CASE_DIR)/last_step.spice $(CASE_DIR)/last_step_search.spice
 
 .PHONY: cases study
@@ -23,8 +23,21 @@ cases: $(CASES)
 $(CASE_DIR)/periodic_100.spice: godrate/recording.py
 	$(RECORD) periodic --rate 100 --duration 1.5 --out $@
 
-$(LINEARITY_RATES:%=$(CASE_DIR)/periodic_%.spice): $(CASE_DIR)/periodic_%.spice: godrate/recording.py
-	$(RECORD) periodic --rate $* --duration 1.5 --out $@
+# Spikes only where a bench uses them: a PWL source puts its breakpoints in
+# the transient whether or not a gate passes its output, and a gated 100/s
+# template took 65 of the 114 time points in each quiet 10 ms of the channel.
+$(CASE_DIR)/channel_100.spice: godrate/recording.py
+	$(RECORD) periodic --rate 100 --duration 1.5 --start 0.35 --out $@
+
+# Linearity windows: 20/s from 0.3 s, then 50, 100, 150 and 200/s for 0.2 s each
+LINEARITY_WINDOW_20  := --start 0.3 --stop 0.6
+LINEARITY_WINDOW_50  := --start 0.6 --stop 0.8
+LINEARITY_WINDOW_100 := --start 0.8 --stop 1.0
+LINEARITY_WINDOW_150 := --start 1.0 --stop 1.2
+LINEARITY_WINDOW_200 := --start 1.2
+
+$(LINEARITY_RATES:%=$(CASE_DIR)/linearity_%.spice): $(CASE_DIR)/linearity_%.spice: godrate/recording.py
+	$(RECORD) periodic --rate $* --duration 1.5 $(LINEARITY_WINDOW_$*) --out $@
 
 $(CASE_DIR)/last_step.spice: godrate/recording.py
 	$(RECORD) last_step --duration 2.5 --out $@

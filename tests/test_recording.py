@@ -67,6 +67,17 @@ def test_periodic_template():
         rec.periodic_spikes(2000.0, 0.6)
 
 
+def test_periodic_window():
+    whole, _ = rec.periodic_spikes(50.0, 1.5)
+    times, _ = rec.periodic_spikes(50.0, 1.5, start=0.6, stop=0.8)
+    np.testing.assert_allclose(times, whole[(whole >= 0.6) & (whole < 0.8)])
+    assert times.size == 10
+    assert times[0] == pytest.approx(0.61)
+    for start, stop in [(0.8, 0.6), (-0.1, 0.5), (0.5, 2.0)]:
+        with pytest.raises(ValueError):
+            rec.periodic_spikes(50.0, 1.5, start=start, stop=stop)
+
+
 def test_last_step_ladder():
     ladder = rec.amplitude_ladder()
     np.testing.assert_allclose(np.sort(ladder), 0.060 + 0.001 * np.arange(91))

@@ -5,7 +5,7 @@ model_channel: ${title}
 
 .include ${header}
 ${netlist_line}
-.include ${root}/tests/cases/periodic_100.spice
+.include spikes.spice
 
 * Supply and references ramp up in 200 us from zero, and the transient
 * starts there without an operating point (uic), as in the linearity bench
@@ -25,9 +25,7 @@ vth0 vth0 0 pwl(0 0 200u {vmid - 0.048})
 rth  vth0 vth 1meg
 
 * Input through 20 kOhm: quiet, then the 100/s template from ${spikes_on} s
-xr100 r100 vm0 periodic_100
-vg100 g100 0 pwl(0 0 ${gate_off} 0 ${spikes_on} 1)
-bspk vs0 vm0 v = v(r100, vm0) * v(g100)
+xrec vs0 vm0 spikes
 rs   vs0 vin 20k
 
 * Servo level of the filter output before the spikes

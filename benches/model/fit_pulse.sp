@@ -5,7 +5,7 @@ fit_pulse: one detected spike through the pulse former and filter for the model
 
 .include ${header}
 .include ${netlist}
-.include ${root}/tests/cases/periodic_100.spice
+.include spikes.spice
 
 * Supply and references ramp up in 200 us from zero, and the transient
 * starts there without an operating point (uic), as in the linearity bench
@@ -26,9 +26,7 @@ vth0 vth0 0 pwl(0 0 200u {vmid - 0.048})
 rth  vth0 vth 1meg
 
 * Input: the one spike of the 100/s template at ${spike} s
-xr100 r100 vm0 periodic_100
-vg100 g100 0 pwl(0 0 ${gate_on} 0 ${gate_rise} 1 ${gate_off} 1 ${gate_fall} 0)
-bspk vs0 vm0 v = v(r100, vm0) * v(g100)
+xrec vs0 vm0 spikes
 rs   vs0 vin 20k
 
 * Blocks as in the channel
