@@ -1531,9 +1531,9 @@ faster driving edge.
 ~~~~~~~~~~~~~~~~~
 
 No breakpoint was removed. The quiet channel costs about 170 CPU seconds
-per simulated second, of which the 100 us maximum step and the logic clock
-(about 80 points at each rising clk edge, 20 at each falling one) take
-most.
+per simulated second, of which the 100 us maximum step and the breakpoints
+of the gated template take most; its spikes lie on the rising clk edges
+(section 6.8.1).
 
 6.4 What remains
 ----------------
@@ -1780,6 +1780,100 @@ hold three of them, and the total CPU time divided by eight cores, about
 count. The CI time
 that .ci/run printed after these changes is in the README, section 2, and
 stands in signoff/pending (ci_core_minutes) while it misses the budget.
+
+6.8 Gated templates and a slower machine
+----------------------------------------
+
+The CI run of commit e09fd25 did not end within the 120 minutes that CI
+allows. The same decks run about 2.2 times slower on the machine of
+2026-12-26 than in the CI rehearsal of 1fa7121: the model bench at typical
+took 172 CPU s for its block fits and 834 CPU s for its two transistor
+runs, against 101 and 377 s (section 14.5), and the channel bench at
+typical took 2736 CPU s (45.6 minutes) alone on the machine. The new
+filter is not the cause: a 0.4 s deck of the two extracted filters and the
+rate comparator under a 100/s pulse train took 240 CPU s on this drawing
+and 341 s on the drawing before section 8.4, and the channel's quiet
+0.35 s took 331 and 418 s (hand runs, typical, one thread).
+
+6.8.1 Gated templates
+~~~~~~~~~~~~~~~~~~~~~
+
+A PWL source puts each of its corners into the transient's breakpoints
+whether or not a gate passes its output, and ngspice cuts the step after
+every breakpoint. The channel bench gated the 100/s template until 350 ms,
+so each quiet 10 ms carried one unused spike of 18 corners. A hand run of
+the channel deck to 0.215 s at typical with every node saved (a diagnostic
+run) held 114 time points in each 10 ms between 0.2 and 0.3 s, of which
+64 lay in the 0.1 to 1 ms after the rising clk edge, where the template's
+spike lies, and about 20 at that edge and 15 at the falling one. Section
+6.3.4 had put the template's share on the clock. The linearity bench
+carried its five templates through the whole 1.4 s (728 template spikes,
+of which it passes 106), and the model bench's zero-rate and pulse-fit
+runs carried 30 and 36 unused spikes.
+
+Each bench now gets only the spikes that it passes. godrate.recording
+takes --start and --stop for a periodic template, and make cases writes
+channel_100 (100/s from 0.35 s) and linearity_20 to linearity_200 (each
+rate in its window), which the linearity deck puts in series; the model
+bench writes a spikes file for each run (model_fit.write_spikes). No
+template spike straddles a gate edge, so every bench sees the waveform
+that it saw before.
+
+6.8.2 Levers tried
+~~~~~~~~~~~~~~~~~~
+
+The levers below were measured on a 60 ms copy of the channel deck with
+the spikes on from 5 ms (five detected spikes, typical, one thread), on
+the channel and linearity benches, or on the rate_offset bench. The table
+gives each and whether it was kept.
+
+.. list-table:: Levers on the CI time, 2026-12-26
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+     - Kept
+   * - Gated templates replaced by windowed ones (section 6.8.1)
+     - the channel, linearity and model runs of the CI run in section 3
+     - yes
+   * - rate_offset fine run at the coarse run's 1 ms maximum step in place
+       of 100 us
+     - 537 against 1017 CPU s for eight samples at fast_hot; each offset
+       moved by 38 uV at most, where 50 us against 100 us moved three of
+       them by up to 19 uV, so reltol sets that scatter more than the step
+     - yes
+   * - A pulse source as a time grid (a breakpoint every 100 us over the
+       triangle only)
+     - a 0.7 s test deck took 28,920 points against 724, since ngspice
+       cuts the step to a tenth after every breakpoint
+     - no
+   * - reltol 3e-4 in the spike benches only
+     - 40,280 against 65,747 Newton iterations and 283 against 474 CPU s
+       on the 60 ms deck, pulse width within 15 ns; the channel bench
+       stopped on 'timestep too small' at vmid at 0.153 ms at typical and
+       the linearity bench at 0.326 s at slow_cold (section 6.3.2)
+     - no
+   * - chgtol 1e-14, abstol 1e-13, or both
+     - the 60 ms deck stopped at 0.15 ms, in the supply ramp
+     - no
+   * - vntol 1e-5
+     - 65,357 against 65,747 Newton iterations
+     - no: no effect
+   * - bypass
+     - stopped by hand before it ended, not measured
+     - no
+
+6.8.3 What remains
+~~~~~~~~~~~~~~~~~~
+
+On this machine a detected spike costs about 59 CPU s: the five spikes
+from 0.35 to 0.40 s of the channel bench took 48,297 Newton iterations and
+6299 accepted points at 5.9 ms an iteration, of which 88% is the devices'
+evaluation. Each last-step run carries about 78 detected spikes, so it
+takes about 80 CPU minutes whatever the rest of the run list does, and
+the six of them hold about half of the CI's CPU time. Section 6.4's
+levers remain: a lighter DAC decoder and a pulse former whose flip-flop
+switches once per spike.
 
 
 7. Drawn rate filter
@@ -2038,8 +2132,10 @@ MP2D, MPB and MPT into the schematic's devices.
 ~~~~~~~~~~~~
 
 The table below gives each net's wiring capacitance, summed over the
-extracted netlist's capacitors that touch the net
-(build/signoff/rate_filter/netlists/rate_filter.spice).
+capacitors that touch the net in signoff's extraction of this drawing
+(netlists/rate_filter.spice of ``signoff sim signoff/godrate.toml channel
+--corner typical``, 2026-12-26). The column before is the drawing with end
+dummies.
 
 .. list-table:: Wiring capacitance of the drawn filter (fF)
    :header-rows: 1
@@ -2049,27 +2145,30 @@ extracted netlist's capacitors that touch the net
      - This drawing
    * - t2
      - 528
-     - 41.8
+     - 84.5
    * - vc
      - 293
-     - 130.4
+     - 117.2
    * - vrate
      - 946
-     - 762.2
+     - 760.0
    * - vpulse
      - 1,066
-     - 793.0
+     - 766.0
    * - g3
      - 1,637
-     - 1,305.1
+     - 1,315.2
    * - d1, d2
      - not listed
-     - 439.0, 438.2
+     - 438.9, 438.2
+   * - mfd
+     - not drawn
+     - 36.5
    * - All nets
      - 8,555
-     - 4,354
+     - 4,365
 
-t2 now carries 42 fF, 2% of CC3. Its two 700 um Metal4 tracks are gone: the
+t2 carries 85 fF, 4% of CC3. Its two 700 um Metal4 tracks are gone: the
 turn's drains join on a vertical at the turn's right end, and CC3, MF3, MN3C
 and MP2C sit beside it. g3 keeps most of its load in the turn's own gate
 poly, and d1 and d2 most of theirs in their division's diode and output
@@ -2123,7 +2222,7 @@ less, and 66 fewer equations are solved.
 The iteration count follows the comparator's trip, which moves with the
 extraction, so single runs differ by up to 40% in either direction. On the
 bench as it stands (with ct) this run took longer than the one with end
-dummies. The channel's long benches are timed in section 13.
+dummies. The channel's long benches are timed in sections 6.7 and 6.8.
 
 7.5.4 Centroid check
 ~~~~~~~~~~~~~~~~~~~~
@@ -2538,10 +2637,9 @@ the slow ones (section 10.2.1). With the tail and every sink on nt as
 stacks of ten short devices the tail spans 1.80 to 2.59 nA, every filter
 settles within the bench's windows, every sample gives a value, and the
 sigma over 30 samples is 0.331 mV against 0.4 mV and a written budget of
-0.343 mV. The row is met at typical. The same bench over 30 samples at slow_cold,
-where the division cascodes had carried offset (R23), gives a value from
-every sample and a sigma of 0.324 mV (``make rate-offset-slow-cold
-RATE_OFFSET_JOBS=4``, extracted filter).
+0.343 mV. The row is met at typical. The project row rate_offset_corners
+draws the same 30 samples at slow_cold, where the division cascodes had
+carried offset (R23), and at fast_hot in every CI run (section 8.4).
 
 
 8.4 Offset at the process corners
@@ -4006,11 +4104,7 @@ sample prints offset_mv only from a fine run whose check passed and whose
 rate_hi was low before the triangle; a sample without a value fails its
 run, and with it the row.
 
-``make rate-offset-slow-cold`` runs the 30 samples at slow_cold (`signoff
-sim signoff/godrate.toml rate_offset --corner slow_cold --samples 30 -j 2
---out build/rate_offset_slow_cold`) and copies signoff's rate_offset row
-from that run's table into build/rate_offset_slow_cold.txt, which it
-prints.
+The fine run takes the coarse run's 1 ms maximum step (section 6.8).
 
 12.3 Start without an operating point
 -------------------------------------
@@ -4256,7 +4350,7 @@ The following were not run, and wait for the rerun on the rebuilt filter:
 * the last-step bench at slow_cold and fast_hot;
 * the linearity bench at fast_hot;
 * the rate_offset bench over 30 samples with the retrying fine run, and
-  over 30 samples at slow_cold (``make rate-offset-slow-cold``);
+  over 30 samples at slow_cold;
 * any bench on the schematic filter.
 
 12.8 Last-step stop at slow_cold

@@ -18,7 +18,8 @@ Findings R10 to R18 come from the review of the revised plan after the first
 cut, and R19 to R29 from the review of the revision that drew the rate
 filter; their rows give the runs that cover them, each named with its source
 (schematic or extracted filter). R25 to R27 concern the drawn filter's trim
-and the CI budget, and R30 the rate-path offset at the process corners.
+and the CI budget, R30 the rate-path offset at the process corners, and
+R31 the search study at fast_hot.
 
 2. Findings
 ===========
@@ -256,8 +257,8 @@ so and stays open in signoff/pending.
        (MPCB, 0.15u/60u) on MSF's current: 180 mV on the division outputs
        at slow_cold, 166 mV in the worst of 30 samples; the current into
        vc at fast_hot is 0.43 pA (mirror bench, schematic).
-     - rate_offset over 30 samples at slow_cold (make
-       rate-offset-slow-cold, recorded in the design notes, section 8.3).
+     - rate_offset_corners over 30 samples at slow_cold and fast_hot in
+       every CI run (design notes, section 8.4).
    * - R24
      - The offset budget misses the systematic error times the Gm mismatch
        of filter and replica, and the cascodes.
@@ -328,3 +329,10 @@ so and stays open in signoff/pending.
        section 8.4).
      - rate_offset_corners (project row), 30 samples at slow_cold and
        fast_hot.
+   * - R31
+     - The study's 0.90 fast_hot area factor is above the transistor
+       channel's 84.83/s for 100/s, so its 123.8/s does not show the
+       search row met.
+     - moderate
+     - None yet; the study and the pending row say so.
+     - search_rate (open).

@@ -73,9 +73,7 @@ sections 2 and 3, gives their analysis.
 At slow_cold the last-step run from preset 26 ends at code 25, two codes
 from the centre 27 that the ideal-block search gives; the last-step bench
 does not run the model's search yet (doc/design_notes.rst, section 12.8).
-The 30-sample rate_offset run at slow_cold (`make rate-offset-slow-cold`)
-gave 0.324 mV on the drawing with end dummies and was not rerun on this
-one. The range crossings are tabled in doc/design_notes.rst, section 9.
+The range crossings are tabled in doc/design_notes.rst, section 9.
 The noise bench gives no value at slow_cold on this drawing (a stretch
 row; it stands in signoff/pending).
 
@@ -122,8 +120,7 @@ Verilog-A model with OpenVAF (`make model`), runs
 `make test`, runs `signoff run` on every configuration in signoff/ and
 prints signoff/pending and its own wall time and CPU minutes. Longer runs
 are make targets: `make crossings` (the shortest benches at the range
-crossings, doc/design_notes.rst section 9), `make rate-offset-slow-cold`
-(the rate-path offset over 30 samples at slow_cold), `make study` (the
+crossings, doc/design_notes.rst section 9), `make study` (the
 ideal-block search study), `make layout-png` and `make logic-flow` (the
 search logic through the kit's stock OpenROAD flow, doc/search_logic.rst
 section 5).
