@@ -389,7 +389,9 @@ gives the CI run's figures for every row.
        (section 6.6). The specification asks for an rppd string DAC.
    * - CI budget (240 CPU minutes, 45 minutes on 8 cores)
      - 528.3 CPU minutes, 76.3 minutes of wall time on 8 cores (CI
-       rehearsal of 1fa7121, with the model bench and the logic flow)
+       rehearsal of 1fa7121, with the model bench and the logic flow);
+       on the machine of 2026-12-26, about 2.2 times slower, the
+       rehearsal of d287255 could not end within 120 minutes (section 6.8)
      - Section 6.7: the six last-step runs, the three linearity runs and
        the three channel runs hold most of it, and every gate needs their
        spikes. Three levers were kept and four measured and dropped.
@@ -416,18 +418,23 @@ gives the CI run's figures for every row.
      - The cap_cmim corner leaves 2.4 to 2.8% between the nominal pulse and
        the limits, about 1.5 sigma (section 11.2.7).
 
-3. Figures of the CI run
-========================
+3. Figures of the latest runs
+=============================
 
-The rehearsal of `.ci/run` on a clean clone of commit 1fa7121 with an
-empty HOME on 2026-12-25 ended with SIGNOFF OPEN for the channel and
-SIGNOFF PASS for the drawn filter, exit status 0, in 76.3 minutes of
-wall time and 528.3 CPU minutes on 8 cores (both printed by `.ci/run`). Every
-transistor row below simulates the extracted rate filter and replica of
-the drawing without end dummies, with the other cells from their
-schematics; the pulse bench sees the extracted filter only as its load,
-and model_agreement compares the Verilog-A model fitted at each corner
-with those transistors. The table below gives each row.
+No CI run has ended on the present design: on the machine of 2026-12-26
+the rehearsal of commit d287255 was stopped after 63 minutes (section 6.8).
+The figures below come from two ``signoff sim`` runs of commit 41165b5 on
+that day, one of the channel and linearity benches at typical and
+slow_cold and one of every other bench of signoff/godrate.toml but
+last_step, from ``signoff run signoff/rate_filter.toml`` on the same
+commit (SIGNOFF PASS), and, for channel and linearity at fast_hot, from
+the stopped rehearsal, whose decks are the same. The last_step figures are
+those of the CI rehearsal of commit 1fa7121, on the filter before section
+8.4, and were not run again. Every transistor row simulates the extracted
+rate filter and replica, with the other cells from their schematics; the
+pulse bench sees the extracted filter only as its load, and
+model_agreement compares the Verilog-A model fitted at each corner with
+those transistors. The table below gives each row.
 
 .. list-table::
    :header-rows: 1
@@ -439,33 +446,33 @@ with those transistors. The table below gives each row.
      - fast_hot
      - Status
    * - channel_rate, Hz
-     - 95.65
-     - 104.06
-     - 84.58
+     - 95.33
+     - 103.76
+     - 84.83
      - met
    * - supply_current, uA
-     - 2.384
+     - 2.386
      -
      -
      - met
    * - pulse_area, uVs
      - 40.22
      - 44.24
-     - 35.26
+     - 35.25
      - met
    * - pulse_area_samples, uVs (30 samples, project row)
-     - 38.75 to 41.53
+     - 38.74 to 41.53
      -
      -
      - met
    * - filter_tau, ms (both configurations)
-     - 18.14
-     - 17.63
-     - 19.57
+     - 17.85
+     - 17.56
+     - 18.78
      - met
    * - filter_tau_samples, ms (30 samples, project row, rate_filter
        configuration)
-     - 14.30 to 22.70
+     - 15.38 to 21.68
      -
      -
      - met
@@ -475,14 +482,14 @@ with those transistors. The table below gives each row.
      -
      - met
    * - filter_stability, deg
-     - 86.01
-     - 86.12
-     - 86.99
+     - 86.07
+     - 86.25
+     - 84.94
      - met
    * - turn_buffer_stability, deg (project row)
-     - 84.19
-     - 84.49
-     - 85.14
+     - 83.91
+     - 84.22
+     - 84.04
      - met
    * - reset_follower_stability, deg (project row)
      - 73.00
@@ -490,42 +497,61 @@ with those transistors. The table below gives each row.
      - 74.02
      - met
    * - startup, ms
-     - 187.3
-     - 250.9
-     - 183.8
+     - 185.1
+     - 241.8
+     - 196.6
      - met
    * - linearity, %
-     - 0.336
-     - 0.488
-     - 0.212
+     - 0.414
+     - 0.502
+     - 0.185
      - met
    * - rate_offset, mV (sigma of 30 samples)
-     - 0.347
+     - 0.331
      -
      -
+     - met
+   * - rate_offset_corners, mV (sigma of 30 samples, project row)
+     -
+     - 0.335
+     - 0.361
      - met
    * - model_agreement, %
-     - 0.23
-     - 1.15
-     - 1.40
+     - 2.07
+     - 1.04
+     - 3.13
      - met
-   * - last_step, codes (centre from the ideal-block search)
+   * - last_step, codes (1fa7121; centre from the ideal-block search)
      - 0
      - 2
      - 0
      - open
    * - output_noise, uV (stretch)
-     - 54.55
+     - 31.45
      - no value (section 7.6.7)
-     - 56.80
+     - 35.52
      - gates nothing
 
 The detection offset, the DAC rows and the logic rows are in the README,
-section 2. The tail fault (tests/faults/tail_ratio_doubled.patch) was caught
-by filter_tau and the logic fault (tests/faults/majority_at_32.patch) by
-logic_bench; the layout faults were caught by LVS
-(pair_diagonal_crossed.patch) and pair_centroid (pair_rows_swapped.patch).
-The drawn filter covers 90,731 um2.
+section 2. The layout faults were caught by LVS
+(pair_diagonal_crossed.patch) and pair_centroid (pair_rows_swapped.patch)
+in the rate_filter run above. The tail fault
+(tests/faults/tail_ratio_doubled.patch) and the logic fault
+(tests/faults/majority_at_32.patch) were last run in the CI rehearsal of
+1fa7121, where filter_tau and logic_bench caught them. The drawn filter
+covers 90,731 um2.
+
+model_agreement grew from 0.51% to 2.07% at typical when the gated
+template left the model bench (section 6.8.1; ``signoff sim
+signoff/godrate.toml model --corner typical`` on commit e07a447, and the
+run above). The block fits moved with
+it: the pulse run's charge gain from 0.941 to 0.957 and the filter's
+linear range from 86.4 to 102.5 mV, while the transistors' level at 100/s
+stayed within 6 uV (3815.0 and 3809.7 uV). The pulse run reads the
+filter's output integral over 116 ms after one spike, and that integral
+follows the time steps that the unused spikes' breakpoints used to force,
+so the fit rests on a figure that the integration sets by a few percent.
+The row holds with 1.9% to spare at fast_hot; the fit was not changed.
 
 4. Rate path
 ============
@@ -4945,7 +4971,10 @@ with the bench's CPU time (block fits, both transistor runs and both model
 runs, the sum of the bench's fit_cpu_s, transistor_cpu_s and model_cpu_s).
 Every row of the table is met within the specification's 5%. The model's
 figures come from the model, the transistors' from the schematic cells
-with the extracted rate filter and replica.
+with the extracted rate filter and replica. These runs of 2026-12-25 hold
+the filter before section 8.4 and the gated template; section 3 gives the
+present agreement (2.07, 1.04 and 3.13%) and the fits that moved with the
+template.
 
 .. list-table::
    :header-rows: 1

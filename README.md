@@ -29,45 +29,52 @@ the rate filter, so the rate comparator compares like with like
 ## 2 Results
 
 The table below gives every row of the specification, and the project's
-own rows, with its figure. Each figure comes from the rehearsal of
-`.ci/run` on a clean clone of commit 1fa7121 with an empty HOME on
-2026-12-25 (`.ci/run` runs `signoff run` on signoff/godrate.toml and
-signoff/rate_filter.toml). The transistor rows simulate the drawn filter's
-extraction (capacitance only) for the rate filter and its replica, and the
-other cells' schematics; model_agreement compares the Verilog-A model,
-fitted from block runs at each corner, with those transistors. Rows marked
-open stand in signoff/pending with their reasons; doc/design_notes.rst,
-sections 2 and 3, gives their analysis.
+own rows, with its figure. No CI run has ended on this commit (section
+below), so each figure comes from `signoff sim` runs of commit 41165b5 on
+2026-12-26, one for the channel and linearity benches at typical and
+slow_cold and one for every other bench of signoff/godrate.toml but
+last_step, and from `signoff run signoff/rate_filter.toml` on the same
+commit. The channel and linearity figures at fast_hot come from the
+stopped CI rehearsal of commit d287255, whose decks are the same. The
+last_step figures come from the CI rehearsal of commit 1fa7121, on the
+filter before its fast_hot offset repair, and were not run again. The
+transistor rows simulate the drawn filter's extraction (capacitance only)
+for the rate filter and its replica, and the other cells' schematics;
+model_agreement compares the Verilog-A model, fitted from block runs at
+each corner, with those transistors. Rows marked open stand in
+signoff/pending with their reasons; doc/design_notes.rst, sections 2 and
+3, gives their analysis.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 95.65 | | | extracted filter | met |
-| channel_rate | 80 to 120 Hz | 95.65 | 104.06 | 84.58 | extracted filter | met |
-| supply_current | at most 6 uA | 2.384 | | | extracted filter | met |
+| channel_rate_typical | 90 to 110 Hz | 95.33 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 95.33 | 103.76 | 84.83 | extracted filter | met |
+| supply_current | at most 6 uA | 2.386 | | | extracted filter | met |
 | pulse_area_typical | 39.6 to 40.4 uVs | 40.22 | | | schematic, extracted filter as load | met |
-| pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.26 | schematic, extracted filter as load | met |
-| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.75 to 41.53 | | | schematic, extracted filter as load | met |
-| filter_tau | 12 to 30 ms | 18.14 | 17.63 | 19.57 | extracted filter | met |
-| filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 14.30 to 22.70 | | | extracted filter | met |
+| pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.25 | schematic, extracted filter as load | met |
+| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.74 to 41.53 | | | schematic, extracted filter as load | met |
+| filter_tau | 12 to 30 ms | 17.85 | 17.56 | 18.78 | extracted filter | met |
+| filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 15.38 to 21.68 | | | extracted filter | met |
 | pair_centroid (project) | at most 0.1 um | 0.000 | | | drawn GDS | met |
-| filter_stability | at least 60 deg | 86.01 | 86.12 | 86.99 | extracted filter | met |
-| turn_buffer_stability (project) | at least 60 deg | 84.19 | 84.49 | 85.14 | extracted filter | met |
+| filter_stability | at least 60 deg | 86.07 | 86.25 | 84.94 | extracted filter | met |
+| turn_buffer_stability (project) | at least 60 deg | 83.91 | 84.22 | 84.04 | extracted filter | met |
 | reset_follower_stability (project) | at least 60 deg | 73.00 | 72.74 | 74.02 | schematic | met |
-| startup | at most 500 ms | 187.3 | 250.9 | 183.8 | extracted filter | met |
-| linearity | at most 4% | 0.336 | 0.488 | 0.212 | extracted filter | met |
-| rate_offset | sigma at most 0.4 mV | 0.347 (30 samples, each a value) | | | extracted filter | met |
+| startup | at most 500 ms | 185.1 | 241.8 | 196.6 | extracted filter | met |
+| linearity | at most 4% | 0.414 | 0.502 | 0.185 | extracted filter | met |
+| rate_offset | sigma at most 0.4 mV, judged at typical | 0.331 (30 samples) | | | extracted filter | met |
+| rate_offset_corners (project) | sigma at most 0.4 mV, judged at slow_cold and fast_hot | | 0.335 (30 samples) | 0.361 (30 samples) | extracted filter | met |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
 | dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
 | dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
-| model_agreement | at most 5% | 0.23 | 1.15 | 1.40 | model against extracted filter | met |
-| last_step | at most 1 code | 0 | 2 | 0 | extracted filter; centre code from the ideal-block search | open |
+| model_agreement | at most 5% | 2.07 | 1.04 | 3.13 | model against extracted filter | met |
+| last_step | at most 1 code | 0 | 2 | 0 | extracted filter before the offset repair (1fa7121); centre code from the ideal-block search | open |
 | search_rate | 75 to 125 Hz | no search bench | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
 | logic_slack | at least 0 ns | 0.133 (worst of setup and hold at the slow and fast Liberty corners, 5% derate) | | | routed logic | met |
 | logic_route | 0 violations | 0 | | | routed logic | met |
-| output_noise (stretch) | at most 100 uV | 54.55 | no value | 56.80 | extracted filter | gates nothing; slow_cold in signoff/pending |
+| output_noise (stretch) | at most 100 uV | 31.45 | no value | 35.52 | extracted filter | gates nothing; slow_cold in signoff/pending |
 | calibration (stretch) | 85 to 115 Hz | no search bench | | | | not run |
 
 At slow_cold the last-step run from preset 26 ends at code 25, two codes
@@ -77,30 +84,33 @@ The range crossings are tabled in doc/design_notes.rst, section 9.
 The noise bench gives no value at slow_cold on this drawing (a stretch
 row; it stands in signoff/pending).
 
-The drawn rate filter (signoff/rate_filter.toml, same run) has no DRC
+The drawn rate filter (signoff/rate_filter.toml, same commit) has no DRC
 error, matches its schematic in LVS and covers 90,731 um2 (706.6 um x
 128.4 um), with tied poly stripes in place of end dummies and the
 capacitors over the device rows; every matched group's gate centroids
 coincide (pair_centroid 0.000 um). Its two planted layout faults are
 caught: crossed pair gates by LVS, and two pair rows swapped by
-pair_centroid. The channel configuration's planted circuit fault (the tail
-mirror's ratio doubled) is caught by filter_tau, and its logic fault (a
-decision taken on 32 of 64 samples) by logic_bench. Both configurations end
-as signoff's last line says: SIGNOFF OPEN for godrate (every failure is in
-signoff/pending) and SIGNOFF PASS for rate_filter. Only SIGNOFF PASS is
+pair_centroid. That run ends SIGNOFF PASS. In the last whole run of the
+channel configuration (CI rehearsal of 1fa7121) its planted circuit fault
+(the tail mirror's ratio doubled) was caught by filter_tau and its logic
+fault (a decision taken on 32 of 64 samples) by logic_bench, and the run
+ended SIGNOFF OPEN (every failure in signoff/pending). Only SIGNOFF PASS is
 signed off.
 
-The CI rehearsal took 76.3 minutes of wall time and 528.3 CPU minutes on
-8 cores, as `.ci/run` prints them at its end (CPU time of every process it
-waited for), against a budget of 240 CPU minutes and 45 minutes; the miss
-stands in signoff/pending. Spikes simulated on transistors set the time:
-each costs about 20 CPU seconds, about half of its time points in the
-pulse former's flip-flop edges, and the six last-step runs (78 spikes
-each), the three linearity runs and the three channel runs hold most of it.
-The channel runs at about 3000 CPU seconds per simulated second at 100/s
-on the extracted filter, and the threshold DAC's rppd string and switch
-tree take about half of every step (doc/design_notes.rst, sections 6.6 and
-6.7).
+The last CI rehearsal that ran to its end, of commit 1fa7121 on
+2026-12-25, took 76.3 minutes of wall time and 528.3 CPU minutes on
+8 cores, as `.ci/run` prints them (CPU time of every process it waited
+for), against a budget of 240 CPU minutes and 45 minutes; the miss stands
+in signoff/pending. On the machine of 2026-12-26 the same decks run about
+2.2 times slower. There the rehearsal of commit d287255 was stopped after
+63 minutes, when its channel and linearity runs at typical and slow_cold
+had passed their 60-minute time-outs (now 100), and the whole run list
+needs more CPU time than 120 minutes on 8 cores give. Spikes simulated on
+transistors set the time, about 59 CPU seconds each on that machine, half
+of their time points in the pulse former's flip-flop edges, and the six
+last-step runs (78 detected spikes each) hold about half of it. The
+threshold DAC's rppd string and switch tree take about half of every step
+(doc/design_notes.rst, sections 6.6 to 6.8).
 
 ## 3 Commands
 
