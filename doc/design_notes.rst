@@ -538,8 +538,11 @@ section 2. The layout faults were caught by LVS
 in the rate_filter run above. The tail fault
 (tests/faults/tail_ratio_doubled.patch) and the logic fault
 (tests/faults/majority_at_32.patch) were last run in the CI rehearsal of
-1fa7121, where filter_tau and logic_bench caught them. The drawn filter
-covers 90,731 um2.
+1fa7121, where filter_tau and logic_bench caught them. A clone of commit
+55e4ee4 with the tail patch applied, built with make and run with
+``signoff sim signoff/godrate.toml filter_step``, read 10.16, 9.67 and
+11.09 ms at typical, slow_cold and fast_hot, all below the 12 ms limit.
+The drawn filter covers 90,731 um2.
 
 model_agreement grew from 0.51% to 2.07% at typical when the gated
 template left the model bench (section 6.8.1; ``signoff sim
