@@ -1863,7 +1863,10 @@ gives each and whether it was kept.
      - Measured
      - Kept
    * - Gated templates replaced by windowed ones (section 6.8.1)
-     - the channel, linearity and model runs of the CI run in section 3
+     - model bench at typical: block fits 122 against 172 CPU s, and
+       transistor runs 916 against 834 CPU s, both with other runs on the
+       machine, so no saving shows there; the channel and linearity runs
+       were not timed alone
      - yes
    * - rate_offset fine run at the coarse run's 1 ms maximum step in place
        of 100 us
