@@ -25,7 +25,7 @@ $(CASE_DIR)/periodic_100.spice: godrate/recording.py
 
 # Spikes only where a bench uses them: a PWL source puts its breakpoints in
 # the transient whether or not a gate passes its output, and a gated 100/s
-# template took 65 of the 114 time points in each quiet 10 ms of the channel.
+# template took 64 of the 114 time points in each quiet 10 ms of the channel.
 $(CASE_DIR)/channel_100.spice: godrate/recording.py
 	$(RECORD) periodic --rate 100 --duration 1.5 --start 0.35 --out $@
 
