@@ -259,6 +259,7 @@ is the pulse-area term. Without the shift, typical settles at 104.5/s,
 The study does not model the compression of the pulse by the filter's
 input pair, the rate-path offset, the comparator's noise or hysteresis,
 DAC errors, the pulse former's delay or the source impedance of the bench.
-The area factors are the cap_cmim corners alone. The runs use one core and
+The area factors are the cap_cmim corners alone, and at fast_hot the
+transistor channel reads below its factor (section 4.3). The runs use one core and
 no mismatch. The study was run once at 300 recordings with the seeds
 above; no other recording count or stretch was run for this document.
