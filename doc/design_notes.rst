@@ -1891,6 +1891,10 @@ gives each and whether it was kept.
    * - vntol 1e-5
      - 65,357 against 65,747 Newton iterations
      - no: no effect
+   * - Logic's d_cosim replaced by fixed code sources (diagnostic only)
+     - 62,651 against 65,747 Newton iterations, so the co-simulation is
+       not where the iterations go
+     - no
    * - bypass
      - stopped by hand before it ended, not measured
      - no
