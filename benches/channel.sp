@@ -62,23 +62,23 @@ vhold hold 0 pwl(0 0 250u 0 300u 1 99m 1 100m 0)
 bsf 0 xch.xfilt.vc i = 1u * v(hold) * tanh((v(vmid) - v(vrate)) / 50m)
 bsr 0 xch.xrepl.vc i = 1u * v(hold) * tanh((v(vtarget) - v(vtref)) / 50m)
 
-* Levels: zero rate over 0.25 to 0.35 s, 100/s over 0.5 to 0.7 s. Each half
+* Levels: zero rate over 0.25 to 0.35 s, 100/s over 0.5 to 0.6 s. Each half
 * of a window holds whole spike periods, and the two halves must agree
 * within 40 uV (1/s), or the rate is not printed.
 .control
 set num_threads=1
 save v(vrate) v(vth) i(vdd) i(vm) i(vr) i(vt) i(vib)
-tran 100u 0.7 0 1m uic
+tran 100u 0.6 0 1m uic
 meas tran zero_a avg v(vrate) from=0.25 to=0.30
 meas tran zero_b avg v(vrate) from=0.30 to=0.35
-meas tran mean_a avg v(vrate) from=0.5 to=0.6
-meas tran mean_b avg v(vrate) from=0.6 to=0.7
-meas tran vth_v avg v(vth) from=0.5 to=0.7
-meas tran idd avg i(vdd) from=0.5 to=0.7
-meas tran imid avg i(vm) from=0.5 to=0.7
-meas tran iref avg i(vr) from=0.5 to=0.7
-meas tran itgt avg i(vt) from=0.5 to=0.7
-meas tran ibias_a avg i(vib) from=0.5 to=0.7
+meas tran mean_a avg v(vrate) from=0.5 to=0.55
+meas tran mean_b avg v(vrate) from=0.55 to=0.6
+meas tran vth_v avg v(vth) from=0.5 to=0.6
+meas tran idd avg i(vdd) from=0.5 to=0.6
+meas tran imid avg i(vm) from=0.5 to=0.6
+meas tran iref avg i(vr) from=0.5 to=0.6
+meas tran itgt avg i(vt) from=0.5 to=0.6
+meas tran ibias_a avg i(vib) from=0.5 to=0.6
 let zero_v = (zero_a + zero_b) / 2
 let mean_v = (mean_a + mean_b) / 2
 let zero_drift_uv = (zero_b - zero_a) * 1e6

@@ -37,7 +37,9 @@ vth0 vth0 0 pwl(0 0 200u {vmid - 0.048})
 rth  vth0 vth 1meg
 
 * Input through 20 kOhm: quiet to 0.3 s, then each template in turn, 20/s
-* to 0.6 s and 50, 100, 150 and 200/s for 0.2 s each, the five in series.
+* to 0.6 s and 50, 100, 150 and 200/s for 0.16 s each, the five in series.
+* Each rate is read over its last 40 ms, 6.4 time constants at 18.8 ms
+* after its first spike.
 * One run carries the filter from rate to rate: a servo that set each
 * rate's level left a slow tail in the filter's inner nodes (design notes,
 * section 1.16).
@@ -82,7 +84,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(vrate) v(pulse)
-tran 100u 1.4 0 1m uic
+tran 100u 1.24 0 1m uic
 wrdata linearity.txt v(vrate) v(pulse)
 .endc
 .end

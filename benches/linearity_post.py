@@ -22,10 +22,10 @@ ZERO_WINDOW = (0.2, 0.3)
 # stretch, an even number, so that each half holds whole periods
 WINDOWS = {
     20:  (0.50, 0.60),
-    50:  (0.76, 0.80),
-    100: (0.96, 1.00),
-    150: (1.16, 1.20),
-    200: (1.36, 1.40),
+    50:  (0.72, 0.76),
+    100: (0.88, 0.92),
+    150: (1.04, 1.08),
+    200: (1.20, 1.24),
 }
 
 # No pulse may start before the first template is gated on at 0.3 s

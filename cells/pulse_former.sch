@@ -256,14 +256,21 @@ C {lab_pin.sym} 2620 1370 0 1 {name=l109 lab=clr}
 C {lab_pin.sym} 2580 1400 0 0 {name=l110 lab=o3}
 C {lab_pin.sym} 2620 1430 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 2620 1400 0 1 {name=l112 lab=vss}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1600 0 0 {name=xff VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 90 1580 0 1 {name=l113 lab=pulse}
-C {lab_pin.sym} 90 1600 0 1 {name=l114 lab=pulse_b}
-C {lab_pin.sym} -90 1580 0 0 {name=l115 lab=det}
-C {lab_pin.sym} -90 1600 0 0 {name=l116 lab=vdd}
-C {lab_pin.sym} -90 1620 0 0 {name=l117 lab=clr}
-T {kit flip-flop: d tied high} -60 1510 0 0 0.3 0.3 {layer=4}
-T {kit cell, clocked by det} 90 1560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 1600 0 0 {name=xset VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} -60 1580 0 0 {name=l113 lab=det}
+C {lab_pin.sym} -60 1620 0 0 {name=l114 lab=clr}
+C {lab_pin.sym} 60 1600 0 1 {name=l115 lab=setb}
+T {set-reset latch, reset first} -60 1510 0 0 0.3 0.3 {layer=4}
+T {set held off while clr is low} 90 1560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 300 1600 0 0 {name=xq VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 240 1580 0 0 {name=l116 lab=setb}
+C {lab_pin.sym} 240 1620 0 0 {name=l117 lab=pulse_b}
+C {lab_pin.sym} 360 1600 0 1 {name=l244 lab=pulse}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 1600 0 0 {name=xqb VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 540 1580 0 0 {name=l245 lab=clr}
+C {lab_pin.sym} 540 1620 0 0 {name=l246 lab=pulse}
+C {lab_pin.sym} 660 1600 0 1 {name=l247 lab=pulse_b}
+T {kit cells; only pulse and pulse_b switch} 390 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MHN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l118 lab=vpulse}
 C {lab_pin.sym} -20 1800 0 0 {name=l119 lab=pulse}

@@ -76,8 +76,9 @@ whole channel therefore start from supplies and references ramped in
 The first pulse former had a six-NAND edge-triggered flip-flop. With a 10 us
 maximum step, a det edge from the detection comparator made it fire on the
 falling edge or not at all, through a momentary low on the clear input; with
-a 100 ns maximum step it worked but cost 190 s of CPU for 30 ms. The cell now
-uses the kit's sg13g2_dfrbp_1, which holds its state at the same steps.
+a 100 ns maximum step it worked but cost 190 s of CPU for 30 ms. The cell
+then took the kit's sg13g2_dfrbp_1, which held its state at the same steps;
+section 1.20 replaces it by a set-reset latch of three kit NAND cells.
 
 1.6 Absolute current tolerance
 ------------------------------
@@ -996,13 +997,22 @@ moves the pulse area) and its peak (leak_peak_pa).
 The ramp comparator keeps its first-cut stages: a PMOS pair against vtr
 (4/9 vref, from the nine-unit divider that also gives vrs),
 an NMOS second stage with a 20 nA load, a weak inverter on the slow node and
-a minimum-length inverter that drives the flip-flop's RESET_B. The clear is
-low from the trip until the reset has brought the ramp below vtr, a few
-microseconds, so the flip-flop's reset is always complete.
+a minimum-length inverter that drives the clear, clr. The clear is low
+from the trip until the reset has brought the ramp below vtr, a few
+microseconds, so the reset is always complete.
+
+The pulse is held by a set-reset latch of three kit NAND cells (section
+1.20): pulse = NAND(setb, pulse_b) and pulse_b = NAND(clr, pulse), with
+setb = NAND(det, clr), so that a low clr resets the latch and holds off
+its set. The latch is set while det is high, not on det's edge: a det
+still high when the clear returns would start a second pulse. A detection
+lasts for the part of the spike's 0.3 ms negative phase below the
+threshold, far less than the 1 ms pulse, so no template of the benches
+does this.
 
 At DC the ramp has no path to ground while the pulse is high, so its
 current source takes it above vtr and the comparator clears the
-flip-flop: an operating point with the flip-flop set is not consistent.
+latch: an operating point with the pulse high is not consistent.
 This is what now starts the linearity bench cleared (section 5.3).
 
 5.2 Design failures and attempts
@@ -3849,8 +3859,8 @@ starts there without an operating point (``tran 1u 8.5m uic``), with .ic on
 the capacitor nodes (the ramp at 0 V, vrate at 0.5 V and the filter's
 capacitor node at 0.68 V). Before, ngspice found the zero-supply point by
 dynamic gmin stepping; no transient fallback was seen at typical. The
-flip-flop now decides while its supply rises, and the ramp comparator
-clears it before the first spike at 5 ms.
+flip-flop (a latch since section 1.20) decides while its supply rises, and
+the ramp comparator clears it before the first spike at 5 ms.
 
 The start moves the figures by little (*signoff sim*, final cell, the
 operating-point start ``--out build/work/v3``, the uic start

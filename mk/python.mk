@@ -29,12 +29,12 @@ $(CASE_DIR)/periodic_100.spice: godrate/recording.py
 $(CASE_DIR)/channel_100.spice: godrate/recording.py
 	$(RECORD) periodic --rate 100 --duration 1.5 --start 0.35 --out $@
 
-# Linearity windows: 20/s from 0.3 s, then 50, 100, 150 and 200/s for 0.2 s each
+# Linearity windows: 20/s from 0.3 s, then 50, 100, 150 and 200/s for 0.16 s each
 LINEARITY_WINDOW_20  := --start 0.3 --stop 0.6
-LINEARITY_WINDOW_50  := --start 0.6 --stop 0.8
-LINEARITY_WINDOW_100 := --start 0.8 --stop 1.0
-LINEARITY_WINDOW_150 := --start 1.0 --stop 1.2
-LINEARITY_WINDOW_200 := --start 1.2
+LINEARITY_WINDOW_50  := --start 0.6 --stop 0.76
+LINEARITY_WINDOW_100 := --start 0.76 --stop 0.92
+LINEARITY_WINDOW_150 := --start 0.92 --stop 1.08
+LINEARITY_WINDOW_200 := --start 1.08
 
 $(LINEARITY_RATES:%=$(CASE_DIR)/linearity_%.spice): $(CASE_DIR)/linearity_%.spice: godrate/recording.py
 	$(RECORD) periodic --rate $* --duration 1.5 $(LINEARITY_WINDOW_$*) --out $@
