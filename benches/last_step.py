@@ -33,12 +33,12 @@ STOP = 1.390
 BEFORE = 1.380
 AFTER = 1.3895
 
-# Spikes start this long before the first sample: six time constants at the
-# filter's 30 ms upper limit, from its quiet level
-SETTLING = 0.150
+# Spikes start this long before the first sample: five time constants at
+# the filter's largest corner value (18.8 ms), from its quiet level
+SETTLING = 0.100
 
 # Quiet window for the filters' drift, s: from 300 ms after the servo lets
-# go at 100 ms to the first spike at 605 ms
+# go at 100 ms, before the first spike at 655 ms
 QUIET_FROM = 0.400
 QUIET_TO = 0.600
 
@@ -189,7 +189,7 @@ def main():
     began = time.process_time()
     centre, shift = centre_code(corner)
     print(f"centre code {centre} comes from the ideal-block search, because "
-          f"the Verilog-A model does not exist yet (trip shift "
+          f"this bench does not run the Verilog-A model's search yet (trip shift "
           f"{shift * 1e3:.3f} mV, {time.process_time() - began:.0f} s)")
     print(f"centre_code = {centre}")
     presets = [centre - 1, centre + 1]

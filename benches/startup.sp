@@ -45,16 +45,17 @@ xch vdd 0 vin vmid vref vtarget ibias code5 code4 code3 code2 code1 code0
 + rate_hi det pulse vpulse vrate vth vtref channel
 
 * Settling time: the last time vrate - vtref, the rate comparator's input,
-* leaves a 0.5 mV band around its final value, the mean over 1.3 to 1.5 s.
+* leaves a 0.5 mV band around its final value, the mean over 0.8 to 1.0 s,
+* three times the slowest corner's settling time.
 * The two halves of that window must agree within 40 uV, and the record must
 * end inside the band, or nothing is printed.
 .control
 set num_threads=1
 save v(vrate) v(vtref)
-tran 100u 1.5 0 1m uic
+tran 100u 1.0 0 1m uic
 let diff = v(vrate) - v(vtref)
-meas tran final_a avg diff from=1.3 to=1.4
-meas tran final_b avg diff from=1.4 to=1.5
+meas tran final_a avg diff from=0.8 to=0.9
+meas tran final_b avg diff from=0.9 to=1.0
 let final_v = (final_a + final_b) / 2
 let drift_uv = (final_b - final_a) * 1e6
 print drift_uv

@@ -360,6 +360,28 @@ from ten times ibias down to ibias in 100 steps, each point starting from
 the last, and reads the last point: Newton converges at ten times the bias
 at every corner. Each corner takes under 1 CPU second (section 4.2).
 
+1.20 CI time: the DAC's pass tree and the kit flip-flop
+------------------------------------------------------
+
+The CI runs of commits e09fd25 and e31c398 did not end within the 120
+minutes that CI allows (section 6.8). Cause: every Newton iteration of a
+channel deck evaluates every device, and two blocks that switch once per
+spike or not at all held most of the evaluations. The threshold DAC's
+6-bit NMOS pass tree and its complements (138 devices) and its 65 rppd
+units, and the pulse former's kit flip-flop (34 devices, with an internal
+cascade at each det edge), took 53% of a channel deck's CPU time at
+typical (section 6.9).
+
+Fix: the DAC selects tap j of a coarse string of 8-unit steps by a 3-bit
+pass tree, and the three low bits shift the whole string by 1, 2 and 4
+units, with shorting devices at vmid and matching ones at vss so that the
+string keeps its 125 units and 100 nA at every code (32 MOS and 14 rppd
+devices). The pulse former holds its pulse in a set-reset latch of three
+kit NAND cells (section 5.1.3). The same deck then takes 47% of its former
+CPU time. The pulse and channel figures at typical are unchanged to their
+printed digits, and the DAC's INL and DNL stay within 0.05 LSB over 30
+samples (section 6.9).
+
 2. Unmet limits
 ===============
 
@@ -1583,7 +1605,7 @@ flip-flop and the comparator buffers, which the tolerances that keep the
 flip-flop's state (trtol 1, chgtol 1e-15) resolve in picoseconds. A lighter
 DAC decoder (138 of about 340 devices) would cut the cost of every step,
 and a pulse former whose flip-flop switches once per spike, with the clear
-and the clock edges merged, would cut the edges; neither was done.
+and the clock edges merged, would cut the edges; section 6.9 does both.
 
 6.5 The extracted filter
 ------------------------
@@ -1689,7 +1711,8 @@ threshold DAC with few resistors, for example a binary-weighted current
 DAC into one resistor from vmid, whose current cells are sized for the
 DAC rows; with that DAC the 35 ms deck would take about half its time,
 still some 1500 CPU seconds per simulated second on the extracted filter.
-It was not built. The nine-unit divider of the pulse former (section
+It was not built; section 6.9 keeps the rppd string and cuts its devices
+and its pass tree instead. The nine-unit divider of the pulse former (section
 5.2.4) adds six rppd devices to the three it had.
 
 
@@ -1917,10 +1940,128 @@ from 0.35 to 0.40 s of the channel bench took 48,297 Newton iterations and
 6299 accepted points at 5.9 ms an iteration, of which 88% is the devices'
 evaluation. Each last-step run carries about 78 detected spikes, so it
 takes about 80 CPU minutes whatever the rest of the run list does, and
-the six of them hold about half of the CI's CPU time. Section 6.4's
-levers remain: a lighter DAC decoder and a pulse former whose flip-flop
-switches once per spike.
+the six of them held about half of the CI's CPU time. Section 6.9 takes
+section 6.4's two levers, a lighter DAC decoder and a pulse former without
+the kit flip-flop.
 
+
+6.9 A lighter DAC and a set-reset latch
+---------------------------------------
+
+6.9.1 Cost by block
+~~~~~~~~~~~~~~~~~~~
+
+The deck of section 6.8.2 (60 ms, spikes on from 5 ms, six detected
+spikes, typical, extracted filter, one thread, ``rusage all``) was run on
+2026-12-26 with one part of a copy of its netlist changed at a time. The
+first four copies are diagnostic runs, not designs; the last is the
+present design. Up to seven runs shared the machine, so the CPU seconds
+carry some tens of percent of load noise; the iteration counts are exact.
+The table below gives the runs.
+
+.. list-table:: Channel deck cost by block, 2026-12-26
+   :header-rows: 1
+
+   * - Netlist copy
+     - CPU s
+     - Newton iterations
+     - Accepted points
+   * - As committed in e31c398
+     - 352
+     - 65,747
+     - 9886
+   * - Threshold DAC replaced by a source at tap 12
+     - 154
+     - 50,017
+     - 9094
+   * - DAC pass tree and complements removed, vth from tap 12 through
+       1 kOhm
+     - 192
+     - 58,054
+     - 9097
+   * - DAC's rppd units replaced by ideal resistors
+     - 236
+     - 53,082
+     - 9875
+   * - Kit flip-flop replaced by three kit NAND cells
+     - 273
+     - 59,973
+     - 8989
+   * - NAND latch and DAC source together
+     - 129
+     - 44,530
+     - 8330
+   * - NAND latch and a 5-bit tree with one shift bit
+     - 213
+     - 59,873
+     - 8981
+   * - NAND latch and the present DAC (3-bit tree, three shift bits)
+     - 166
+     - 54,811
+     - 9199
+
+The pass tree cost more than its share of devices, and the rppd units
+added Newton iterations. The same deck with ``bypass=1`` gave the same
+iterations and the same waveform to every printed digit, so ngspice does
+not bypass these devices; with trap integration it stopped on 'timestep
+too small' at vmid at 0.15 ms.
+
+In the present design each spike still holds about 1160 accepted points
+(the deck's points after 4 ms, binned by their nearest det, pulse or clr
+edge): about 240 at det's rise and the set, 180 at det's fall, 180 at the
+clear, 170 at its release and 390 elsewhere. The clear crosses half supply
+four times in under a microsecond at each pulse end, which the latch
+ignores.
+
+6.9.2 Threshold DAC
+~~~~~~~~~~~~~~~~~~~
+
+Tap j (0 to 7) of a coarse string lies 32 mV x j below its top node s0,
+each step one rppd device of 8 units (620.8 um). Between vmid and s0 lie
+shift resistors of 1, 2 and 4 units; each is shorted by an NMOS while its
+bit (0, 1 or 2) is 0. Below tap 7 lie 62 units in one device and then
+compensation resistors of 1, 2 and 4 units to vss, each shorted while its
+bit is 1, so the string holds 125 units and 100 nA at every code. A 3-bit
+NMOS pass tree on bits 3 to 5 selects the tap, so vth = vmid - 4 mV x
+code. The pass tree carries no DC current; the shorting devices carry the
+string's 100 nA at 0.47 to 0.5 V, where at slow_cold an 8u device dropped
+enough to give 0.11 LSB of INL and a 16u device (ng=4) gives 0.042 LSB. The
+table below gives the dac bench (``signoff sim signoff/godrate.toml dac
+--schematic``, the detection comparator as load).
+
+.. list-table:: DAC bench, schematic, 2026-12-26
+   :header-rows: 1
+
+   * - Run
+     - INL, LSB
+     - DNL, LSB
+     - Reversals
+   * - typical, 30 samples, worst
+     - 0.043
+     - 0.049
+     - 0
+   * - slow_cold, no mismatch
+     - 0.042
+     - 0.048
+     - 0
+   * - fast_hot, no mismatch
+     - 0.023
+     - 0.022
+     - 0
+
+The former 64-unit string with a 6-bit tree gave 0.051 and 0.014 LSB over
+30 samples. The coarse steps are no longer monotonic by construction: the
+step from code 8j + 7 to 8j + 8 is an 8-unit device less the three shift
+resistors, whose mismatch sets the DNL there.
+
+6.9.3 Pulse latch
+~~~~~~~~~~~~~~~~~
+
+Section 5.1.3 gives the latch. The pulse bench reads 40.216, 44.235 and
+35.248 uVs at typical, slow_cold and fast_hot, and 38.746 to 41.526 uVs
+over 30 samples at typical, against 40.22, 44.24, 35.25 and 38.74 to
+41.53 with the flip-flop; the reset follower's margin at typical is
+73.00 deg (signoff sim, 2026-12-26).
 
 7. Drawn rate filter
 ====================

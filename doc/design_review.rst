@@ -18,8 +18,8 @@ Findings R10 to R18 come from the review of the revised plan after the first
 cut, and R19 to R29 from the review of the revision that drew the rate
 filter; their rows give the runs that cover them, each named with its source
 (schematic or extracted filter). R25 to R27 concern the drawn filter's trim
-and the CI budget, R30 the rate-path offset at the process corners, and
-R31 the search study at fast_hot.
+and the CI budget, R30 the rate-path offset at the process corners, R31
+the search study at fast_hot, and R32 the CI time of the channel decks.
 
 2. Findings
 ===========
@@ -336,3 +336,11 @@ so and stays open in signoff/pending.
      - moderate
      - None yet; the study and the pending row say so.
      - search_rate (open).
+   * - R32
+     - The run list could not end within CI's 120 minutes: the DAC's
+       138-device pass tree and the kit flip-flop took 53% of a channel
+       deck's CPU time.
+     - serious
+     - 3-bit tree with a binary string shift, and a NAND set-reset latch
+       (design notes, sections 1.20 and 6.9).
+     - dac rows (30 samples); pulse rows; CI time in signoff/pending.
