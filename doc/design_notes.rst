@@ -397,27 +397,26 @@ gives the CI run's figures for every row.
      - Best figure
      - Cause, attempts and next step
    * - last_step (at most 1 code)
-     - 0, 2, 0 codes at typical, slow_cold and fast_hot (CI rehearsal of 1fa7121, extracted filter)
+     - 0, 2, 0 codes at typical, slow_cold and fast_hot (CI rehearsal of 0c0134f, extracted filter)
      - At slow_cold the run from preset 26 ends at code 25, two below the
        centre 27; the runs now reach their end at every corner (section
        7.6.7). The centre code still comes from the ideal-block search,
        since the last-step bench does not run the model's search yet, so
        the row is not judged as the specification states it. Each 1.39 s
-       run takes about 35 to 50 CPU minutes on the extracted filter.
+       run took 37 to 48 CPU minutes in that rehearsal.
    * - Channel speed (plan: 300 CPU s per simulated second)
-     - about 1200 on the schematic filter, about 3000 on the extracted one
-     - Sections 6 and 6.7. A spike costs about 20 CPU seconds, half of its
-       time points in the pulse former's flip-flop edges; the threshold
-       DAC's rppd string and switch tree take about half of every step
-       (section 6.6). The specification asks for an rppd string DAC.
+     - about 3200 at 100/s on the extracted filter (channel deck to 0.7 s
+       at typical, 2026-12-26, with four other runs on the machine)
+     - Sections 6 and 6.9. A detected spike costs about 32 CPU seconds
+       and about 1160 accepted time points, most of them at det's edges,
+       the clear and its release. The lighter DAC and the set-reset latch
+       halved a channel deck's CPU time on the same machine.
    * - CI budget (240 CPU minutes, 45 minutes on 8 cores)
-     - 528.3 CPU minutes, 76.3 minutes of wall time on 8 cores (CI
-       rehearsal of 1fa7121, with the model bench and the logic flow);
-       on the machine of 2026-12-26, about 2.2 times slower, the
-       rehearsal of d287255 could not end within 120 minutes (section 6.8)
-     - Section 6.7: the six last-step runs, the three linearity runs and
-       the three channel runs hold most of it, and every gate needs their
-       spikes. Three levers were kept and four measured and dropped.
+     - 592.9 CPU minutes, 77.0 minutes of wall time on 8 cores (CI
+       rehearsal of 0c0134f, 2026-12-26, printed by .ci/run)
+     - Sections 6.7 to 6.9: the six last-step runs hold about half of the
+       CPU time, and the fast_hot one starts when the first channel run
+       ends, so it sets the wall time. Every gate needs their spikes.
    * - output_noise at slow_cold (stretch row)
      - no value (54.5 and 56.8 uV at typical and fast_hot)
      - The noise bench's pinned operating point fails at slow_cold on the
@@ -444,20 +443,13 @@ gives the CI run's figures for every row.
 3. Figures of the latest runs
 =============================
 
-No CI run has ended on the present design: on the machine of 2026-12-26
-the rehearsal of commit d287255 was stopped after 63 minutes (section 6.8).
-The figures below come from two ``signoff sim`` runs of commit 41165b5 on
-that day, one of the channel and linearity benches at typical and
-slow_cold and one of every other bench of signoff/godrate.toml but
-last_step, from ``signoff run signoff/rate_filter.toml`` on the same
-commit (SIGNOFF PASS), and, for channel and linearity at fast_hot, from
-the stopped rehearsal, whose decks are the same. The last_step figures are
-those of the CI rehearsal of commit 1fa7121, on the filter before section
-8.4, and were not run again. Every transistor row simulates the extracted
-rate filter and replica, with the other cells from their schematics; the
-pulse bench sees the extracted filter only as its load, and
-model_agreement compares the Verilog-A model fitted at each corner with
-those transistors. The table below gives each row.
+The figures below come from the CI rehearsal of commit 0c0134f on
+2026-12-26 (a clean clone, an empty HOME, ``.ci/run``), which ran
+``signoff run`` on signoff/godrate.toml and signoff/rate_filter.toml.
+Every transistor row simulates the extracted rate filter and replica,
+with the other cells from their schematics; the pulse bench sees the
+extracted filter only as its load, and model_agreement compares the
+Verilog-A model fitted at each corner with those transistors. The table below gives each row.
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +461,9 @@ those transistors. The table below gives each row.
      - fast_hot
      - Status
    * - channel_rate, Hz
-     - 95.33
-     - 103.76
-     - 84.83
+     - 95.34
+     - 103.78
+     - 84.81
      - met
    * - supply_current, uA
      - 2.386
@@ -484,7 +476,7 @@ those transistors. The table below gives each row.
      - 35.25
      - met
    * - pulse_area_samples, uVs (30 samples, project row)
-     - 38.74 to 41.53
+     - 38.75 to 41.53
      -
      -
      - met
@@ -520,14 +512,14 @@ those transistors. The table below gives each row.
      - 74.02
      - met
    * - startup, ms
-     - 185.1
-     - 241.8
-     - 196.6
+     - 179.0
+     - 241.6
+     - 197.4
      - met
    * - linearity, %
-     - 0.414
-     - 0.502
-     - 0.185
+     - 0.396
+     - 0.500
+     - 0.210
      - met
    * - rate_offset, mV (sigma of 30 samples)
      - 0.331
@@ -540,11 +532,11 @@ those transistors. The table below gives each row.
      - 0.361
      - met
    * - model_agreement, %
-     - 2.07
-     - 1.04
-     - 3.13
+     - 1.72
+     - 0.98
+     - 2.36
      - met
-   * - last_step, codes (1fa7121; centre from the ideal-block search)
+   * - last_step, codes (centre from the ideal-block search)
      - 0
      - 2
      - 0
@@ -560,12 +552,12 @@ section 2. The layout faults were caught by LVS
 (pair_diagonal_crossed.patch) and pair_centroid (pair_rows_swapped.patch)
 in the rate_filter run above. The tail fault
 (tests/faults/tail_ratio_doubled.patch) and the logic fault
-(tests/faults/majority_at_32.patch) were last run in the CI rehearsal of
-1fa7121, where filter_tau and logic_bench caught them. A clone of commit
-55e4ee4 with the tail patch applied, built with make and run with
-``signoff sim signoff/godrate.toml filter_step``, read 10.16, 9.67 and
-11.09 ms at typical, slow_cold and fast_hot, all below the 12 ms limit.
-The drawn filter covers 90,731 um2.
+(tests/faults/majority_at_32.patch) were caught in the godrate run above,
+by filter_tau and logic_bench. A clone of commit 55e4ee4 with the tail
+patch applied, built with make and run with ``signoff sim
+signoff/godrate.toml filter_step``, read 10.16, 9.67 and 11.09 ms at
+typical, slow_cold and fast_hot, all below the 12 ms limit. The drawn
+filter covers 90,731 um2.
 
 model_agreement grew from 0.51% to 2.07% at typical when the gated
 template left the model bench (section 6.8.1; ``signoff sim
@@ -577,7 +569,9 @@ stayed within 6 uV (3815.0 and 3809.7 uV). The pulse run reads the
 filter's output integral over 116 ms after one spike, and that integral
 follows the time steps that the unused spikes' breakpoints used to force,
 so the fit rests on a figure that the integration sets by a few percent.
-The row holds with 1.9% to spare at fast_hot; the fit was not changed.
+With the lighter DAC and the pulse latch (section 6.9) the row reads
+1.72%, 0.98% and 2.36% in the rehearsal above, and holds with 2.6% to
+spare at fast_hot; the fit was not changed.
 
 4. Rate path
 ============
@@ -1030,7 +1024,11 @@ its set. The latch is set while det is high, not on det's edge: a det
 still high when the clear returns would start a second pulse. A detection
 lasts for the part of the spike's 0.3 ms negative phase below the
 threshold, far less than the 1 ms pulse, so no template of the benches
-does this.
+does this. At fast_hot the latch comes up set with the supply in the
+linearity bench, and the ramp ends that pulse at 1.3 ms, while the bench's
+servo still holds the filter; the flip-flop had not fired there. The
+linearity post therefore refuses a pulse only from the servo's release to
+the first spike, the interval whose zero-rate level it reads.
 
 At DC the ramp has no path to ground while the pulse is high, so its
 current source takes it above vtr and the comparator clears the
@@ -2062,6 +2060,23 @@ Section 5.1.3 gives the latch. The pulse bench reads 40.216, 44.235 and
 over 30 samples at typical, against 40.22, 44.24, 35.25 and 38.74 to
 41.53 with the flip-flop; the reset follower's margin at typical is
 73.00 deg (signoff sim, 2026-12-26).
+
+6.9.4 CI time
+~~~~~~~~~~~~~
+
+Two clean-clone rehearsals of ``.ci/run`` with an empty HOME ran on the
+machine on 2026-12-26. The first, of commit cd3b818, ended in 84.3
+minutes and 630.6 CPU minutes (as ``.ci/run`` prints them) with exit 1:
+the linearity post refused its fast_hot run for the latch's power-up
+pulse (section 5.1.3). The second, of commit 0c0134f, which also runs
+both configurations at once, reads the start-up level over 0.8 to 1.0 s
+and starts the last-step spikes 100 ms before the first sample, ended in
+77.0 minutes and 592.9 CPU minutes with exit 0 (godrate SIGNOFF OPEN,
+rate_filter SIGNOFF PASS).
+In both, the last-step runs took about 50 CPU minutes each with up to ten
+ngspice runs on the eight cores, and the fast_hot last-step command
+started when the first channel run ended, 16 and 17 minutes in; its end
+set the wall time.
 
 7. Drawn rate filter
 ====================

@@ -331,7 +331,7 @@ so and stays open in signoff/pending.
        fast_hot.
    * - R31
      - The study's 0.90 fast_hot area factor is above the transistor
-       channel's 84.83/s for 100/s, so its 123.8/s does not show the
+       channel's 84.81/s for 100/s, so its 123.8/s does not show the
        search row met.
      - moderate
      - None yet; the study and the pending row say so.

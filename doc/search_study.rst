@@ -245,8 +245,8 @@ last row repeats the typical corner without the shift.
 
 No recording of 300 lands outside 25% at any corner of the study, and its
 highest rate is 123.8/s at fast_hot. The fast_hot area factor of 0.90 is
-above what the transistor channel gives there, which reads 84.83/s for a
-periodic 100/s (channel_rate, CI rehearsal of commit d287255, extracted
+above what the transistor channel gives there, which reads 84.81/s for a
+periodic 100/s (channel_rate, CI rehearsal of commit 0c0134f, extracted
 filter), so the study's fast_hot result does not show the search row met.
 The specification's stretch band of 85 to 115/s is
 missed by 15.7% of the recordings at fast_hot and 3.0% at slow_cold, which

@@ -29,46 +29,39 @@ the rate filter, so the rate comparator compares like with like
 ## 2 Results
 
 The table below gives every row of the specification, and the project's
-own rows, with its figure. No CI run has ended on this commit (section
-below), so each figure comes from `signoff sim` runs of commit 41165b5 on
-2026-12-26, one for the channel and linearity benches at typical and
-slow_cold and one for every other bench of signoff/godrate.toml but
-last_step, and from `signoff run signoff/rate_filter.toml` on the same
-commit. The channel and linearity figures at fast_hot come from the
-stopped CI rehearsal of commit d287255, whose decks are the same. The
-last_step figures come from the CI rehearsal of commit 1fa7121, on the
-filter before its fast_hot offset repair, and were not run again. The
-transistor rows simulate the drawn filter's extraction (capacitance only)
-for the rate filter and its replica, and the other cells' schematics;
-model_agreement compares the Verilog-A model, fitted from block runs at
-each corner, with those transistors. Rows marked open stand in
-signoff/pending with their reasons; doc/design_notes.rst, sections 2 and
-3, gives their analysis.
+own rows, with its figure. Each figure comes from the CI rehearsal of
+commit 0c0134f on 2026-12-26 (a clean clone, an empty HOME, `.ci/run`),
+which ran `signoff run` on both configurations. The transistor rows
+simulate the drawn filter's extraction (capacitance only) for the rate
+filter and its replica, and the other cells' schematics; model_agreement
+compares the Verilog-A model, fitted from block runs at each corner, with
+those transistors. Rows marked open stand in signoff/pending with their
+reasons; doc/design_notes.rst, sections 2 and 3, gives their analysis.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| channel_rate_typical | 90 to 110 Hz | 95.33 | | | extracted filter | met |
-| channel_rate | 80 to 120 Hz | 95.33 | 103.76 | 84.83 | extracted filter | met |
+| channel_rate_typical | 90 to 110 Hz | 95.34 | | | extracted filter | met |
+| channel_rate | 80 to 120 Hz | 95.34 | 103.78 | 84.81 | extracted filter | met |
 | supply_current | at most 6 uA | 2.386 | | | extracted filter | met |
 | pulse_area_typical | 39.6 to 40.4 uVs | 40.22 | | | schematic, extracted filter as load | met |
 | pulse_area | 34.4 to 45.5 uVs | 40.22 | 44.24 | 35.25 | schematic, extracted filter as load | met |
-| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.74 to 41.53 | | | schematic, extracted filter as load | met |
+| pulse_area_samples (project) | 34.4 to 45.5 uVs, every one of 30 samples | 38.75 to 41.53 | | | schematic, extracted filter as load | met |
 | filter_tau | 12 to 30 ms | 17.85 | 17.56 | 18.78 | extracted filter | met |
 | filter_tau_samples (project) | 12 to 30 ms, every one of 30 samples | 15.38 to 21.68 | | | extracted filter | met |
 | pair_centroid (project) | at most 0.1 um | 0.000 | | | drawn GDS | met |
 | filter_stability | at least 60 deg | 86.07 | 86.25 | 84.94 | extracted filter | met |
 | turn_buffer_stability (project) | at least 60 deg | 83.91 | 84.22 | 84.04 | extracted filter | met |
 | reset_follower_stability (project) | at least 60 deg | 73.00 | 72.74 | 74.02 | schematic | met |
-| startup | at most 500 ms | 185.1 | 241.8 | 196.6 | extracted filter | met |
-| linearity | at most 4% | 0.414 | 0.502 | 0.185 | extracted filter | met |
+| startup | at most 500 ms | 179.0 | 241.6 | 197.4 | extracted filter | met |
+| linearity | at most 4% | 0.396 | 0.500 | 0.210 | extracted filter | met |
 | rate_offset | sigma at most 0.4 mV, judged at typical | 0.331 (30 samples) | | | extracted filter | met |
 | rate_offset_corners (project) | sigma at most 0.4 mV, judged at slow_cold and fast_hot | | 0.335 (30 samples) | 0.361 (30 samples) | extracted filter | met |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
-| dac_inl | at most 0.5 LSB | 0.051 (worst of 30) | | | schematic | met |
-| dac_dnl | at most 0.5 LSB | 0.014 (worst of 30) | | | schematic | met |
+| dac_inl | at most 0.5 LSB | 0.043 (worst of 30) | | | schematic | met |
+| dac_dnl | at most 0.5 LSB | 0.049 (worst of 30) | | | schematic | met |
 | dac_monotonic | 0 reversals | 0 (30 samples) | | | schematic | met |
-| model_agreement | at most 5% | 2.07 | 1.04 | 3.13 | model against extracted filter | met |
-| last_step | at most 1 code | 0 | 2 | 0 | extracted filter before the offset repair (1fa7121); centre code from the ideal-block search | open |
+| model_agreement | at most 5% | 1.72 | 0.98 | 2.36 | model against extracted filter | met |
+| last_step | at most 1 code | 0 | 2 | 0 | extracted filter; centre code from the ideal-block search | open |
 | search_rate | 75 to 125 Hz | no search bench | | | | open |
 | logic_bench | 0 failures | 0 | | | RTL, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
@@ -90,27 +83,22 @@ error, matches its schematic in LVS and covers 90,731 um2 (706.6 um x
 capacitors over the device rows; every matched group's gate centroids
 coincide (pair_centroid 0.000 um). Its two planted layout faults are
 caught: crossed pair gates by LVS, and two pair rows swapped by
-pair_centroid. That run ends SIGNOFF PASS. In the last whole run of the
-channel configuration (CI rehearsal of 1fa7121) its planted circuit fault
-(the tail mirror's ratio doubled) was caught by filter_tau and its logic
-fault (a decision taken on 32 of 64 samples) by logic_bench, and the run
-ended SIGNOFF OPEN (every failure in signoff/pending). Only SIGNOFF PASS is
-signed off.
+pair_centroid. That run ends SIGNOFF PASS. In the channel configuration's
+run of the same rehearsal its planted circuit fault (the tail mirror's
+ratio doubled) was caught by filter_tau and its logic fault (a decision
+taken on 32 of 64 samples) by logic_bench, and the run ended SIGNOFF OPEN (its failures, last_step at slow_cold and the
+unbuilt search_rate, stand in signoff/pending).
+Only SIGNOFF PASS is signed off.
 
-The last CI rehearsal that ran to its end, of commit 1fa7121 on
-2026-12-25, took 76.3 minutes of wall time and 528.3 CPU minutes on
+That rehearsal took 77.0 minutes of wall time and 592.9 CPU minutes on
 8 cores, as `.ci/run` prints them (CPU time of every process it waited
 for), against a budget of 240 CPU minutes and 45 minutes; the miss stands
-in signoff/pending. On the machine of 2026-12-26 the same decks run about
-2.2 times slower. There the rehearsal of commit d287255 was stopped after
-63 minutes, when its channel and linearity runs at typical and slow_cold
-had passed their 60-minute time-outs (now 100), and the whole run list
-needs more CPU time than 120 minutes on 8 cores give. Spikes simulated on
-transistors set the time, about 59 CPU seconds each on that machine, half
-of their time points in the pulse former's flip-flop edges, and the six
-last-step runs (78 detected spikes each) hold about half of it. The
-threshold DAC's rppd string and switch tree take about half of every step
-(doc/design_notes.rst, sections 6.6 to 6.8).
+in signoff/pending. Spikes simulated on transistors set the time: the six
+last-step runs (about 73 detected spikes each) took 37 to 48 CPU minutes each
+and hold about half of it. The threshold DAC's 3-bit pass tree with its
+binary string shift and the pulse former's set-reset latch halved the CPU
+time of a channel deck against the former 6-bit tree and kit flip-flop
+(doc/design_notes.rst, sections 1.20 and 6.9).
 
 ## 3 Commands
 
@@ -127,8 +115,9 @@ builds the netlists
 from the xschem cells, the drawn filter's GDS with Magic, the Verilator
 library of the search logic, the recordings in tests/cases/ and the
 Verilog-A model with OpenVAF (`make model`), runs
-`make test`, runs `signoff run` on every configuration in signoff/ and
-prints signoff/pending and its own wall time and CPU minutes. Longer runs
+`make test`, runs `signoff run` on every configuration in signoff/ at
+once (each one's output is printed whole when it ends), and prints
+signoff/pending and its own wall time and CPU minutes. Longer runs
 are make targets: `make crossings` (the shortest benches at the range
 crossings, doc/design_notes.rst section 9), `make study` (the
 ideal-block search study), `make layout-png` and `make logic-flow` (the
