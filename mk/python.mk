@@ -36,7 +36,8 @@ LINEARITY_WINDOW_100 := --start 0.76 --stop 0.92
 LINEARITY_WINDOW_150 := --start 0.92 --stop 1.08
 LINEARITY_WINDOW_200 := --start 1.08
 
-$(LINEARITY_RATES:%=$(CASE_DIR)/linearity_%.spice): $(CASE_DIR)/linearity_%.spice: godrate/recording.py
+# The windows above live in this file, so a change to them remakes the cases
+$(LINEARITY_RATES:%=$(CASE_DIR)/linearity_%.spice): $(CASE_DIR)/linearity_%.spice: godrate/recording.py mk/python.mk
 	$(RECORD) periodic --rate $* --duration 1.5 $(LINEARITY_WINDOW_$*) --out $@
 
 $(CASE_DIR)/last_step.spice: godrate/recording.py
