@@ -15,11 +15,6 @@ rate_offset: rate path trip point against vtarget, slow triangle input
 vdd  vdd 0 pwl(0 0 200u {vdd})
 vt   vt0 0 pwl(0 0 200u {vtarget})
 rt   vt0 vtarget 1k
-
-* vtarget's pin capacitance, as in the channel: without it 3 of 30 samples
-* at fast_hot stopped on 'timestep too small' at vtarget or ibias at a
-* comparator trip, with the 4u/300u comparator load
-ct   vtarget 0 1p
 ib   0 ibias pwl(0 0 200u {ibias})
 
 * Bias cell; the outputs that no block here uses sink into vdd

@@ -41,27 +41,27 @@ C {lab_pin.sym} 2100 30 0 1 {name=l17 lab=dn}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 lab=vtarget}
 C {lab_pin.sym} 2100 -30 0 1 {name=l19 lab=cs}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 lab=cs}
-T {0.45 % wider: a 0.146 mV trim by design; held trips read -0.11 to 0.00 mV} 2170 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MND l=300u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.45 % wider: a 0.146 mV trim by design; the bench trips measure -0.03 to -0.06 mV} 2170 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MND l=150u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 lab=dn}
 C {lab_pin.sym} 2620 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 lab=vss}
 T {mirror load, matched pair MND/MNO} 2540 -90 0 0 0.3 0.3 {layer=4}
-T {1200 um2 for threshold, 4 um for the 4 nm width draw; long, so that it sits at 0.27 V} 2690 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNO l=300u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300 um2: gate leakage, not area, bounds it (2760 um2 tripped 3.3 mV off at fast_hot)} 2690 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNO l=150u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=o1}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
 T {matches the diode} 90 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN2 l=300u w=7.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MN2 l=150u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l29 lab=o2}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=o1}
 C {lab_pin.sym} 540 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l32 lab=vss}
 T {second stage} 460 110 0 0 0.3 0.3 {layer=4}
-T {near twice MNO: its gate puts the leakage of MND and MNO on o1 too; 7.4u centres the trip at fast_hot} 610 160 0 0 0.2 0.2 {}
+T {twice MNO: same vgs at 100 nA, and the gate leakage of MND and MNO on o1 too} 610 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MI1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l33 lab=o3}
 C {lab_pin.sym} 1020 200 0 0 {name=l34 lab=o2}

@@ -382,6 +382,52 @@ CPU time. The pulse and channel figures at typical are unchanged to their
 printed digits, and the DAC's INL and DNL stay within 0.05 LSB over 30
 samples (section 6.9).
 
+1.21 Rate-path offset at fast_hot
+---------------------------------
+
+Over 1300 samples at fast_hot the rate path spreads 0.4026 mV against
+0.4 mV (one standard error 0.008 mV; schematic filter, section 8.5), while
+rate_offset_corners, over 30 samples, read 0.361 mV there: a sigma from 30
+samples has a standard error of about 13% and cannot show a miss of a few
+percent. The filter pair spreads 0.324 mV and the rate comparator
+0.238 mV. The comparator alone spreads 0.259 to 0.269 mV at the three
+corners against the 0.202 mV of the budget (section 4.3). With the
+mismatch of its load pair MND/MNO switched off it read 0.114 mV at
+fast_hot, and with that of its input pair switched off 0.228 mV (200
+samples each, comparator alone held at its trip, scratch DC deck,
+schematic): the 2u/150u load, through its threshold and its 2 um width,
+holds most of it.
+
+Attempts (comparator alone held at its trip, 100 to 200 samples, schematic,
+unless stated):
+
+1. MND/MNO 4u/300u (the same W/L at four times the area), MN2 8u/300u:
+   0.167 mV at fast_hot and 0.163 mV at typical and slow_cold, but the
+   nominal trip moved from -0.065 to +0.100 mV at fast_hot and spread
+   0.170 mV over the corners against 0.028 mV. Each 0.1 mV of trip moves
+   the loop's balance by 2.5% of its 4 mV level at 100/s. MN2's width sets
+   the trip through the first stage's gain, which is lowest at fast_hot:
+   6u read -0.285, -0.236 and -0.226 mV and 10u +0.428, +0.102 and
+   +0.048 mV at fast_hot, typical and slow_cold.
+2. MND/MNO 6u/450u, MN2 12u/450u and MA/MB 40u/44u: 0.109 mV, but the
+   nominal trip stood at +0.456 mV at fast_hot.
+3. MND/MNO 4u/300u and MN2 7.4u/300u: nominal trips -0.004, -0.095 and
+   -0.112 mV at fast_hot, typical and slow_cold (before: -0.065, -0.093,
+   -0.089 mV), and the row read 0.358 mV (comparator 0.151 mV) in the CI
+   rehearsal of commit 05c612f. In that rehearsal the channel run and the
+   start-up run at typical stopped on 'timestep too small' (at 0.407 s and
+   at 83 us), and rate_offset sample 25 at typical stopped at a comparator
+   trip with trouble at vtarget. In the transient rate_offset bench 3 of 30
+   samples at fast_hot had stopped the same way without a capacitor on
+   vtarget; with 10 pF on it sample 25 ran through and sample 6 at typical
+   stopped. The 3u/230u load of section 1.13 had stopped alike at fast_hot.
+   Not kept: every channel row needs those runs.
+
+The comparator keeps its 2u/150u load, and the row stands in
+signoff/pending as unmet with 0.4026 mV. The next step is a load whose
+larger area does not slow dn and o1 into the transient stops, for example
+a degenerated mirror, with the channel benches run before the row.
+
 2. Unmet limits
 ===============
 
@@ -404,6 +450,14 @@ gives the CI run's figures for every row.
        since the last-step bench does not run the model's search yet, so
        the row is not judged as the specification states it. Each 1.39 s
        run took 37 to 48 CPU minutes in that rehearsal.
+   * - rate_path_offset_fast_hot (project row: sigma at most 0.4 mV over
+       1300 samples at fast_hot)
+     - 0.4026 mV, one standard error 0.008 mV (signoff sim rate_path,
+       2026-12-27, schematic filter)
+     - The comparator's 2u/150u load holds most of its 0.238 mV. Three
+       attempts failed: two moved the comparator's trip, and the 4u/300u
+       load that met the row (0.358 mV) stopped the channel runs at typical
+       (section 1.21).
    * - Channel speed (plan: 300 CPU s per simulated second)
      - about 3200 at 100/s on the extracted filter (channel deck to 0.7 s
        at typical, 2026-12-26, with four other runs on the machine)
@@ -531,6 +585,12 @@ Verilog-A model fitted at each corner with those transistors. The table below gi
      - 0.335
      - 0.361
      - met
+   * - rate_path_offset_fast_hot, mV (sigma of 1300 samples, project
+       row, schematic filter; signoff sim of 2026-12-27, not the rehearsal)
+     -
+     -
+     - 0.4026
+     - open
    * - model_agreement, %
      - 1.72
      - 0.98
@@ -2974,6 +3034,75 @@ The rate comparator's tail and second stage at two and four times their
 current were also tried (scratch DC deck, 60 samples): its own offset
 sigma moved from 0.25 mV to 0.26 and 0.29 mV, since its mirror load sits in
 weak inversion. Not kept.
+
+8.5 Rate path over 1300 samples
+-------------------------------
+
+A sigma from 30 samples has a standard error of about 13%, so the rows
+above cannot show a miss or a margin of a few percent. The project row
+rate_path_offset_fast_hot draws 1300 samples at fast_hot, the corner with
+least margin, for a standard error of 2.0%. Its bench, benches/rate_path.sp,
+is run by benches/rate_path.py on the schematic filter and replica, since
+the specification holds this offset from schematic mismatch; the bias cell
+and the comparator come from their schematics as in every bench.
+
+Each sample is one DC sweep at abstol 1e-12 A and gmin 1e-16 S:
+
+* The filters' bias reference steps from 32 times ibias down to ibias in
+  0.01-decade steps (Newton finds no operating point at ibias from scratch,
+  section 4.2).
+* The filter's input steps from -2 mV to +2 mV about vtarget in 80 uV
+  steps. A line fitted to vrate - vtref over these 51 points gives the
+  input at which vrate meets vtref and the gain from input to difference;
+  Newton's voltage tolerance scatters single points by about 20 uV rms.
+* The rate comparator, on inputs and a bias cell of its own, is held at
+  its trip by a bench source, vd = vdd/2 - rate_hi.
+
+The path offset is the filters' reading plus the comparator's trip over
+the gain. The capacitor is open at DC, so the point read is the settled
+state that the transient benches wait for. rate_path.py gives no value if
+vrate or vtref is more than 10 mV from its input at any input step, if the
+comparator is held more than 1 mV from vdd/2, or if the log shows a
+transient-op fallback. At abstol 1e-14 A the comparator, swept through its
+trip or held, stopped the sweep in 6 of 30 samples; at nominal devices the
+filters' fitted reading moved by 1.3 uV between the two tolerances. At an
+iteration limit of 100 one sample in 1300 failed a point and ran for over
+9 minutes in ngspice's transient fallback; the bench uses 200.
+
+Check against the transient bench: the same deck on the extracted filter
+draws the devices in the order of rate_offset.sp, so sample N of either
+bench is the same pair of filters. Over samples 1 to 30 at fast_hot the
+path figures of the two benches differ by 5 uV on average and 28 uV rms,
+and their sigmas are 0.361 and 0.362 mV.
+
+The table below gives the 1300-sample runs at fast_hot (``signoff sim
+signoff/godrate.toml rate_path --corner fast_hot``, 2026-12-27, and the
+CI rehearsal of 05c612f for attempt 3 of section 1.21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design and filter netlist
+     - Filters, mV
+     - Comparator, mV
+     - Path, mV (one standard error)
+   * - Present design, schematic filter
+     - 0.324
+     - 0.238
+     - 0.4026 (0.008)
+   * - Present design, extracted filter
+     - 0.311
+     - 0.238
+     - 0.386 (0.008)
+   * - Attempt 3 (4u/300u load), schematic filter
+     - 0.324
+     - 0.151
+     - 0.358 (0.007)
+
+The filters spread less on the extraction, whose drawn devices are split
+into units that each draw their own width error. The row costs about
+3.7 CPU seconds a sample, 80.9 CPU minutes for the 1300 (the first run
+above).
 
 9. Range crossings
 ==================

@@ -19,7 +19,8 @@ cut, and R19 to R29 from the review of the revision that drew the rate
 filter; their rows give the runs that cover them, each named with its source
 (schematic or extracted filter). R25 to R27 concern the drawn filter's trim
 and the CI budget, R30 the rate-path offset at the process corners, R31
-the search study at fast_hot, and R32 the CI time of the channel decks.
+the search study at fast_hot, R32 the CI time of the channel decks, and
+R33 the rate-path offset over many samples.
 
 2. Findings
 ===========
@@ -344,3 +345,10 @@ so and stays open in signoff/pending.
      - 3-bit tree with a binary string shift, and a NAND set-reset latch
        (design notes, sections 1.20 and 6.9).
      - dac rows (30 samples); pulse rows; CI time in signoff/pending.
+   * - R33
+     - The rate path spreads 0.4026 mV at fast_hot over 1300 schematic
+       samples; 30-sample rows cannot resolve it.
+     - moderate
+     - None kept: three comparator loads failed (design notes, section
+       1.21).
+     - rate_path_offset_fast_hot (project row, open).

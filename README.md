@@ -56,6 +56,7 @@ reasons; doc/design_notes.rst, sections 2 and 3, gives their analysis.
 | linearity | at most 4% | 0.396 | 0.500 | 0.210 | extracted filter | met |
 | rate_offset | sigma at most 0.4 mV, judged at typical | 0.331 (30 samples) | | | extracted filter | met |
 | rate_offset_corners (project) | sigma at most 0.4 mV, judged at slow_cold and fast_hot | | 0.335 (30 samples) | 0.361 (30 samples) | extracted filter | met |
+| rate_path_offset_fast_hot (project) | sigma at most 0.4 mV, 1300 samples at fast_hot | | | 0.4026 (1300 samples; `signoff sim`, 2026-12-27) | schematic filter, DC bench | open |
 | detect_offset | sigma at most 5 mV | 2.35 (30 samples) | | | schematic | met |
 | dac_inl | at most 0.5 LSB | 0.043 (worst of 30) | | | schematic | met |
 | dac_dnl | at most 0.5 LSB | 0.049 (worst of 30) | | | schematic | met |
@@ -75,7 +76,9 @@ from the centre 27 that the ideal-block search gives; the last-step bench
 does not run the model's search yet (doc/design_notes.rst, section 12.8).
 The range crossings are tabled in doc/design_notes.rst, section 9.
 The noise bench gives no value at slow_cold on this drawing (a stretch
-row; it stands in signoff/pending).
+row; it stands in signoff/pending). rate_path_offset_fast_hot stands in
+signoff/pending as unmet with its best figure after three failed attempts
+(doc/design_notes.rst, section 1.21).
 
 The drawn rate filter (signoff/rate_filter.toml, same commit) has no DRC
 error, matches its schematic in LVS and covers 90,731 um2 (706.6 um x
@@ -98,7 +101,10 @@ last-step runs (about 73 detected spikes each) took 37 to 48 CPU minutes each
 and hold about half of it. The threshold DAC's 3-bit pass tree with its
 binary string shift and the pulse former's set-reset latch halved the CPU
 time of a channel deck against the former 6-bit tree and kit flip-flop
-(doc/design_notes.rst, sections 1.20 and 6.9).
+(doc/design_notes.rst, sections 1.20 and 6.9). The row
+rate_path_offset_fast_hot, added after that rehearsal, draws 1300 DC
+samples and adds about 81 CPU minutes (a `signoff sim` run of 2026-12-27);
+no rehearsal of the present commit has timed it.
 
 ## 3 Commands
 
