@@ -38,8 +38,8 @@ PROBES = (("XM1", 0, "vp_m1"), ("XM2", 0, "vp_m2"),
 SIGN = {"vp_mp1c": -1, "vp_mp2c": -1, "vs_mn3c": -1}
 
 
-def probe_copy(netlist_text):
-    """rate_filter with a 0 V source in series with each probed terminal."""
+def cell_lines(netlist_text, new_cell):
+    """The .subckt line of rate_filter renamed to new_cell, and its body."""
     lines = logical_lines(netlist_text)
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\.subckt\s+{CELL}\s", line, re.IGNORECASE)), None)
@@ -47,9 +47,61 @@ def probe_copy(netlist_text):
         raise ValueError(f"no .subckt {CELL} in the netlist")
     stop = next(index for index in range(start, len(lines))
                 if re.match(r"\.ends\b", lines[index], re.IGNORECASE))
-    body = [lines[start].replace(CELL, PROBE_CELL, 1)]
+    return lines[start].replace(CELL, new_cell, 1), lines[start + 1:stop]
+
+
+def schematic_netlist():
+    """The schematic netlist of rate_filter, checked against its source."""
+    if not SCHEMATIC.is_file():
+        raise OSError(f"no {SCHEMATIC}: run make netlists")
+    if SOURCE.stat().st_mtime > SCHEMATIC.stat().st_mtime:
+        raise RuntimeError(f"{SCHEMATIC} is older than {SOURCE}: run make netlists")
+    return SCHEMATIC.read_text()
+
+
+def run_deck(name, run_dir, includes, figures, edit=None, refuse=""):
+    """Run benches/NAME.sp after the sign-off header, netlist and includes.
+
+    Returns the figures that the log prints; a log line that matches an
+    error, a NaN, an abort, a transient-op fallback or refuse stops it.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not netlist.is_file():
+        raise OSError(f"no {netlist}")
+    title, _, rest = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    if edit:
+        rest = edit(rest)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}"]
+                              + [f".include {include}" for include in includes] + [rest]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    pattern = r"\berror\b|\bnan\b|aborted|transient op" + (f"|{refuse}" if refuse else "")
+    failures = [line.strip() for line in log.splitlines()
+                if re.search(pattern, line, re.IGNORECASE)]
+    if result.returncode != 0 or failures:
+        raise RuntimeError(f"{name}.sp: {'; '.join(failures[:3]) or result.returncode}")
+
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    missing = [name for name in figures if name not in found]
+    if missing:
+        raise RuntimeError(f"{name}.sp: no {', '.join(missing)} in the log")
+    return found
+
+
+def probe_copy(netlist_text):
+    """rate_filter with a 0 V source in series with each probed terminal."""
+    head, lines = cell_lines(netlist_text, PROBE_CELL)
+    body = [head]
     found = set()
-    for line in lines[start + 1:stop]:
+    for line in lines:
         fields = line.split()
         for instance, terminal, name in PROBES:
             if fields and fields[0].upper() == instance:
@@ -70,37 +122,8 @@ def probe_copy(netlist_text):
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if not netlist.is_file():
-        raise OSError(f"no {netlist}")
-    if not SCHEMATIC.is_file():
-        raise OSError(f"no {SCHEMATIC}: run make netlists")
-    if SOURCE.stat().st_mtime > SCHEMATIC.stat().st_mtime:
-        raise RuntimeError(f"{SCHEMATIC} is older than {SOURCE}: run make netlists")
-    (run_dir / f"{PROBE_CELL}.spice").write_text(probe_copy(SCHEMATIC.read_text()))
-
-    title, _, rest = (ROOT / "benches" / "mirror.sp").read_text().partition("\n")
-    deck = run_dir / "mirror.sp"
-    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}",
-                               f".include {PROBE_CELL}.spice", rest]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run_dir / "mirror.log").write_text(log)
-    failures = [line.strip() for line in log.splitlines()
-                if re.search(r"\berror\b|\bnan\b|aborted|transient op", line, re.IGNORECASE)]
-    if result.returncode != 0 or failures:
-        raise RuntimeError(f"mirror.sp: {'; '.join(failures[:3]) or result.returncode}")
-
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise RuntimeError(f"mirror.sp: no {', '.join(missing)} in the log")
+    (run_dir / f"{PROBE_CELL}.spice").write_text(probe_copy(schematic_netlist()))
+    found = run_deck("mirror", run_dir, [f"{PROBE_CELL}.spice"], FIGURES)
     if float(found.get("bias_k", "nan")) != 0:
         raise RuntimeError(f"mirror.sp: the bias sweep ended at vk = {found.get('bias_k')}, not 0")
     if not abs(float(found["offset_mv"])) < OFFSET_LIMIT_MV:
