@@ -87,7 +87,7 @@ def run_deck(name, run_dir, includes, figures, edit=None, refuse=""):
 
     found = {}
     for line in log.splitlines():
-        match = re.match(r"\s*(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match:
             found[match.group(1)] = match.group(2)
     missing = [name for name in figures if name not in found]
